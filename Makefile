@@ -1,0 +1,51 @@
+# chipnotchmixer
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := transconductor notch c1_bank quad bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/chipnotchmixer.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+# trim twin of each trim corner: process, passives and supply of the slow or fast pair
+TWIN_tt := tt
+TWIN_ss := ss_cold
+TWIN_ff := ff_cold
+
+.PHONY: all netlist typ trim test pytest signoff clean
+
+all: netlist
+
+# netlist the leaf cells
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(CURDIR)/build/xschem -N $*.spice $< >/dev/null
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# whole mixer at 1.8 V, 27 C, tt
+typ: netlist
+	signoff sim $(CONFIG) conversion --corner tt > build/typ.log
+	@grep -E '^ *(gain_db|ir_db|power_mw|quad_ma) *=' build/typ.log || { cat build/typ.log; exit 1; }
+
+# production trim of one trim twin at 27 C
+trim:
+	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "make trim: CORNER must be one of tt, ss, ff (the trim twins)"; exit 2;; esac
+	@$(MAKE) --no-print-directory netlist
+	signoff sim $(CONFIG) trim --corner $(TWIN_$(CORNER)) --at temp=27 > build/trim_$(CORNER).log
+	$(PYTHON) benches/trim.py --record $(CORNER) build/trim_$(CORNER).log
+
+# unit tests, then every configuration
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+# Conversion gain and image rejection
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+# Import the project's package from a plain clone
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from chipnotchmixer.raw import load, spice_number  # noqa: E402
+from chipnotchmixer.tones import Window, cycles  # noqa: E402
+
+LO = 1.75e9
+RF = 2.025e9
+IMAGE = 1.475e9
+IF = 275e6
+VECTORS = ("time", "v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)")
+
+
+def say(text):
+    print(f"conversion: {text}", file=sys.stderr, flush=True)
+
+
+def measure(path, frequency, start, length):
+    """Differential RF phasor at the drive frequency and IF phasor at 275 MHz."""
+    plot = load(path, *VECTORS)
+    time = plot["time"]
+    say(f"{path.name} holds {len(time)} points from {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
+
+    rf = Window(time, plot["v(rf_p)"] - plot["v(rf_n)"], start, length, f"v(rf_p) - v(rf_n) of {path.name}")
+    output = Window(time, plot["v(if_p)"] - plot["v(if_n)"], start, length, f"v(if_p) - v(if_n) of {path.name}")
+    rf_tone, if_tone = rf.tone(frequency), output.tone(IF)
+    say(f"{path.name}: {abs(rf_tone) * 1e3:.4g} mV at {frequency / 1e6:g} MHz in, {abs(if_tone) * 1e3:.4g} mV at IF out")
+    return rf_tone, if_tone
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Conversion gain and image rejection from rf.raw and image.raw in $SIGNOFF_DIR.")
+    parser.add_argument("--start", type=spice_number, required=True, help="window start, such as 12n")
+    parser.add_argument("--length", type=spice_number, required=True, help="window length, such as 40n")
+    arguments = parser.parse_args()
+
+    # Find the run folder
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    folder = Path(folder)
+
+    # Check the window against every tone of the bench
+    for frequency in (LO, RF, IMAGE, IF):
+        cycles(frequency, arguments.length)
+    say(f"window {arguments.start * 1e9:g} to {(arguments.start + arguments.length) * 1e9:g} ns")
+
+    # Measure both runs
+    rf_in, rf_out = measure(folder / "rf.raw", RF, arguments.start, arguments.length)
+    image_in, image_out = measure(folder / "image.raw", IMAGE, arguments.start, arguments.length)
+
+    # Print only once every figure is known
+    figures = {
+        "gain_db": 20 * math.log10(abs(rf_out) / abs(rf_in)),
+        "image_gain_db": 20 * math.log10(abs(image_out) / abs(image_in)),
+        "ir_db": 20 * math.log10(abs(rf_out) / abs(image_out)),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, LookupError) as error:
+        print(f"Error: conversion: {error}", file=sys.stderr)
+        sys.exit(1)

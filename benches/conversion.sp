@@ -1,0 +1,31 @@
+* conversion: gain, image rejection, power and quad current
+.include ../spice/chipnotchmixer.spice
+.include fixture.spice
+.include lo.spice
+
+* RF tone at -30 dBm available from the 100 ohm differential source
+.param prf = -30
+.param arf = {sqrt(200*1e-3*pow(10, prf/10))}
+.param frf = 2.025e9
+vrfp rfsrc_p 0 dc 0 sin(0 {arf} {frf})
+vrfn rfsrc_n 0 dc 0 sin(0 {-arf} {frf})
+
+.options reltol=1e-4 method=gear
+.save v(vdd) v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) i(vdd)
+
+.control
+* run the RF tone, then the image tone at the same level
+tran 4p 52n 0 4p
+let supply = -v(vdd)*i(vdd)
+meas tran psupply avg supply from=12n to=52n
+meas tran bp avg v(xdut.b_p) from=12n to=52n
+let power_mw = psupply*1000
+echo "power_mw = $&power_mw"
+echo "b_running_v = $&bp"
+write rf.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
+alterparam frf = 1.475e9
+reset
+tran 4p 52n 0 4p
+write image.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
+.endc
+.end

@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+# Two-tone input intercept
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+# Import the project's package from a plain clone
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from chipnotchmixer.intercept import third_order_intercept  # noqa: E402
+from chipnotchmixer.raw import load, spice_number  # noqa: E402
+from chipnotchmixer.tones import Window, cycles, power_dbm  # noqa: E402
+
+LO = 1.75e9
+TONES = (2.000e9, 2.050e9)
+FUNDAMENTALS = tuple(tone - LO for tone in TONES)
+PRODUCTS = (2 * TONES[0] - TONES[1] - LO, 2 * TONES[1] - TONES[0] - LO)
+
+# The differential IF voltage is read as dBm across 100 ohm. The reference
+# cancels in the slopes and in the input-referred intercept.
+REFERENCE = 100.0
+
+
+def say(text):
+    print(f"iip3: {text}", file=sys.stderr, flush=True)
+
+
+def bind_levels(words):
+    """Join --levels to its value, since argparse takes a leading minus (-30,-20) for an option."""
+    bound = []
+    iterator = iter(words)
+    for word in iterator:
+        if word == "--levels":
+            word = f"--levels={next(iterator, '')}"
+        bound.append(word)
+    return bound
+
+
+def levels(text):
+    return [spice_number(word) for word in text.split(",")]
+
+
+def measure(path, start, length):
+    """IF power of the two fundamentals and the two products, in dBm."""
+    plot = load(path, "time", "v(if_p)", "v(if_n)")
+    time = plot["time"]
+    say(f"{path.name} holds {len(time)} points from {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
+    window = Window(time, plot["v(if_p)"] - plot["v(if_n)"], start, length, f"v(if_p) - v(if_n) of {path.name}")
+    fundamentals = [power_dbm(window.tone(frequency), REFERENCE) for frequency in FUNDAMENTALS]
+    products = [power_dbm(window.tone(frequency), REFERENCE) for frequency in PRODUCTS]
+    say(
+        f"{path.name}: fundamentals {fundamentals[0]:.2f} and {fundamentals[1]:.2f} dBm, "
+        f"products {products[0]:.2f} and {products[1]:.2f} dBm"
+    )
+    return fundamentals, products
+
+
+def main():
+    parser = argparse.ArgumentParser(description="IIP3 from iip3_1.raw, iip3_2.raw and so on in $SIGNOFF_DIR.")
+    parser.add_argument("--start", type=spice_number, required=True, help="window start, such as 12n")
+    parser.add_argument("--length", type=spice_number, required=True, help="window length, such as 20n")
+    parser.add_argument("--levels", type=levels, required=True, help="available power per tone in dBm, one per file")
+    arguments = parser.parse_args(bind_levels(sys.argv[1:]))
+    if len(arguments.levels) < 2:
+        raise ValueError(f"--levels needs two or more powers, not {len(arguments.levels)}")
+
+    # Find the run folder
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    folder = Path(folder)
+
+    # Check the window against every tone of the bench
+    for frequency in (LO, *TONES, *FUNDAMENTALS, *PRODUCTS):
+        cycles(frequency, arguments.length)
+    say(f"window {arguments.start * 1e9:g} to {(arguments.start + arguments.length) * 1e9:g} ns")
+
+    # Measure every level
+    fundamentals, products = [], []
+    for index, level in enumerate(arguments.levels, start=1):
+        say(f"level {index} at {level:g} dBm a tone")
+        fundamental, product = measure(folder / f"iip3_{index}.raw", arguments.start, arguments.length)
+        fundamentals.append(fundamental)
+        products.append(product)
+
+    # Take the intercept of the worse side
+    result = third_order_intercept(arguments.levels, fundamentals, products)
+    side = ("lower", "upper")[result.side]
+    say(f"intercepts {result.iip3_by_side[0]:.2f} dBm (lower side) and {result.iip3_by_side[1]:.2f} dBm (upper side)")
+    say(f"the {side} side sets the intercept")
+    for warning in result.warnings:
+        say(f"warning: {warning}")
+
+    print(f"iip3_dbm = {result.iip3_dbm:.4f}")
+    print(f"slope_fund = {result.slope_fund:.4f}")
+    print(f"slope_im3 = {result.slope_im3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, LookupError) as error:
+        print(f"Error: iip3: {error}", file=sys.stderr)
+        sys.exit(1)

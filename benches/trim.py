@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+# Production trim search
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from chipnotchmixer.raw import load  # noqa: E402
+from chipnotchmixer.tones import Window  # noqa: E402
+
+IMAGE = 1.475e9
+IF = 275e6
+LEVEL_DBM = -30
+START, LENGTH = 12e-9, 40e-9
+CODES = range(16)
+TWINS = ("tt", "ss", "ff")
+CODES_FILE = ROOT / "trim" / "codes.spice"
+
+DECK = """* trim search, code {code:04b}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/chipnotchmixer.spice"
+.include "{root}/benches/fixture.spice"
+.include "{root}/benches/lo.spice"
+.param code = {code}
+.param arf = {{sqrt(200*1e-3*pow(10, {level}/10))}}
+vrfp rfsrc_p 0 dc 0 sin(0 {{arf}} {image})
+vrfn rfsrc_n 0 dc 0 sin(0 {{-arf}} {image})
+.options reltol=1e-4 method=gear
+.save v(rf_p) v(rf_n) v(if_p) v(if_n)
+.control
+tran 4p {stop} 0 4p
+write trim_{code:02d}.raw v(rf_p) v(rf_n) v(if_p) v(if_n)
+.endc
+.end
+"""
+
+
+def say(text):
+    print(f"trim: {text}", file=sys.stderr, flush=True)
+
+
+def simulate(folder, code):
+    """Run one code and return the image's IF over its level at the pins, in dB."""
+    deck = folder / f"trim_{code:02d}.sp"
+    deck.write_text(DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                root=ROOT, level=LEVEL_DBM, image=IMAGE, stop=START + LENGTH))
+    log = folder / f"trim_{code:02d}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    trouble = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|\s*error:", line) or "Timestep too small" in line]
+    if done.returncode != 0 or trouble:
+        raise RuntimeError(f"ngspice failed on code {code:04b}: {trouble[:1] or ['exit code %d' % done.returncode]}; see {log}")
+
+    # Measure the image at the pins and at the IF
+    plot = load(folder / f"trim_{code:02d}.raw", "time", "v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)")
+    time = plot["time"]
+    image = Window(time, plot["v(rf_p)"] - plot["v(rf_n)"], START, LENGTH, "image at the pins").tone(IMAGE)
+    output = Window(time, plot["v(if_p)"] - plot["v(if_n)"], START, LENGTH, "IF").tone(IF)
+    return 20 * math.log10(abs(output) / abs(image))
+
+
+def search():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    process = os.environ["SIGNOFF_PROCESS"]
+    jobs = int(os.environ.get("TRIM_JOBS", "4"))
+    say(f"{os.environ.get('SIGNOFF_CORNER')} at {os.environ.get('SIGNOFF_TEMP')} C, 16 codes, {jobs} at a time")
+
+    # Run every code
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        residual = dict(zip(CODES, pool.map(lambda code: simulate(folder, code), CODES)))
+
+    # Keep the code with the least IF
+    for code, value in residual.items():
+        print(f"code {code:04b} residual {value:.2f} dB")
+    best = min(residual, key=residual.get)
+    print(f"code = {best}")
+    print(f"residual_db = {residual[best]:.2f}")
+    print(f"{process} code={best:04b} residual={residual[best]:.1f} dB")
+
+
+def record(twin, log):
+    """Write the code that a trim run found into trim/codes.spice, with the run's log."""
+    text = Path(log).read_text()
+    found = re.findall(rf"(?m)^{twin} code=([01]{{4}}) residual=(\S+) dB$", text)
+    if len(found) != 1:
+        raise RuntimeError(f"{log} holds {len(found)} result lines for {twin}, not one")
+    bits, residual = found[0]
+    codes = dict(re.findall(r"(?m)^\.param code_(\w+) = (\d+)$", CODES_FILE.read_text()))
+    codes[twin] = str(int(bits, 2))
+    lines = ["* Trim codes of the three trim twins", "* Written by make trim (benches/trim.py); edit by running it again."]
+    lines += [f".param code_{name} = {codes[name]}" for name in TWINS]
+    CODES_FILE.write_text("\n".join(lines) + "\n")
+    (ROOT / "trim" / f"{twin}.log").write_text(text)
+    print(f"{twin} code={bits} residual={residual} dB")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Trim search under signoff, or --record TWIN LOG to keep its result.")
+    parser.add_argument("--record", nargs=2, metavar=("TWIN", "LOG"))
+    arguments = parser.parse_args()
+    if arguments.record:
+        twin, log = arguments.record
+        if twin not in TWINS:
+            raise RuntimeError(f"{twin} is not a trim twin; use one of {', '.join(TWINS)}")
+        record(twin, log)
+    else:
+        search()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, LookupError, RuntimeError, KeyError) as error:
+        print(f"Error: trim: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,37 @@
+* Conversion post probe: synthetic RF and IF tones of known gain
+* The RF run converts 2.025 GHz at 14 dB and the image run 1.475 GHz at -11 dB,
+* so the post must print gain_db 14, image_gain_db -11 and ir_db 25.
+.param frf=2.025g gif=14
+.param arf=10m aif={arf*10**(gif/20)}
+
+* RF pins, antiphase, with a little LO leakage
+vrfp rf_p lkp sin(0 {arf} {frf} 0 0 30)
+vlkp lkp 0 sin(0 1m 1.75g 0 0 10)
+vrfn rf_n lkn sin(0 {-arf} {frf} 0 0 30)
+vlkn lkn 0 sin(0 0.5m 1.75g 0 0 10)
+
+* IF outputs, differential tone on a 1.4 V common mode with LO and RF feedthrough
+vifp if_p ffp sin(1.4 {aif} 275meg 0 0 70)
+vffp ffp hfp sin(0 35m 1.75g 0 0 -20)
+vhfp hfp 0 sin(0 2m {frf} 0 0 45)
+vifn if_n ffn sin(1.4 {-aif} 275meg 0 0 70)
+vffn ffn hfn sin(0 25m 1.75g 0 0 -20)
+vhfn hfn 0 sin(0 -2m {frf} 0 0 45)
+
+* Edges on a spare RC node, so that the time steps are uneven as in a bench
+vclk clk 0 pulse(0 1 0.3n 50p 50p 3n 7n)
+rclk clk slow 100
+cclk slow 0 1p
+
+.control
+set filetype=binary
+tran 50p 42n
+write conversion_rf.raw v(rf_p) v(rf_n) v(if_p) v(if_n)
+
+alterparam frf=1.475g
+alterparam gif=-11
+reset
+tran 50p 42n
+write conversion_image.raw v(rf_p) v(rf_n) v(if_p) v(if_n)
+.endc
+.end

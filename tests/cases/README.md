@@ -1,0 +1,22 @@
+# Measurement test cases
+
+The raw files here are written by the small ngspice decks beside them. Each deck holds only ideal sources, resistors and capacitors, so every figure that a test expects is known in closed form. A deck with a figure to meet states it in its opening comment. The tests read the committed raw files and never run ngspice.
+
+| Deck | Raw files | Used by |
+|---|---|---|
+| raw_probe.cir | raw_probe_binary.raw, raw_probe_ascii.raw | the raw reader (a transient and an AC plot in one file) |
+| conversion_tones.cir | conversion_rf.raw, conversion_image.raw | tones and the conversion post (gain 14 dB, image gain -11 dB) |
+| iip3_tones.cir | iip3_level1.raw, iip3_level2.raw | the iip3 post (levels -30 and -20 dBm, IIP3 -11.5 dBm) |
+| sparam_rc.cir | sparam_rc.raw, sparam_narrow.raw | the sparam post (series RC, and a sweep that stops short) |
+| sparam_divider.cir | sparam_divider.raw | the sparam post at an EMF of 0.5 V |
+
+raw_probe_truncated.raw is a garbled copy: the first 1000 bytes of raw_probe_binary.raw, which ends inside the first data block. Other garbled files are made by the tests themselves.
+
+To remake the files, run the decks in this folder:
+
+```
+for deck in *.cir; do ngspice -b $deck; done
+head -c 1000 raw_probe_binary.raw > raw_probe_truncated.raw
+```
+
+Note that ngspice writes the date into every header, so a remade file differs from the committed one in that line.
