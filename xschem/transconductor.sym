@@ -20,8 +20,8 @@ L 4 100 -50 120 -50 {}
 L 4 100 -30 120 -30 {}
 L 4 -120 30 -100 30 {}
 L 4 40 80 40 100 {}
-B 5 -122.5 -52.5 -117.5 -47.5 {name=g_p dir=inout}
-B 5 -122.5 -32.5 -117.5 -27.5 {name=g_n dir=inout}
+B 5 -122.5 -52.5 -117.5 -47.5 {name=g_p dir=in}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=g_n dir=in}
 B 5 -62.5 97.5 -57.5 102.5 {name=s_p dir=inout}
 B 5 -42.5 97.5 -37.5 102.5 {name=s_n dir=inout}
 B 5 117.5 -52.5 122.5 -47.5 {name=a_p dir=inout}

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began, and
+again later on a second reading. Each finding below is a case worked through the
+plan that failed, with the fix that was taken and the test or run that covers it
+now. A finding whose test does not exist yet says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The least-IF trim walks C1 down toward C2 with Q = 10 coils, because the
+       lossy notch deepens there, so the trimmed notch lands 20 to 55 MHz low.
+     - serious
+     - R1 in series with the C1 branch, sized with the bank switches' own
+       resistance, cancels the coil loss and restores a true null.
+     - notch row at every corner with the committed codes (CI). The notch
+       network with and without R1 is recorded in the failure notes.
+   * - 2
+     - The first bank step is larger than planned and the low-capacitance
+       corner runs out of codes.
+     - serious
+     - The bank was sized with the lossy, balanced network and the least-IF
+       rule, so the low-capacitance twin lands on code 1 or above and the
+       high one on 14 or below.
+     - trim logs of the three twins (``make trim``). The continuous
+       capacitance sweep (``make sweeps``) is not built yet.
+   * - 3
+     - Image rejection at the high-capacitance corner falls to 18 to 21 dB.
+     - serious
+     - Balanced null, match sized for IIP3 and S11, budget held at the
+       high-capacitance corner.
+     - image_rejection at every corner and image_rejection_mismatch (CI).
+   * - 4
+     - The AC-coupled LO cannot hold one switch pair on, and B sits lower with
+       the LO stopped.
+     - serious
+     - The notch is read at the quad input with the LO stopped. The LO
+       coupling sits in the bias block, so the quad's gates are DC ports.
+     - notch bench prints B with the LO stopped (CI). The model's noise run on
+       the quad leaf is not built yet.
+   * - 5
+     - The quad current is the difference of two mirrors at unlike drain
+       voltages and collapses.
+     - serious
+     - Replica legs at the working node voltages set the quad current.
+     - conversion bench prints the quad current at every corner (CI). The
+       crossings run is not built yet.
+   * - 6
+     - The model leaves out the input network and the node admittances.
+     - serious
+     - The model holds every element from block simulations.
+     - not built yet (model_agreement is on the pending list).
+   * - 7
+     - At the matched gain the RF current exceeds the quad current near
+       -27 dBm a tone.
+     - moderate
+     - IIP3 is taken from two levels below the starvation point.
+     - iip3 row at every corner, with both slopes printed (CI).
+   * - 8
+     - A zero-mean PULSE LO starts at a rail and the coupling capacitors start
+       0.5 V off.
+     - moderate
+     - Each LO source starts at its mean, and every transient bench fails unless
+       the gate means and B have settled to 10 mV when its window opens.
+     - conversion and iip3 print the settling figures (CI).
+   * - 9
+     - The largest load drop is at ss_hot, not ss_cold.
+     - moderate
+     - Headroom and the IF pole are budgeted at the highest R_L.
+     - conversion and iip3 rows at ss_hot and ss_cold (CI).
+   * - 10
+     - Codes keyed to process alone give the crossings the wrong code.
+     - moderate
+     - Each corner names its trim twin (trim_set).
+     - not built yet (``make crossings``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - With one MIM and one switch a unit, the closed switch sits at the A and B
+       level of about 0.7 V, so at ss_cold and 1.62 V it has only about 0.9 V of
+       gate drive and its resistance moves severalfold with temperature.
+     - serious
+     - Each unit is two MIMs in series with the switch between them, and both
+       switch terminals are held at vss through res_high_po, so a closed switch
+       sees the whole supply.
+     - bank_switch_level row: the closed MSB switch's terminals stay near vss
+       with the LO running, at every corner (CI).
+   * - 2
+     - A capacitance-only extraction leaves out the wire resistance in series
+       with C2 and the bank, which raises the R1 that the null needs by about
+       2.6 times that resistance, so the extracted image rejection reads several
+       dB better than the chip.
+     - serious
+     - The extracted netlist used for the extracted rows must carry the wire
+       resistance of A, M, B and the vss return of C2, and R1 and the trim codes
+       are set with it.
+     - not built yet (the core is not drawn). The rule is on the pending list
+       with the layout.
