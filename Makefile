@@ -34,7 +34,8 @@ trim:
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "make trim: CORNER must be one of tt, ss, ff (the trim twins)"; exit 2;; esac
 	@$(MAKE) --no-print-directory netlist
 	signoff sim $(CONFIG) trim --corner $(TWIN_$(CORNER)) --at temp=27 > build/trim_$(CORNER).log
-	$(PYTHON) benches/trim.py --record $(CORNER) build/trim_$(CORNER).log
+	@$(PYTHON) benches/trim.py --record $(CORNER) \
+	    build/signoff/chipnotchmixer.sim.trim/spec/trim/$(TWIN_$(CORNER))_temp_27.0/command.log
 
 # unit tests, then every configuration
 test: pytest signoff

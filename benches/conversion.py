@@ -11,21 +11,23 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from chipnotchmixer.raw import load, spice_number  # noqa: E402
+from chipnotchmixer.settling import GATES, QUAD_INPUTS, level, settled  # noqa: E402
 from chipnotchmixer.tones import Window, cycles  # noqa: E402
 
 LO = 1.75e9
 RF = 2.025e9
 IMAGE = 1.475e9
 IF = 275e6
-VECTORS = ("time", "v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)")
+VECTORS = ("time", "v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)", *GATES, *QUAD_INPUTS)
+BANK = tuple(f"v(xdut.xcore.xbankp.s{side}{bit})" for side in "ab" for bit in range(4))
 
 
 def say(text):
     print(f"conversion: {text}", file=sys.stderr, flush=True)
 
 
-def measure(path, frequency, start, length):
-    """Differential RF phasor at the drive frequency and IF phasor at 275 MHz."""
+def measure(path, frequency, start, length, extra=()):
+    """Differential RF phasor at the drive frequency, IF phasor at 275 MHz, settling and extra levels."""
     plot = load(path, *VECTORS)
     time = plot["time"]
     say(f"{path.name} holds {len(time)} points from {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
@@ -34,7 +36,14 @@ def measure(path, frequency, start, length):
     output = Window(time, plot["v(if_p)"] - plot["v(if_n)"], start, length, f"v(if_p) - v(if_n) of {path.name}")
     rf_tone, if_tone = rf.tone(frequency), output.tone(IF)
     say(f"{path.name}: {abs(rf_tone) * 1e3:.4g} mV at {frequency / 1e6:g} MHz in, {abs(if_tone) * 1e3:.4g} mV at IF out")
-    return rf_tone, if_tone
+
+    # Check settling, then read the DC levels asked for
+    drifts = settled(plot, start, length, path.name)
+    levels = []
+    if extra:
+        plot = load(path, *extra, "time")
+        levels = [level(plot["time"], plot[name], start, length) for name in extra]
+    return rf_tone, if_tone, drifts, levels
 
 
 def main():
@@ -55,14 +64,17 @@ def main():
     say(f"window {arguments.start * 1e9:g} to {(arguments.start + arguments.length) * 1e9:g} ns")
 
     # Measure both runs
-    rf_in, rf_out = measure(folder / "rf.raw", RF, arguments.start, arguments.length)
-    image_in, image_out = measure(folder / "image.raw", IMAGE, arguments.start, arguments.length)
+    rf_in, rf_out, rf_drift, bank = measure(folder / "rf.raw", RF, arguments.start, arguments.length, BANK)
+    image_in, image_out, image_drift, _ = measure(folder / "image.raw", IMAGE, arguments.start, arguments.length)
 
     # Print only once every figure is known
     figures = {
         "gain_db": 20 * math.log10(abs(rf_out) / abs(rf_in)),
         "image_gain_db": 20 * math.log10(abs(image_out) / abs(image_in)),
         "ir_db": 20 * math.log10(abs(rf_out) / abs(image_out)),
+        "settle_gate_mv": 1e3 * max(rf_drift[0], image_drift[0]),
+        "settle_b_mv": 1e3 * max(rf_drift[1], image_drift[1]),
+        "bank_switch_v": max(bank),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

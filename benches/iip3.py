@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from chipnotchmixer.intercept import third_order_intercept  # noqa: E402
 from chipnotchmixer.raw import load, spice_number  # noqa: E402
+from chipnotchmixer.settling import GATES, QUAD_INPUTS, settled  # noqa: E402
 from chipnotchmixer.tones import Window, cycles, power_dbm  # noqa: E402
 
 LO = 1.75e9
@@ -44,8 +45,9 @@ def levels(text):
 
 def measure(path, start, length):
     """IF power of the two fundamentals and the two products, in dBm."""
-    plot = load(path, "time", "v(if_p)", "v(if_n)")
+    plot = load(path, "time", "v(if_p)", "v(if_n)", *GATES, *QUAD_INPUTS)
     time = plot["time"]
+    drifts = settled(plot, start, length, path.name)
     say(f"{path.name} holds {len(time)} points from {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
     window = Window(time, plot["v(if_p)"] - plot["v(if_n)"], start, length, f"v(if_p) - v(if_n) of {path.name}")
     fundamentals = [power_dbm(window.tone(frequency), REFERENCE) for frequency in FUNDAMENTALS]
@@ -54,7 +56,7 @@ def measure(path, start, length):
         f"{path.name}: fundamentals {fundamentals[0]:.2f} and {fundamentals[1]:.2f} dBm, "
         f"products {products[0]:.2f} and {products[1]:.2f} dBm"
     )
-    return fundamentals, products
+    return fundamentals, products, drifts
 
 
 def main():
@@ -78,10 +80,11 @@ def main():
     say(f"window {arguments.start * 1e9:g} to {(arguments.start + arguments.length) * 1e9:g} ns")
 
     # Measure every level
-    fundamentals, products = [], []
+    fundamentals, products, drifts = [], [], []
     for index, level in enumerate(arguments.levels, start=1):
         say(f"level {index} at {level:g} dBm a tone")
-        fundamental, product = measure(folder / f"iip3_{index}.raw", arguments.start, arguments.length)
+        fundamental, product, drift = measure(folder / f"iip3_{index}.raw", arguments.start, arguments.length)
+        drifts.append(drift)
         fundamentals.append(fundamental)
         products.append(product)
 
@@ -96,6 +99,8 @@ def main():
     print(f"iip3_dbm = {result.iip3_dbm:.4f}")
     print(f"slope_fund = {result.slope_fund:.4f}")
     print(f"slope_im3 = {result.slope_im3:.4f}")
+    print(f"settle_gate_mv = {1e3 * max(drift[0] for drift in drifts):.3f}")
+    print(f"settle_b_mv = {1e3 * max(drift[1] for drift in drifts):.3f}")
 
 
 if __name__ == "__main__":

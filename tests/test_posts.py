@@ -50,7 +50,16 @@ def test_conversion_figures(tmp_path):
     done = post("conversion.py", WINDOW, CONVERSION, tmp_path)
 
     assert done.returncode == 0
-    assert done.figures == pytest.approx({"gain_db": 14, "image_gain_db": -11, "ir_db": 25}, abs=0.01)
+    settling = {name: done.figures.pop(name) for name in ("settle_gate_mv", "settle_b_mv")}
+    assert done.figures == pytest.approx({"gain_db": 14, "image_gain_db": -11, "ir_db": 25, "bank_switch_v": 0.03}, abs=0.01)
+    assert all(0 <= value < 1 for value in settling.values())
+
+
+def test_conversion_unsettled_gate_fails(tmp_path):
+    done = post("conversion.py", WINDOW, {"rf.raw": "conversion_rf.raw", "image.raw": "conversion_unsettled.raw"}, tmp_path)
+
+    assert failed(done, "not settled", "image.raw")
+    assert "gate means drift 12.5 mV" in done.stderr
 
 
 def test_conversion_without_image_run_fails(tmp_path):
@@ -77,7 +86,7 @@ def test_conversion_garbled_raw_fails(tmp_path):
     assert failed(done, "image.raw", "cut short")
 
 
-@pytest.mark.parametrize("window", [["--start", "2n", "--length", "30n"], ["--start", "5n", "--length", "40n"]])
+@pytest.mark.parametrize("window", [["--start", "2n", "--length", "30n"], ["--start", "15n", "--length", "40n"]])
 def test_conversion_bad_window_fails(tmp_path, window):
     done = post("conversion.py", window, CONVERSION, tmp_path)
 
@@ -102,6 +111,7 @@ def test_iip3_figures(tmp_path):
     done = post("iip3.py", [*IIP3_WINDOW, "--levels", "-30,-20"], IIP3, tmp_path)
 
     assert done.returncode == 0
+    assert done.figures.pop("settle_gate_mv") < 1 and done.figures.pop("settle_b_mv") < 1
     assert done.figures == pytest.approx({"iip3_dbm": -11.5, "slope_fund": 1, "slope_im3": 3}, abs=0.01)
     assert "upper side sets" in done.stderr
 
@@ -111,6 +121,7 @@ def test_iip3_levels_in_either_order(tmp_path):
 
     done = post("iip3.py", [*IIP3_WINDOW, "--levels=-20,-30"], files, tmp_path)
 
+    assert done.figures.pop("settle_gate_mv") < 1 and done.figures.pop("settle_b_mv") < 1
     assert done.figures == pytest.approx({"iip3_dbm": -11.5, "slope_fund": 1, "slope_im3": 3}, abs=0.01)
 
 

@@ -47,8 +47,8 @@ spiceprefix=X
 T {50 uA into the PMOS master} 640 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MNB
 L=2
-W=16
-nf=8
+W=24
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -59,7 +59,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {50 uA through the bleeder replica} 1040 30 0 0 0.25 0.25 {}
+T {75 uA through the bleeder replica, 1.5 mA a side} 1040 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPM
 L=1
 W=80
@@ -78,8 +78,8 @@ T {PMOS master, wide so MPL keeps headroom
 at ss_cold} 240 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPG
 L=1
-W=400
-nf=20
+W=280
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,7 +90,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {250 uA into the vg replica} 640 -370 0 0 0.25 0.25 {}
+T {175 uA into the vg replica, 3.5 mA a side} 640 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MPL
 L=1
 W=80
@@ -108,7 +108,7 @@ spiceprefix=X
 T {50 uA into the vlo replica} 1040 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -100 0 0 {name=RN
 W=1.41
-L=2.5
+L=4.0
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -171,7 +171,7 @@ spiceprefix=X
 T {One 10 um finger of a bleeder, 1/20} 1440 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=RP
 W=1.41
-L=8
+L=5.3
 model=res_high_po
 spiceprefix=X
 mult=1}

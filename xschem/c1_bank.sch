@@ -27,19 +27,19 @@ C {iopin.sym} -200 -210 0 0 {name=p4 lab=trim1}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=trim2}
 C {iopin.sym} -200 -150 0 0 {name=p6 lab=trim3}
 C {iopin.sym} -200 -120 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=R1 W=12.7 L=2 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=R1 W=12 L=2 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=x}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 0 0 0 {name=CF1 model=cap_mim_m3_1 W=28.3 L=28.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 0 0 0 {name=CF1 model=cap_mim_m3_1 W=23.9 L=23.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 80 -30 0 0 {name=l3 lab=x}
 C {lab_pin.sym} 80 30 0 0 {name=l4 lab=b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CA0 model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CA0 model=cap_mim_m3_1 W=5.65 L=5.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l10 lab=x}
 C {lab_pin.sym} 200 30 0 0 {name=l11 lab=sa0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CB0 model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CB0 model=cap_mim_m3_1 W=5.65 L=5.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l12 lab=b}
 C {lab_pin.sym} 200 230 0 0 {name=l13 lab=sb0}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M0 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M0 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l14 lab=sa0}
 C {lab_pin.sym} 280 100 0 0 {name=l15 lab=trim0}
 C {lab_pin.sym} 320 130 0 0 {name=l16 lab=sb0}
@@ -52,13 +52,13 @@ C {sky130_fd_pr/res_high_po.sym} 350 300 0 0 {name=RB0 W=0.35 L=10 model=res_hig
 C {lab_pin.sym} 350 270 0 0 {name=l21 lab=sb0}
 C {lab_pin.sym} 350 330 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 330 300 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CA1 model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CA1 model=cap_mim_m3_1 W=8.1 L=8.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l30 lab=x}
 C {lab_pin.sym} 400 30 0 0 {name=l31 lab=sa1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CB1 model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CB1 model=cap_mim_m3_1 W=8.1 L=8.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l32 lab=b}
 C {lab_pin.sym} 400 230 0 0 {name=l33 lab=sb1}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M1 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M1 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 70 0 0 {name=l34 lab=sa1}
 C {lab_pin.sym} 480 100 0 0 {name=l35 lab=trim1}
 C {lab_pin.sym} 520 130 0 0 {name=l36 lab=sb1}
@@ -71,13 +71,13 @@ C {sky130_fd_pr/res_high_po.sym} 550 300 0 0 {name=RB1 W=0.35 L=10 model=res_hig
 C {lab_pin.sym} 550 270 0 0 {name=l41 lab=sb1}
 C {lab_pin.sym} 550 330 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 530 300 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CA2 model=cap_mim_m3_1 W=13.7 L=13.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CA2 model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l50 lab=x}
 C {lab_pin.sym} 600 30 0 0 {name=l51 lab=sa2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CB2 model=cap_mim_m3_1 W=13.7 L=13.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CB2 model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 170 0 0 {name=l52 lab=b}
 C {lab_pin.sym} 600 230 0 0 {name=l53 lab=sb2}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M2 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M2 L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 70 0 0 {name=l54 lab=sa2}
 C {lab_pin.sym} 680 100 0 0 {name=l55 lab=trim2}
 C {lab_pin.sym} 720 130 0 0 {name=l56 lab=sb2}
@@ -90,13 +90,13 @@ C {sky130_fd_pr/res_high_po.sym} 750 300 0 0 {name=RB2 W=0.35 L=10 model=res_hig
 C {lab_pin.sym} 750 270 0 0 {name=l61 lab=sb2}
 C {lab_pin.sym} 750 330 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 730 300 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CA3 model=cap_mim_m3_1 W=19.4 L=19.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CA3 model=cap_mim_m3_1 W=16.3 L=16.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l70 lab=x}
 C {lab_pin.sym} 800 30 0 0 {name=l71 lab=sa3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CB3 model=cap_mim_m3_1 W=19.4 L=19.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CB3 model=cap_mim_m3_1 W=16.3 L=16.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l72 lab=b}
 C {lab_pin.sym} 800 230 0 0 {name=l73 lab=sb3}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M3 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M3 L=0.15 W=24 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 70 0 0 {name=l74 lab=sa3}
 C {lab_pin.sym} 880 100 0 0 {name=l75 lab=trim3}
 C {lab_pin.sym} 920 130 0 0 {name=l76 lab=sb3}

@@ -8,8 +8,8 @@ T {C2, one a side at the notch midpoint} 0 -120 0 0 0.35 0.35 {}
 T {3.41 pF with about 0.1 pF of wiring and coil pads at M,
 so C1 = 1.15 C2 puts the balanced null on 1.475 GHz at tt} 0 -90 0 0 0.25 0.25 {}
 T {two 29 um squares a side, top plate on M} 0 120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C2P1 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2N1 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C2P1 model=cap_mim_m3_1 W=23.3 L=23.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2N1 model=cap_mim_m3_1 W=23.3 L=23.3 MF=1 spiceprefix=X}
 C {iopin.sym} -150 -200 0 0 {name=p1 lab=m_p}
 C {iopin.sym} -150 -170 0 0 {name=p2 lab=m_n}
 C {iopin.sym} -150 -140 0 0 {name=p3 lab=vss}

@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {Gate time constant Rb (Cdc + Cex + Cgs) near 1.8 ns} -520 260 0 0 0.3 0.3 {}
-T {Match coils outside the core: Lg 12 nH, Ls 0.7 nH} -520 300 0 0 0.3 0.3 {}
+T {Match coils outside the core: Lg 14 nH, Ls 0.39 nH} -520 300 0 0 0.3 0.3 {}
 N -370 0 -340 0 {lab=gate_p}
 N -340 0 -300 0 {lab=gate_p}
 N -300 0 -260 0 {lab=gate_p}
@@ -47,8 +47,8 @@ C {devices/ipin.sym} -40 -240 0 0 {name=pvg lab=vg}
 C {devices/iopin.sym} -40 200 0 1 {name=pvss lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MP
 L=0.15
-W=60
-nf=12
+W=100
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -66,15 +66,15 @@ L=2.0
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -260 60 0 0 {name=CexP model=cap_mim_m3_1 W=16.4 L=16.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -260 60 0 0 {name=CexP model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -340 0 3 0 {name=lgp sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} -300 -150 1 0 {name=lvgp sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} -140 0 0 1 {name=lbmp sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -340 -90 0 0 {name=lbrp sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 1 {name=MN
 L=0.15
-W=60
-nf=12
+W=100
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -92,7 +92,7 @@ L=2.0
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 60 0 0 {name=CexN model=cap_mim_m3_1 W=16.4 L=16.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 60 0 0 {name=CexN model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 0 3 1 {name=lgn sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 300 -150 1 0 {name=lvgn sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 140 0 0 0 {name=lbmn sig_type=std_logic lab=vss}

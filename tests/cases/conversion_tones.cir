@@ -1,6 +1,6 @@
 * Conversion post probe: synthetic RF and IF tones of known gain
 * The RF run converts 2.025 GHz at 14 dB and the image run 1.475 GHz at -11 dB,
-* so the post must print gain_db 14, image_gain_db -11 and ir_db 25.
+* so the post must print gain_db 14, image_gain_db -11, ir_db 25 and bank_switch_v 0.03.
 .param frf=2.025g gif=14
 .param arf=10m aif={arf*10**(gif/20)}
 
@@ -18,6 +18,25 @@ vifn if_n ffn sin(1.4 {-aif} 275meg 0 0 70)
 vffn ffn hfn sin(0 25m 1.75g 0 0 -20)
 vhfn hfn 0 sin(0 -2m {frf} 0 0 45)
 
+* Quad gates and inputs, settled, so the settling figures read near zero; a gate
+* that drifts by 20 mV across the window is run apart as the unsettled case
+.param drift=0
+vgp xdut.xcore.gate_p gdp sin(1.3 0.5 1.75g)
+vgdp gdp 0 pwl(0 0 52n {drift})
+vgn xdut.xcore.gate_n 0 sin(1.3 -0.5 1.75g)
+vbp xdut.b_p 0 sin(0.8 20m 2.025g)
+vbn xdut.b_n 0 sin(0.8 -20m 2.025g)
+
+* Bank switch terminals near vss, the highest at 30 mV
+vsa0 xdut.xcore.xbankp.sa0 0 dc 5m
+vsa1 xdut.xcore.xbankp.sa1 0 dc 10m
+vsa2 xdut.xcore.xbankp.sa2 0 dc 15m
+vsa3 xdut.xcore.xbankp.sa3 0 dc 30m
+vsb0 xdut.xcore.xbankp.sb0 0 dc 0
+vsb1 xdut.xcore.xbankp.sb1 0 dc -5m
+vsb2 xdut.xcore.xbankp.sb2 0 dc 20m
+vsb3 xdut.xcore.xbankp.sb3 0 dc 25m
+
 * Edges on a spare RC node, so that the time steps are uneven as in a bench
 vclk clk 0 pulse(0 1 0.3n 50p 50p 3n 7n)
 rclk clk slow 100
@@ -25,13 +44,18 @@ cclk slow 0 1p
 
 .control
 set filetype=binary
-tran 50p 42n
-write conversion_rf.raw v(rf_p) v(rf_n) v(if_p) v(if_n)
+tran 50p 52n
+write conversion_rf.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(xdut.xcore.xbankp.sa0) v(xdut.xcore.xbankp.sa1) v(xdut.xcore.xbankp.sa2) v(xdut.xcore.xbankp.sa3) v(xdut.xcore.xbankp.sb0) v(xdut.xcore.xbankp.sb1) v(xdut.xcore.xbankp.sb2) v(xdut.xcore.xbankp.sb3)
 
 alterparam frf=1.475g
 alterparam gif=-11
 reset
-tran 50p 42n
-write conversion_image.raw v(rf_p) v(rf_n) v(if_p) v(if_n)
+tran 50p 52n
+write conversion_image.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
+
+alterparam drift=20m
+reset
+tran 50p 52n
+write conversion_unsettled.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
 .endc
 .end

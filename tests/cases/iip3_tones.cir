@@ -22,6 +22,12 @@ vm1n n2n n3n sin(0 {-m1/2} 200meg 0 0 100)
 vm2n n3n n4n sin(0 {-m2/2} 350meg 0 0 -130)
 vlon n4n 0 sin(0 -10m 1.75g 0 0 0)
 
+* Quad gates and inputs, settled
+vgp xdut.xcore.gate_p 0 sin(1.3 0.5 1.75g)
+vgn xdut.xcore.gate_n 0 sin(1.3 -0.5 1.75g)
+vbp xdut.b_p 0 sin(0.8 20m 2g)
+vbn xdut.b_n 0 sin(0.8 -20m 2g)
+
 * Edges on a spare RC node, so that the time steps are uneven as in a bench
 vclk clk 0 pulse(0 1 0.3n 50p 50p 3n 7n)
 rclk clk slow 100
@@ -29,12 +35,12 @@ cclk slow 0 1p
 
 .control
 set filetype=binary
-tran 50p 22n
-write iip3_level1.raw v(if_p) v(if_n)
+tran 50p 32n
+write iip3_level1.raw v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
 
 alterparam p=-20
 reset
-tran 50p 22n
-write iip3_level2.raw v(if_p) v(if_n)
+tran 50p 32n
+write iip3_level2.raw v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
 .endc
 .end

@@ -5,7 +5,7 @@ The raw files here are written by the small ngspice decks beside them. Each deck
 | Deck | Raw files | Used by |
 |---|---|---|
 | raw_probe.cir | raw_probe_binary.raw, raw_probe_ascii.raw | the raw reader (a transient and an AC plot in one file) |
-| conversion_tones.cir | conversion_rf.raw, conversion_image.raw | tones and the conversion post (gain 14 dB, image gain -11 dB) |
+| conversion_tones.cir | conversion_rf.raw, conversion_image.raw, conversion_unsettled.raw | tones and the conversion post (gain 14 dB, image gain -11 dB, bank level 30 mV; conversion_unsettled.raw has a gate that drifts 20 mV over the run) |
 | iip3_tones.cir | iip3_level1.raw, iip3_level2.raw | the iip3 post (levels -30 and -20 dBm, IIP3 -11.5 dBm) |
 | sparam_rc.cir | sparam_rc.raw, sparam_narrow.raw | the sparam post (series RC, and a sweep that stops short) |
 | sparam_divider.cir | sparam_divider.raw | the sparam post at an EMF of 0.5 V |
