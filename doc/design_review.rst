@@ -23,7 +23,8 @@ First review
        lossy notch deepens there, so the trimmed notch lands 20 to 55 MHz low.
      - serious
      - R1 in series with the C1 branch, sized with the bank switches' own
-       resistance, cancels the coil loss and restores a true null.
+       resistance, cancels the coil loss and restores a true null. R1 ended
+       at 8 ohm (0.6 R_coil) to keep the low-capacitance twin balanced.
      - notch row at every corner with the committed codes (CI). The notch
        network with and without R1 is recorded in the failure notes.
    * - 2
@@ -47,14 +48,14 @@ First review
      - serious
      - The notch is read at the quad input with the LO stopped. The LO
        coupling sits in the bias block, so the quad's gates are DC ports.
-     - notch bench prints B with the LO stopped (CI). The model's noise run on
-       the quad leaf is not built yet.
+     - notch_headroom row: B with the LO stopped at every corner (CI). The
+       model's noise run on the quad leaf is not built yet.
    * - 5
      - The quad current is the difference of two mirrors at unlike drain
        voltages and collapses.
      - serious
      - Replica legs at the working node voltages set the quad current.
-     - conversion bench prints the quad current at every corner (CI). The
+     - quad_current row: 1.7 to 2.3 mA a side at every corner (CI). The
        crossings run is not built yet.
    * - 6
      - The model leaves out the input network and the node admittances.
@@ -73,7 +74,8 @@ First review
      - moderate
      - Each LO source starts at its mean, and every transient bench fails unless
        the gate means and B have settled to 10 mV when its window opens.
-     - conversion and iip3 print the settling figures (CI).
+     - settling and settling_b rows on the conversion bench, and the iip3
+       post fails past 10 mV (CI).
    * - 9
      - The largest load drop is at ss_hot, not ss_cold.
      - moderate

@@ -175,7 +175,7 @@ L=5.3
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {2.1 kohm lifts the replica drain toward
+T {1.5 kohm lifts the replica drain toward
 B} 1440 -170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -300 0 0 {name=CCP1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 T {LO coupling, 2.1 pF with CCP2, about 35

@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {C1 bank, one a side between A and B} 0 -260 0 0 0.35 0.35 {}
-T {R1 with the switch resistance cancels the coil loss,
-so the notch is a true null (about 0.8 R_coil in all)} -60 -200 0 0 0.25 0.25 {}
-T {fixed part sets code 0 below the
+T {R1, 8 ohm (0.6 R_coil of a 14 nH coil). With the switch resistance it
+cancels the coil loss near the typical code, so the notch is a true null} -60 -200 0 0 0.25 0.25 {}
+T {fixed part, 1.16 pF, sets code 0 below the
 low-capacitance corner's need} 80 -130 0 0 0.25 0.25 {}
 T {Each unit is two MIMs in series with the switch between them.
 Both switch terminals sit at vss through res_high_po, so a closed
 switch gets the whole supply as gate drive at every corner.} 200 -200 0 0 0.25 0.25 {}
-T {LSB 0.104 pF, switch 8 um} 200 380 0 0 0.25 0.25 {}
-T {0.21 pF, 16 um} 400 380 0 0 0.25 0.25 {}
-T {0.42 pF, 32 um} 600 380 0 0 0.25 0.25 {}
-T {MSB 0.83 pF, 64 um} 800 380 0 0 0.25 0.25 {}
+T {LSB 34 fF, switch 3 um} 200 380 0 0 0.25 0.25 {}
+T {68 fF, 6 um} 400 380 0 0 0.25 0.25 {}
+T {137 fF, 12 um} 600 380 0 0 0.25 0.25 {}
+T {MSB 272 fF, 24 um} 800 380 0 0 0.25 0.25 {}
 T {switch width follows the unit, so each unit
 adds the same share of resistance to the branch} 200 430 0 0 0.25 0.25 {}
 T {about 10 kohm: holds the node at vss

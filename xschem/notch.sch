@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {C2, one a side at the notch midpoint} 0 -120 0 0 0.35 0.35 {}
-T {3.41 pF with about 0.1 pF of wiring and coil pads at M,
-so C1 = 1.15 C2 puts the balanced null on 1.475 GHz at tt} 0 -90 0 0 0.25 0.25 {}
-T {two 29 um squares a side, top plate on M} 0 120 0 0 0.25 0.25 {}
+T {1.10 pF with about 50 fF of wiring at M, for 14 nH coils,
+so C1 near 1.15 C2 puts the balanced null on 1.475 GHz at tt} 0 -90 0 0 0.25 0.25 {}
+T {one 23.3 um square a side, top plate on M} 0 120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C2P1 model=cap_mim_m3_1 W=23.3 L=23.3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2N1 model=cap_mim_m3_1 W=23.3 L=23.3 MF=1 spiceprefix=X}
 C {iopin.sym} -150 -200 0 0 {name=p1 lab=m_p}

@@ -89,7 +89,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {Bleeder, 1 mA, L 0.5 so the current
+T {Bleeder, 1.5 mA, L 0.5 so the current
 holds as B moves} 240 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MB2
 L=0.5
