@@ -26,8 +26,11 @@ build/xschem/%.spice: xschem/%.sch
 
 # whole mixer at 1.8 V, 27 C, tt
 typ: netlist
+	@mkdir -p build
 	signoff sim $(CONFIG) conversion --corner tt > build/typ.log
-	@grep -E '^ *(gain_db|ir_db|power_mw|quad_ma) *=' build/typ.log || { cat build/typ.log; exit 1; }
+	@grep '^conversion tt:' build/typ.log | grep -oE '\b(gain_db|ir_db|power_mw)=[-+0-9.e]+' | sed 's/=/ = /' > build/typ.txt
+	@test $$(wc -l < build/typ.txt) -eq 3 || { cat build/typ.log; echo "make typ: the conversion bench gave no gain, image rejection or power"; exit 1; }
+	@cat build/typ.txt
 
 # production trim of one trim twin at 27 C
 trim:
