@@ -107,8 +107,11 @@ Second review
      - Each unit is two MIMs in series with the switch between them, and both
        switch terminals are held at vss through res_high_po, so a closed switch
        sees the whole supply.
-     - bank_switch_level row: the closed MSB switch's terminals stay near vss
-       with the LO running, at every corner (CI).
+     - bank_switch_level row: every bank switch terminal stays near vss with
+       the LO running, at every corner (CI). A scratch DC run of the 24 um MSB
+       switch at ss, 1.62 V gate drive, gave 37 ohm at -40 C and 55 ohm at
+       105 C with its terminals at vss, against 561 and 316 ohm with them at
+       0.7 V, so the case held for the plan's bank.
    * - 2
      - A capacitance-only extraction leaves out the wire resistance in series
        with C2 and the bank, which raises the R1 that the null needs by about
