@@ -11,6 +11,7 @@ vrfp rfsrc_p 0 dc 0 sin(0 {arf} {frf})
 vrfn rfsrc_n 0 dc 0 sin(0 {-arf} {frf})
 
 .options reltol=1e-4 method=gear
+
 * quad switch currents and the bank switch terminals, p side
 .save @m.xdut.xcore.xquad.xms1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xms2.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xcore.xquad.xms3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xms4.msky130_fd_pr__nfet_01v8[id]
