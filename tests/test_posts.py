@@ -11,7 +11,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+# raw files written by conftest.py from the decks in tests/cases
+CASES = ROOT / "build" / "cases"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 

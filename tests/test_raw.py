@@ -7,7 +7,8 @@ import pytest
 
 from chipnotchmixer.raw import MissingVectorError, RawFileError, load, read, spice_number
 
-CASES = Path(__file__).parent / "cases"
+# raw files written by conftest.py from the decks in tests/cases
+CASES = Path(__file__).resolve().parents[1] / "build" / "cases"
 RESISTANCE = 1e3
 CAPACITANCE = 1e-12
 

@@ -8,7 +8,8 @@ import pytest
 from chipnotchmixer.raw import load
 from chipnotchmixer.tones import ToneError, Window, cycles, phasor, power_dbm
 
-CASES = Path(__file__).parent / "cases"
+# raw files written by conftest.py from the decks in tests/cases
+CASES = Path(__file__).resolve().parents[1] / "build" / "cases"
 
 
 def uneven_time(stop, shortest=2e-12, longest=30e-12, seed=7):

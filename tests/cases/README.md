@@ -1,6 +1,6 @@
 # Measurement test cases
 
-The raw files here are written by the small ngspice decks beside them. Each deck holds only ideal sources, resistors and capacitors, so every figure that a test expects is known in closed form. A deck with a figure to meet states it in its opening comment. The tests read the committed raw files and never run ngspice.
+The raw files that the tests read are written by the small ngspice decks in this folder. tests/conftest.py runs every deck into build/cases when pytest starts, so no raw file is committed. Each deck holds only ideal sources, resistors and capacitors, so every figure that a test expects is known in closed form. A deck with a figure to meet states it in its opening comment. 
 
 | Deck | Raw files | Used by |
 |---|---|---|
@@ -10,13 +10,5 @@ The raw files here are written by the small ngspice decks beside them. Each deck
 | sparam_rc.cir | sparam_rc.raw, sparam_narrow.raw | the sparam post (series RC, and a sweep that stops short) |
 | sparam_divider.cir | sparam_divider.raw | the sparam post at an EMF of 0.5 V |
 
-raw_probe_truncated.raw is a garbled copy: the first 1000 bytes of raw_probe_binary.raw, which ends inside the first data block. Other garbled files are made by the tests themselves.
+raw_probe_truncated.raw is a garbled copy that conftest.py cuts from the first 1000 bytes of raw_probe_binary.raw, so it ends inside the first data block. Other garbled files are made by the tests themselves.
 
-To remake the files, run the decks in this folder:
-
-```
-for deck in *.cir; do ngspice -b $deck; done
-head -c 1000 raw_probe_binary.raw > raw_probe_truncated.raw
-```
-
-Note that ngspice writes the date into every header, so a remade file differs from the committed one in that line.
