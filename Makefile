@@ -11,7 +11,7 @@ TWIN_tt := tt
 TWIN_ss := ss_cold
 TWIN_ff := ff_cold
 
-.PHONY: all netlist symbols typ trim test pytest signoff clean
+.PHONY: all netlist typ trim test pytest signoff clean
 
 all: netlist
 
@@ -23,19 +23,9 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(CURDIR)/build/xschem -N $*.spice $< >/dev/null
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
-
-# write the plain box symbols of the cells that have no drawn one
-GENERATED_SYMBOLS := notch c1_bank quad bias
-symbols:
-	@mkdir -p $(HOME)/.xschem
-	@mkdir -p build/symbols
-	@for cell in $(GENERATED_SYMBOLS); do \
-	    cp xschem/$$cell.sch build/symbols/; rm -f build/symbols/$$cell.sym; \
-	    xschem -q -x -n --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
-	        --command 'xschem make_symbol; xschem exit closewindow force' build/symbols/$$cell.sch >/dev/null || exit 1; \
-	    test -s build/symbols/$$cell.sym || { echo "xschem wrote no symbol for $$cell"; exit 1; }; \
-	    cp build/symbols/$$cell.sym xschem/; \
-	done
+	@# A symbol sets the port order of the netlist, so it must list the pins as the schematic does.
+	@test "$$(sed -n 's/^\*\*\.subckt $* //p' $@)" = "$$(sed -n 's/^\*\.[io]*pin //p' $@ | tr '\n' ' ' | sed 's/ $$//')" \
+	    || { echo "the symbol of $* orders its pins unlike its schematic"; rm -f $@; exit 1; }
 
 # whole mixer at 1.8 V, 27 C, tt
 typ: netlist

@@ -100,7 +100,8 @@ def record(twin, log):
     lines = ["* Trim codes of the three trim twins", "* Written by make trim (benches/trim.py); edit by running it again."]
     lines += [f".param code_{name} = {codes[name]}" for name in TWINS]
     CODES_FILE.write_text("\n".join(lines) + "\n")
-    (ROOT / "trim" / f"{twin}.log").write_text(text)
+    header = f"Run log of make trim CORNER={twin}, written by benches/trim.py from the signoff trim bench\n"
+    (ROOT / "trim" / f"{twin}.log").write_text(header + text)
     print(f"{twin} code={bits} residual={residual} dB")
 
 

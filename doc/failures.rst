@@ -89,3 +89,14 @@ This was a scratch block run outside the project's benches.
 
 Without R1 the trimmed null lands 16 to 29 MHz low, as the first design review
 predicted, so R1 stays in every bank.
+
+Generated symbols that reordered the ports
+------------------------------------------
+
+Plain box symbols written by xschem's make_symbol for notch, c1_bank, quad and
+bias listed their pins in another order than the schematics. xschem takes the
+port order of a netlist from the symbol, so the core was wired to the wrong
+ports, and the trim search found no IF tone.
+
+Fix: the generated symbols were removed, and the netlist step now fails when a
+netlist's port order differs from the order of the schematic's pins.

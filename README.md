@@ -64,8 +64,6 @@ The mismatch row (8 fixed-seed samples at tt) uses the committed tt code for eve
 | core | spice/core.spice | the five cells and the estimated wire loads (spice/wireload.spice) |
 | macro | spice/chipnotchmixer.spice | the core and eight coils (spice/coil.spice, Q = 10 at 1.5 GHz): Lg 14 nH, Ls 0.39 nH, L1 = L2 = 14 nH a side |
 
-Each cell has its symbol beside its schematic. The transconductor's is drawn; the other four are plain boxes written by `make symbols` (xschem's make_symbol) from their schematics.
-
 ## Tools
 
 You need the machine's EDA tools: ngspice, xschem, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the project's sign-off command. Python 3 needs numpy, scipy, scikit-rf, matplotlib and pytest. `.ci/run` checks the tools and installs the Python packages.
