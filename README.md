@@ -15,7 +15,7 @@ chipnotchmixer is a hard macro for the 2 GHz heterodyne receiver of a radio chip
 
 ## Results
 
-Every figure below comes from the schematic (the five xschem cells with estimated wire loads, no layout), from `signoff sim signoff/chipnotchmixer.toml BENCH --corner CORNER` runs of the committed design with the committed trim codes. The worst corner is given with its name. The core is not drawn yet, so no figure is from an extracted layout.
+Every figure below comes from the schematic (the five xschem cells with estimated wire loads, no layout), from `signoff run signoff/chipnotchmixer.toml` as `make test` runs it on the committed design with the committed trim codes. `signoff sim signoff/chipnotchmixer.toml BENCH --corner CORNER` gives the same figures one bench and one corner at a time. The worst corner is given with its name. The core is not drawn yet, so no figure is from an extracted layout.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
