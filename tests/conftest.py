@@ -13,7 +13,9 @@ def pytest_configure(config):
     """Run every deck of tests/cases into build/cases, so the raw files are made here and never committed."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH, so the test raw files cannot be made")
-    BUILT.mkdir(parents=True, exist_ok=True)
+    # Start empty, so a deck that stops writing a file never leaves a stale one behind
+    shutil.rmtree(BUILT, ignore_errors=True)
+    BUILT.mkdir(parents=True)
     for deck in sorted(DECKS.glob("*.cir")):
         print(f"tests: running {deck.name}", flush=True)
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=BUILT, capture_output=True, text=True)

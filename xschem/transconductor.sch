@@ -11,7 +11,7 @@ T {100 um, 3.5 mA a side, moderate inversion
 for gm at the hot fast corner} -170 60 0 0 0.25 0.25 {}
 T {DC block, 1.8 pF, small loss at 2 GHz} -520 -60 0 0 0.25 0.25 {}
 T {740 ohm from vg, sets the 2 ns gate time constant} -520 -150 0 0 0.25 0.25 {}
-T {Cex 0.38 pF, Q_in near 1.5 with Cgs} -380 130 0 0 0.25 0.25 {}
+T {Cex 0.38 pF, sets Q_in with the Cgs of the 100 um device} -380 130 0 0 0.25 0.25 {}
 N -370 0 -340 0 {lab=gate_p}
 N -340 0 -300 0 {lab=gate_p}
 N -300 0 -260 0 {lab=gate_p}
