@@ -12,32 +12,30 @@ vrfn rfsrc_n 0 dc 0 sin(0 {-arf} {frf})
 
 .options reltol=1e-4 method=gear
 
-* quad switch currents and the bank switch terminals, p side
-.save @m.xdut.xcore.xquad.xms1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xms2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xquad.xms3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xms4.msky130_fd_pr__nfet_01v8[id]
+* bank switch terminals, p side
 .save v(xdut.xcore.xbankp.sa0) v(xdut.xcore.xbankp.sa1) v(xdut.xcore.xbankp.sa2) v(xdut.xcore.xbankp.sa3)
 .save v(xdut.xcore.xbankp.sb0) v(xdut.xcore.xbankp.sb1) v(xdut.xcore.xbankp.sb2) v(xdut.xcore.xbankp.sb3)
-.save v(vdd) v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) i(vdd)
+.save v(vdd) v(vdd_if) v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n) i(vdd) i(vddif)
 
 .control
 * run the RF tone, then the image tone at the same level
 tran 4p 52n 0 4p
-let supply = -v(vdd)*i(vdd)
+let supply = -v(vdd)*i(vdd) - v(vdd_if)*i(vddif)
 meas tran psupply avg supply from=12n to=52n
 meas tran bp avg v(xdut.b_p) from=12n to=52n
 let power_mw = psupply*1000
 echo "power_mw = $&power_mw"
 
-* quad current a side, from the four switches
-let quad = @m.xdut.xcore.xquad.xms1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xquad.xms2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xquad.xms3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xquad.xms4.msky130_fd_pr__nfet_01v8[id]
+* quad current a side, half of what the loads draw from vdd_if
+let quad = -i(vddif)
 meas tran iquad avg quad from=12n to=52n
 let quad_ma = iquad*1000/2
 echo "quad_ma = $&quad_ma"
 echo "b_running_v = $&bp"
-write rf.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(xdut.xcore.xbankp.sa0) v(xdut.xcore.xbankp.sa1) v(xdut.xcore.xbankp.sa2) v(xdut.xcore.xbankp.sa3) v(xdut.xcore.xbankp.sb0) v(xdut.xcore.xbankp.sb1) v(xdut.xcore.xbankp.sb2) v(xdut.xcore.xbankp.sb3)
+write rf.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n) v(xdut.xcore.xbankp.sa0) v(xdut.xcore.xbankp.sa1) v(xdut.xcore.xbankp.sa2) v(xdut.xcore.xbankp.sa3) v(xdut.xcore.xbankp.sb0) v(xdut.xcore.xbankp.sb1) v(xdut.xcore.xbankp.sb2) v(xdut.xcore.xbankp.sb3)
 alterparam frf = 1.475e9
 reset
 tran 4p 52n 0 4p
-write image.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
+write image.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n)
 .endc
 .end

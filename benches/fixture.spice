@@ -12,6 +12,7 @@ vtrim3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 
 * supplies and reference
 vdd vdd 0 {vdd}
+vddif vdd_if 0 {vdd}
 vbuf vddbuf 0 {vdd}
 iref vdd iref 100u
 
@@ -22,7 +23,7 @@ rslop losrc_p lo_p 50
 rslon losrc_n lo_n 50
 
 * macro
-xdut rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 iref vdd 0 chipnotchmixer
+xdut rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 iref vdd vdd_if 0 chipnotchmixer
 
 * IF buffer, one source follower a side on its own supply
 xbufp vddbuf if_p ifb_p 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029

@@ -12,15 +12,15 @@ vrfp2 rfsrc_p tone_p dc 0 sin(0 {atone} 2.050e9)
 vrfn2 rfsrc_n tone_n dc 0 sin(0 {-atone} 2.050e9)
 
 .options reltol=1e-4 method=gear
-.save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
+.save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n)
 
 .control
 * run the lower level, then the higher
 tran 4p 32n 0 4p
-write iip3_1.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
+write iip3_1.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n)
 alterparam ptone = -27
 reset
 tran 4p 32n 0 4p
-write iip3_2.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
+write iip3_2.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n)
 .endc
 .end

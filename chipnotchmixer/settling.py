@@ -38,7 +38,7 @@ def drift(time, values, start, length, span):
 
 
 # Nodes whose settling every transient bench checks, and the limit
-GATES = ("v(xdut.xcore.gate_p)", "v(xdut.xcore.gate_n)")
+GATES = ("v(xdut.gate_p)", "v(xdut.gate_n)")
 QUAD_INPUTS = ("v(xdut.b_p)", "v(xdut.b_n)")
 LIMIT = 10e-3
 SPAN = 8e-9

@@ -2,9 +2,9 @@
 .include coil.spice
 .include core.spice
 
-.subckt chipnotchmixer rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 iref vdd vss
+.subckt chipnotchmixer rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 iref vdd vdd_if vss
 xcore g_p g_n s_p s_n a_p a_n m_p m_n b_p b_n if_p if_n lo_p lo_n
-+ trim0 trim1 trim2 trim3 iref vdd vss chipnotchmixer_core
++ gate_p gate_n trim0 trim1 trim2 trim3 iref vdd vdd_if vss chipnotchmixer_core
 
 * input match
 xlgp rf_p g_p coil l=14n

@@ -13,6 +13,7 @@ C {iopin.sym} 220 370 0 0 {name=p5 lab=if_p}
 C {iopin.sym} 620 370 0 0 {name=p6 lab=if_n}
 C {iopin.sym} 180 100 0 0 {name=p7 lab=vbleed}
 C {iopin.sym} 220 70 0 0 {name=p8 lab=vdd}
+C {iopin.sym} 1020 70 0 0 {name=p10 lab=vdd_if}
 C {iopin.sym} 220 400 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MS1
 L=0.15
@@ -140,10 +141,10 @@ C {lab_pin.sym} 620 70 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} 580 100 0 0 {name=l13 lab=vbleed}
 C {lab_pin.sym} 620 130 0 1 {name=l14 lab=b_n}
 C {lab_pin.sym} 620 100 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 1000 70 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} 1000 70 0 1 {name=l16 lab=vdd_if}
 C {lab_pin.sym} 1000 130 0 1 {name=l17 lab=if_p}
 C {lab_pin.sym} 980 100 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 1400 70 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 1400 70 0 1 {name=l19 lab=vdd_if}
 C {lab_pin.sym} 1400 130 0 1 {name=l20 lab=if_n}
 C {lab_pin.sym} 1380 100 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 1000 -230 0 1 {name=l22 lab=if_p}

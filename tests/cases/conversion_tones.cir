@@ -21,9 +21,9 @@ vhfn hfn 0 sin(0 -2m {frf} 0 0 45)
 * Quad gates and inputs, settled, so the settling figures read near zero; a gate
 * that drifts by 20 mV across the window is run apart as the unsettled case
 .param drift=0
-vgp xdut.xcore.gate_p gdp sin(1.3 0.5 1.75g)
+vgp xdut.gate_p gdp sin(1.3 0.5 1.75g)
 vgdp gdp 0 pwl(0 0 52n {drift})
-vgn xdut.xcore.gate_n 0 sin(1.3 -0.5 1.75g)
+vgn xdut.gate_n 0 sin(1.3 -0.5 1.75g)
 vbp xdut.b_p 0 sin(0.8 20m 2.025g)
 vbn xdut.b_n 0 sin(0.8 -20m 2.025g)
 
@@ -45,17 +45,17 @@ cclk slow 0 1p
 .control
 set filetype=binary
 tran 50p 52n
-write conversion_rf.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(xdut.xcore.xbankp.sa0) v(xdut.xcore.xbankp.sa1) v(xdut.xcore.xbankp.sa2) v(xdut.xcore.xbankp.sa3) v(xdut.xcore.xbankp.sb0) v(xdut.xcore.xbankp.sb1) v(xdut.xcore.xbankp.sb2) v(xdut.xcore.xbankp.sb3)
+write conversion_rf.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n) v(xdut.xcore.xbankp.sa0) v(xdut.xcore.xbankp.sa1) v(xdut.xcore.xbankp.sa2) v(xdut.xcore.xbankp.sa3) v(xdut.xcore.xbankp.sb0) v(xdut.xcore.xbankp.sb1) v(xdut.xcore.xbankp.sb2) v(xdut.xcore.xbankp.sb3)
 
 alterparam frf=1.475g
 alterparam gif=-11
 reset
 tran 50p 52n
-write conversion_image.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
+write conversion_image.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n)
 
 alterparam drift=20m
 reset
 tran 50p 52n
-write conversion_unsettled.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
+write conversion_unsettled.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n)
 .endc
 .end

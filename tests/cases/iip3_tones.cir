@@ -23,8 +23,8 @@ vm2n n3n n4n sin(0 {-m2/2} 350meg 0 0 -130)
 vlon n4n 0 sin(0 -10m 1.75g 0 0 0)
 
 * Quad gates and inputs, settled
-vgp xdut.xcore.gate_p 0 sin(1.3 0.5 1.75g)
-vgn xdut.xcore.gate_n 0 sin(1.3 -0.5 1.75g)
+vgp xdut.gate_p 0 sin(1.3 0.5 1.75g)
+vgn xdut.gate_n 0 sin(1.3 -0.5 1.75g)
 vbp xdut.b_p 0 sin(0.8 20m 2g)
 vbn xdut.b_n 0 sin(0.8 -20m 2g)
 
@@ -36,11 +36,11 @@ cclk slow 0 1p
 .control
 set filetype=binary
 tran 50p 32n
-write iip3_level1.raw v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
+write iip3_level1.raw v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n)
 
 alterparam p=-20
 reset
 tran 50p 32n
-write iip3_level2.raw v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
+write iip3_level2.raw v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n)
 .endc
 .end
