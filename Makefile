@@ -11,7 +11,7 @@ TWIN_tt := tt
 TWIN_ss := ss_cold
 TWIN_ff := ff_cold
 
-.PHONY: all netlist typ trim test pytest signoff clean
+.PHONY: all netlist typ trim sweeps test pytest signoff clean
 
 all: netlist
 
@@ -42,6 +42,17 @@ trim:
 	signoff sim $(CONFIG) trim --corner $(TWIN_$(CORNER)) --at temp=27 > build/trim_$(CORNER).log
 	@$(PYTHON) benches/trim.py --record $(CORNER) \
 	    build/signoff/chipnotchmixer.sim.trim/spec/trim/$(TWIN_$(CORNER))_temp_27.0/command.log
+
+# notch bench AC at all 16 codes, every corner, with and without the MIM parasitics
+SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+sweeps: netlist
+	@mkdir -p build/sweeps
+	@for bench in sweeps sweeps_mim; do for corner in $(SWEEP_CORNERS); do \
+	    echo "sweeps: $$bench at $$corner"; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --schematic > build/sweeps/$$bench.$$corner.out || exit 1; \
+	    cp build/signoff/chipnotchmixer.sim.$$bench/spec/$$bench/$$corner/command.log build/sweeps/$$bench.$$corner.log || exit 1; \
+	done; done
+	$(PYTHON) benches/sweeps.py --collect build/sweeps/*.log
 
 # unit tests, then every configuration
 test: pytest signoff

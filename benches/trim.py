@@ -83,6 +83,8 @@ def search():
     for code, value in residual.items():
         print(f"code {code:04b} residual {value:.2f} dB")
     best = min(residual, key=residual.get)
+    if best in (CODES[0], CODES[-1]):
+        raise RuntimeError(f"the least IF lies on the edge code {best:04b}, so the bank ran out of range")
     print(f"code = {best}")
     print(f"residual_db = {residual[best]:.2f}")
     print(f"{process} code={best:04b} residual={residual[best]:.1f} dB")

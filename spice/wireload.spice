@@ -4,9 +4,9 @@
 * transconductor drain to coil pad and bank
 cwap a_p vss 40f
 cwan a_n vss 40f
-* notch midpoint, two coil pads and C2
-cwmp m_p vss 50f
-cwmn m_n vss 50f
+* notch midpoint: C2's top plate and a short strap
+cwmp m_p vss 5f
+cwmn m_n vss 5f
 * quad input, coil pad, bank and bleeder
 cwbp b_p vss 40f
 cwbn b_n vss 40f

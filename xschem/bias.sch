@@ -47,8 +47,8 @@ spiceprefix=X
 T {50 uA into the PMOS master} 640 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MNB
 L=2
-W=24
-nf=12
+W=22
+nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -59,7 +59,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {75 uA through the bleeder replica, 1.5 mA a side} 1040 30 0 0 0.25 0.25 {}
+T {69 uA through the bleeder replica, 1.4 mA a side} 1040 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPM
 L=1
 W=80
@@ -78,8 +78,8 @@ T {PMOS master, wide so MPL keeps headroom
 at ss_cold} 240 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPG
 L=1
-W=280
-nf=14
+W=200
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,7 +90,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {175 uA into the vg replica, 3.5 mA a side} 640 -370 0 0 0.25 0.25 {}
+T {125 uA into the vg replica, 3.5 mA a side} 640 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MPL
 L=1
 W=80
@@ -129,7 +129,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {One 5 um finger of the transconductor
-(1/12). Narrower fingers lose tracking
+(1/28). Narrower fingers lose tracking
 at ff_cold.} 640 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MD
 L=0.15
@@ -148,12 +148,13 @@ spiceprefix=X
 T {One 5 um finger of a switch} 1040 -170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 400 0 0 {name=R0
 W=1.41
-L=42
+L=36
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {10 kohm, B near 0.45 V with the LO
-stopped} 1040 330 0 0 0.25 0.25 {}
+T {8.6 kohm, B near 0.45 V with the LO stopped.
+Lower costs S11 in the AC benches, higher costs
+switch Vds and IIP3 at ss_hot} 1040 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MPR
 L=0.5
 W=10

@@ -4,16 +4,29 @@ K {}
 V {}
 S {}
 E {}
-T {C2, one a side at the notch midpoint} 0 -120 0 0 0.35 0.35 {}
-T {1.10 pF with about 50 fF of wiring at M, for 14 nH coils,
-so C1 near 1.15 C2 puts the balanced null on 1.475 GHz at tt} 0 -90 0 0 0.25 0.25 {}
-T {one 23.3 um square a side, top plate on M} 0 120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C2P1 model=cap_mim_m3_1 W=23.3 L=23.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2N1 model=cap_mim_m3_1 W=23.3 L=23.3 MF=1 spiceprefix=X}
-C {iopin.sym} -150 -200 0 0 {name=p1 lab=m_p}
-C {iopin.sym} -150 -170 0 0 {name=p2 lab=m_n}
-C {iopin.sym} -150 -140 0 0 {name=p3 lab=vss}
+T {C2, one a side at the notch midpoint} 0 -200 0 0 0.35 0.35 {}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=m_p}
+C {iopin.sym} -300 -170 0 0 {name=p2 lab=m_n}
+C {iopin.sym} -300 -140 0 0 {name=p3 lab=vss}
+C {sky130_fd_pr/res_generic_m4.sym} 0 0 0 0 {name=RMP W=8 L=4 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=m_p}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=m_n}
-C {lab_pin.sym} 300 30 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=tp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C2P model=cap_mim_m3_1 W=23.3 L=23.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 70 0 0 {name=l3 lab=tp}
+C {lab_pin.sym} 0 130 0 0 {name=l4 lab=rp}
+C {sky130_fd_pr/res_generic_m3.sym} 0 200 0 0 {name=RRP W=10 L=4 model=res_generic_m3 mult=1}
+C {lab_pin.sym} 0 170 0 0 {name=l5 lab=rp}
+C {lab_pin.sym} 0 230 0 0 {name=l6 lab=vss}
+C {sky130_fd_pr/res_generic_m4.sym} 400 0 0 0 {name=RMN W=8 L=4 model=res_generic_m4 mult=1}
+C {lab_pin.sym} 400 -30 0 0 {name=l7 lab=m_n}
+C {lab_pin.sym} 400 30 0 0 {name=l8 lab=tn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 100 0 0 {name=C2N model=cap_mim_m3_1 W=23.3 L=23.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 70 0 0 {name=l9 lab=tn}
+C {lab_pin.sym} 400 130 0 0 {name=l10 lab=rn}
+C {sky130_fd_pr/res_generic_m3.sym} 400 200 0 0 {name=RRN W=10 L=4 model=res_generic_m3 mult=1}
+C {lab_pin.sym} 400 170 0 0 {name=l11 lab=rn}
+C {lab_pin.sym} 400 230 0 0 {name=l12 lab=vss}
+T {M strap, 8 um of M4 from the coil pin to the top plate} 60 -40 0 0 0.25 0.25 {}
+T {23.3 um, 1.10 pF, sets the zero with the 14 nH coils} 60 60 0 0 0.25 0.25 {}
+T {C2 return, 10 um of M3 to the vss bus. Each 0.1 ohm here
+raises the balance resistance by about 0.25 ohm} 60 170 0 0 0.25 0.25 {}
