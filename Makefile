@@ -11,7 +11,7 @@ TWIN_tt := tt
 TWIN_ss := ss_cold
 TWIN_ff := ff_cold
 
-.PHONY: all netlist typ trim test pytest signoff clean
+.PHONY: all netlist typ trim crossings test pytest signoff clean
 
 all: netlist
 
@@ -42,6 +42,10 @@ trim:
 	signoff sim $(CONFIG) trim --corner $(TWIN_$(CORNER)) --at temp=27 > build/trim_$(CORNER).log
 	@$(PYTHON) benches/trim.py --record $(CORNER) \
 	    build/signoff/chipnotchmixer.sim.trim/spec/trim/$(TWIN_$(CORNER))_temp_27.0/command.log
+
+# trim every crossing, run its notch and conversion benches, write the record
+crossings: netlist
+	$(PYTHON) crossings/crossings.py
 
 # unit tests, then every configuration
 test: pytest signoff

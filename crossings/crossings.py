@@ -1,0 +1,336 @@
+#!/usr/bin/env python3
+# Crossings run and record
+
+import csv
+import io
+import math
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "crossings/chipnotchmixer.toml"
+HERE = ROOT / "crossings"
+LOGS = ROOT / "build" / "crossings"
+BENCHES = ("notch", "conversion")
+GENERATOR = "crossings/crossings.py"
+
+# figures that each run must print
+FIGURES = {
+    "trim": ("code", "residual_db"),
+    "notch": ("b_stopped_v", "fnull_mhz", "offset_mhz"),
+    "conversion": ("power_mw", "quad_ma", "b_running_v", "gain_db", "image_gain_db", "ir_db",
+                   "settle_gate_mv", "settle_b_mv", "bank_switch_v"),
+}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SUMMARY = re.compile(r"^(\w+) (\w+)( temp=\S+)?: (.*)$")
+FIGURE = re.compile(rf"^(\w+)=({NUMBER})$")
+ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (.*) at (\w+)$")
+CLOSING = re.compile(r"^Not a sign-off\. ")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"crossings: {text}", file=sys.stderr, flush=True)
+
+
+def product_rows():
+    """Rows of the macro's configuration, locked limits included, on the figures of the benches run here."""
+    rows = []
+    for path in ("signoff/chipnotchmixer.limits.toml", "signoff/chipnotchmixer.toml"):
+        rows += tomllib.loads((ROOT / path).read_text()).get("spec", [])
+    return [row for row in rows if row["figure"].split(".")[0] in BENCHES]
+
+
+def check_rows(rows):
+    """Refuse rows that differ from the macro's, because their limits are the specification's."""
+    own = {row["name"]: row for row in rows if row["figure"].split(".")[0] in BENCHES}
+    product = {row["name"]: row for row in product_rows()}
+    for name in sorted(own.keys() | product.keys()):
+        if own.get(name) != product.get(name):
+            raise RunError(f"row {name} of {CONFIG} differs from the macro's configuration; copy it again")
+
+
+def load_config():
+    """Crossings (corners that name their own code) and rows of the configuration."""
+    config = tomllib.loads((ROOT / CONFIG).read_text())
+    crossings = [corner for corner in config["corner"] if "code" in corner.get("params", {})]
+    if not crossings:
+        raise RunError(f"{CONFIG} has no corner with its own code, so there is no crossing to run")
+    for corner in crossings:
+        expected = f"{{code_{corner['name']}}}"
+        if corner["params"]["code"] != expected:
+            raise RunError(f"corner {corner['name']} takes code {corner['params']['code']}, not {expected}")
+    check_rows(config["spec"])
+    return config.get("name", "crossings"), crossings, config["spec"]
+
+
+def parse(bench, corner, text, returncode):
+    """Figures and row verdicts of one signoff sim run. Every line must be understood."""
+    figures, verdicts, closed = {}, {}, False
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        summary = SUMMARY.match(line)
+        row = ROW.match(line)
+        if summary and summary.group(1) == bench and summary.group(2) == corner and not figures:
+            for item in summary.group(4).split(", "):
+                found = FIGURE.match(item)
+                if not found:
+                    raise RunError(f"{bench} at {corner}: cannot read '{item}' in: {line}")
+                value = float(found.group(2))
+                if not math.isfinite(value):
+                    raise RunError(f"{bench} at {corner}: {found.group(1)} is {value}")
+                figures[found.group(1)] = value
+        elif row and row.group(4) == corner:
+            if row.group(1) in verdicts:
+                raise RunError(f"{bench} at {corner}: row {row.group(1)} is judged twice")
+            verdicts[row.group(1)] = row.group(2)
+        elif CLOSING.match(line) and not closed:
+            closed = True
+        else:
+            raise RunError(f"{bench} at {corner}: unexpected line: {line}")
+
+    # Check that the run is complete and its exit code agrees
+    if not closed:
+        raise RunError(f"{bench} at {corner}: the run has no closing line, so it did not finish")
+    missing = [name for name in FIGURES[bench] if name not in figures]
+    if missing:
+        raise RunError(f"{bench} at {corner}: no value for {', '.join(missing)}")
+    missed = "missed" in verdicts.values()
+    if returncode not in (0, 1) or returncode != int(missed):
+        raise RunError(f"{bench} at {corner}: signoff sim exited with {returncode} and "
+                       f"{'a missed row' if missed else 'no missed row'}")
+    return figures, verdicts
+
+
+def held(row, corner):
+    """Whether a row is judged at this crossing by a plain run, and why not."""
+    if "samples" in row:
+        return False, "mismatch samples, not run at the crossings"
+    if "corners" in row and corner not in row["corners"]:
+        return False, f"held at {', '.join(row['corners'])} only"
+    return True, ""
+
+
+def limit(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}".strip()
+    if "min" in row:
+        return f"at least {row['min']:g} {unit}".strip()
+    return f"at most {row['max']:g} {unit}".strip()
+
+
+def simulate(bench, corner, *extra):
+    """Run one bench at one crossing and keep its output in build/crossings."""
+    log = LOGS / f"{corner}.{bench}.log"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *extra, "--samples", "0"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(f"$ {' '.join(command)}\n{text}exit {done.returncode}\n")
+    return text, done.returncode
+
+
+def applied_code(name, bench, corner):
+    """The last definition of code in the deck that ran, which is the one ngspice keeps."""
+    deck = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner / "run.sp"
+    if not deck.is_file():
+        raise RunError(f"{bench} at {corner}: no deck at {deck}")
+    found = re.findall(r"(?m)^\.param code\s*=\s*(.*?)\s*$", deck.read_text())
+    if not found:
+        raise RunError(f"{bench} at {corner}: {deck} defines no code")
+    return found[-1]
+
+
+def trim(name, corner):
+    """Trim one crossing at 27 C and keep its log with the crossings."""
+    say(f"{corner}: trim at 27 C")
+    text, returncode = simulate("trim", corner, "--at", "temp=27")
+    if returncode != 0:
+        raise RunError(f"trim at {corner} failed (exit {returncode}):\n{text}")
+    if f"trim {corner} temp=27.0: " not in text:
+        raise RunError(f"trim at {corner} did not run at 27 C:\n{text}")
+    figures, _ = parse("trim", corner, text, returncode)
+    code, residual = figures["code"], figures["residual_db"]
+    if code != int(code) or not 0 <= code <= 15:
+        raise RunError(f"trim at {corner} gave code {code}, not one of 0 to 15")
+
+    # Check the search log against the result
+    search = ROOT / "build" / "signoff" / f"{name}.sim.trim" / "spec" / "trim" / f"{corner}_temp_27.0" / "command.log"
+    if not search.is_file():
+        raise RunError(f"trim at {corner} left no search log at {search}")
+    lines = search.read_text()
+    steps = re.findall(rf"(?m)^code [01]{{4}} residual ({NUMBER}) dB$", lines)
+    if len(steps) != 16 or f"code = {int(code)}\n" not in lines:
+        raise RunError(f"{search} holds {len(steps)} of 16 codes or another result than code {int(code)}")
+    header = f"Run log of the trim of crossing {corner} at 27 C, written by {GENERATOR} from the crossings trim bench\n"
+    (HERE / "trim").mkdir(exist_ok=True)
+    (HERE / "trim" / f"{corner}.log").write_text(header + lines)
+    say(f"{corner}: code {int(code):04b}, residual {residual:.2f} dB")
+    return int(code), residual
+
+
+def write_codes(codes, order):
+    lines = ["* Trim codes of the crossings", f"* Written by make crossings ({GENERATOR}); edit by running it again."]
+    lines += [f".param code_{corner} = {codes[corner]}" for corner in order if corner in codes]
+    (HERE / "codes.spice").write_text("\n".join(lines) + "\n")
+
+
+def read_codes():
+    text = (HERE / "codes.spice").read_text()
+    return {corner: int(code) for corner, code in re.findall(r"(?m)^\.param code_(\w+) = (\d+)$", text)}
+
+
+def run():
+    name, crossings, rows = load_config()
+    order = [corner["name"] for corner in crossings]
+    if not (HERE / "codes.spice").is_file():
+        raise RunError("crossings/codes.spice is missing; the configuration includes it")
+    codes = read_codes()
+    shutil.rmtree(LOGS, ignore_errors=True)
+    LOGS.mkdir(parents=True)
+    say(f"{len(order)} crossings: {', '.join(order)}")
+
+    results = {}
+    for corner in order:
+        # Trim, then keep the code where the fixture finds it
+        code, residual = trim(name, corner)
+        codes[corner] = code
+        write_codes(codes, order)
+        if read_codes().get(corner) != code:
+            raise RunError(f"crossings/codes.spice does not hold code {code} for {corner}")
+        results[corner] = {"trim": ({"code": code, "residual_db": residual}, {})}
+
+        # Run the benches and check which code they took
+        for bench in BENCHES:
+            say(f"{corner}: {bench}")
+            text, returncode = simulate(bench, corner)
+            figures, verdicts = parse(bench, corner, text, returncode)
+            taken = applied_code(name, bench, corner)
+            if taken != f"{{code_{corner}}}":
+                raise RunError(f"{bench} at {corner} took code {taken}, not code_{corner}")
+            results[corner][bench] = (figures, verdicts)
+            shown = [f"{row['name']} {verdicts[row['name']]}" for row in rows if row["name"] in verdicts and held(row, corner)[0]]
+            say(f"{corner}: {bench}: " + ", ".join(shown))
+
+    # Check that every row held at a crossing was judged there
+    judged = {}
+    for corner in order:
+        for row in rows:
+            bench, figure = row["figure"].split(".")
+            if bench not in BENCHES:
+                continue
+            holds = held(row, corner)[0]
+            verdict = results[corner][bench][1].get(row["name"])
+            if holds and verdict is None:
+                raise RunError(f"row {row['name']} has no verdict at {corner}")
+            judged[corner, row["name"]] = verdict if holds else None
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
+    write_record(crossings, rows, results, judged, cpu)
+    say(f"record written in crossings/record.md and crossings/record.csv, {cpu:.0f} s of CPU")
+
+    # Name every miss, which the record keeps and the target does not stop on
+    misses = [f"{name} at {corner}" for (corner, name), verdict in judged.items() if verdict == "missed"]
+    say(f"missed rows: {', '.join(misses) if misses else 'none'}")
+
+
+def write_record(crossings, rows, results, judged, cpu):
+    order = [corner["name"] for corner in crossings]
+    source = "Every figure comes from the schematic (the five xschem cells with estimated wire loads, no layout)"
+
+    # List every figure, with the row that judges it
+    handle = io.StringIO()
+    handle.write(f"# Written by {GENERATOR} (make crossings); run it again rather than editing this file.\n")
+    handle.write(f"# {source}, from signoff sim {CONFIG} with --samples 0.\n")
+    table = csv.writer(handle, lineterminator="\n")
+    table.writerow(["crossing", "bench", "figure", "value", "row", "limit", "status"])
+    for corner in order:
+        for bench in ("trim", *BENCHES):
+            for figure, value in results[corner][bench][0].items():
+                judges = [row for row in rows if row["figure"] == f"{bench}.{figure}" and judged.get((corner, row["name"]))]
+                for row in judges or [None]:
+                    if row is None:
+                        table.writerow([corner, bench, figure, f"{value:g}", "", "", ""])
+                    else:
+                        table.writerow([corner, bench, figure, f"{value:g}", row["name"], limit(row), judged[corner, row["name"]]])
+
+    # Lay out the readable record
+    lines = [
+        "# Crossings record",
+        "",
+        f"This file is written by {GENERATOR}, which `make crossings` runs. Run the target again rather than editing it.",
+        "",
+        f"{source}. Each crossing was trimmed first by "
+        f"`signoff sim {CONFIG} trim --corner CROSSING --at temp=27 --samples 0`, "
+        f"and its notch and conversion benches were then run by "
+        f"`signoff sim {CONFIG} BENCH --corner CROSSING --samples 0`. The runs took {cpu:.0f} s of CPU.",
+        "",
+        "## Crossings and their codes",
+        "",
+        "| Crossing | Process | Supply | Temperature | Resistors and capacitors | Code | Residual image at the IF |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner in crossings:
+        figures = results[corner["name"]]["trim"][0]
+        code = figures["code"]
+        edge = " (edge of the bank)" if code in (0, 15) else ""
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C | "
+                     f"{corner.get('res', 'typ')} | {code:04b}{edge} | {figures['residual_db']:.2f} dB |")
+
+    lines += ["", "## Rows", "", "| Row | Limit | " + " | ".join(order) + " |", "|---|---|" + "---|" * len(order)]
+    misses, skipped = [], []
+    for row in rows:
+        bench, figure = row["figure"].split(".")
+        if bench not in BENCHES:
+            continue
+        cells = []
+        for corner in order:
+            verdict = judged[corner, row["name"]]
+            value = results[corner][bench][0][figure]
+            if verdict is None:
+                cells.append(f"{value:g}, not judged")
+                reason = held(row, corner)[1]
+                if (row["name"], reason) not in skipped:
+                    skipped.append((row["name"], reason))
+            else:
+                cells.append(f"{value:g}, {verdict}")
+                if verdict == "missed":
+                    misses.append(f"{row['name']} at {corner}: {value:g} {row.get('unit', '')} against {limit(row)}")
+        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + " |")
+
+    lines += ["", "## Misses", ""]
+    lines += [f"- {miss}" for miss in misses] or ["No row is missed at any crossing."]
+    lines += ["", "## Rows not judged at the crossings", ""]
+    lines += [f"- {name}: {reason}" for name, reason in skipped] or ["Every row is judged at every crossing."]
+
+    lines += ["", "## Figures", "", "| Bench | Figure | " + " | ".join(order) + " |", "|---|---|" + "---|" * len(order)]
+    for bench in ("trim", *BENCHES):
+        names = list(results[order[0]][bench][0])
+        for figure in names:
+            values = [results[corner][bench][0].get(figure) for corner in order]
+            if any(value is None for value in values):
+                raise RunError(f"{bench}.{figure} is printed at some crossings only")
+            lines.append(f"| {bench} | {figure} | " + " | ".join(f"{value:g}" for value in values) + " |")
+
+    # Write both only once everything is known
+    (HERE / "record.csv").write_text(handle.getvalue())
+    (HERE / "record.md").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        run()
+    except (OSError, KeyError, ValueError, RunError, tomllib.TOMLDecodeError) as error:
+        print(f"Error: crossings: {error}", file=sys.stderr)
+        sys.exit(1)
