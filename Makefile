@@ -11,7 +11,7 @@ TWIN_tt := tt
 TWIN_ss := ss_cold
 TWIN_ff := ff_cold
 
-.PHONY: all netlist typ trim sweeps test pytest signoff clean
+.PHONY: all netlist typ trim sweeps crossings test pytest signoff clean
 
 all: netlist
 
@@ -53,6 +53,9 @@ sweeps: netlist
 	    cp build/signoff/chipnotchmixer.sim.$$bench/spec/$$bench/$$corner/command.log build/sweeps/$$bench.$$corner.log || exit 1; \
 	done; done
 	$(PYTHON) benches/sweeps.py --collect build/sweeps/*.log
+# trim every crossing, run its notch and conversion benches, write the record
+crossings: netlist
+	$(PYTHON) crossings/crossings.py
 
 # unit tests, then every configuration
 test: pytest signoff
