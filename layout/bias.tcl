@@ -31,31 +31,28 @@ array set size {
     cc_l    23
 }
 
-# The mirrors sit in three rows: the p-channel row on top, then two
-# n-channel rows. Each row's drains rise or fall to the tracks of the band
-# next to it, and its sources tie to its own guard ring. The LO coupling
-# sits at the right, p above n about y = 0.
+# The mirrors stand in three rows, the p-channel row on top. Each row's
+# drains run to the tracks of the band beside it and its sources tie to its
+# own guard ring, so no source bus is needed. The tracks are ordered so that
+# a p-channel drain never passes an n-channel one; only MPM and MD cross,
+# from the two ends of the cell. The LO coupling is at the right, p above n.
 set tracks {
     vg      {2.7 3.7}
-    pref    {1.1 2.1}
-    vlo     {-0.5 0.5}
+    vlo     {1.1 2.1}
+    pref    {-0.5 0.5}
     vbleed  {-2.1 -1.1}
     iref    {-3.7 -2.7}
-    iref2   {-11.0 -10.0}
-    vbleed2 {-12.6 -11.6}
 }
-set row_p 17.8
-set row_n1 -6.3
-set row_n2 -15.1
-set r0_y -21.0
 set left 5.0
 set gap_n 1.4
 set gap_p 2.0
-set half_height 31.4
+set lo_gap 8.0
 
-load bias -force
+cellname create bias
+load bias
 puts "bias: placing devices"
 
+# Build the generator call of a device from its total width
 proc nfet {w nf l args} {
     return [list sky130_fd_pr__nfet_01v8 w [expr {double($w) / $nf}] l $l nf $nf viagb 100 {*}$args]
 }
@@ -64,40 +61,66 @@ proc pfet {w nf l args} {
 }
 set res_gen sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $size(res_w)]]
 
-# Device lists for each row, left to right: name and generator call
+# List each row's devices from the left
 set rows [list \
-    $row_p [list \
+    p [list \
         pm [pfet $size(pm_w) $size(pm_nf) $size(pmir_l)] \
         pg [pfet $size(pg_w) $size(pg_nf) $size(pmir_l)] \
         pl [pfet $size(pl_w) $size(pl_nf) $size(pmir_l)] \
         pr [pfet $size(pr_w) 1 $size(pr_l)]] \
-    $row_n1 [list \
+    n1 [list \
         np [nfet $size(np_w) $size(np_nf) $size(mir_l)] \
         ref_a [nfet [expr {$size(ref_w) / 2}] [expr {$size(ref_nf) / 2}] $size(mir_l)] \
         mr [nfet $size(rep_w) 1 $size(rep_l)]] \
-    $row_n2 [list \
+    n2 [list \
         ref_b [nfet [expr {$size(ref_w) / 2}] [expr {$size(ref_nf) / 2}] $size(mir_l)] \
         nb [nfet $size(nb_w) $size(nb_nf) $size(mir_l)] \
         md [nfet $size(rep_w) 1 $size(rep_l)]]]
 
+# Find each row's height: the n-well for the p row, the guard rings for the others
+foreach {row devices} $rows {
+    set reach($row) 0
+    foreach {name call} $devices {
+        set def [layout::cell {*}$call]
+        set edge [lindex [dict get [layout::mos $def] ring] 3]
+        if {$row eq "p"} {set edge [lindex [layout::bounds [layout::shapes $def nwell]] 3]}
+        set reach($row) [expr {max($reach($row), $edge)}]
+    }
+}
+
+# Stack the rows and the lower band from the first band down
+set row_y(p) [expr {[lindex [dict get $tracks vg] 1] + 3.0 + $reach(p)}]
+set row_y(n1) [expr {[lindex [dict get $tracks iref] 0] - 0.6 - $reach(n1)}]
+set low [expr {$row_y(n1) - $reach(n1)}]
+dict set tracks iref2 [list [expr {$low - 1.6}] [expr {$low - 0.6}]]
+dict set tracks vbleed2 [list [expr {$low - 3.2}] [expr {$low - 2.2}]]
+set row_y(n2) [expr {$low - 3.8 - $reach(n2)}]
+set r0_y [expr {$row_y(n2) - $reach(n2) - 2.5}]
+
 # Place each row from the left, keeping the n-wells apart
 set core_x 0
-foreach {cy devices} $rows {
+foreach {row devices} $rows {
+    set cy $row_y($row)
     set x $left
     foreach {name call} $devices {
         set def [layout::cell {*}$call]
         set mos [layout::mos $def]
         lassign [dict get $mos ring] r1 r2 r3 r4
+
+        # Keep RN clear of RP, and MD's rising drain and gate clear of both rows
+        if {$name eq "mr"} {set x [expr {max($x, $row_end(p) + 0.6)}]}
+        if {$name eq "md"} {set x [expr {max($x, $row_end(p) - 1.0, $row_end(n1) - 0.4)}]}
         set cx [expr {$x - $r1}]
         layout::device $name {*}[lrange $call 0 0] $cx $cy 0 {*}[lrange $call 1 end]
         set device($name) [list $mos $cx $cy]
         set gap [expr {$cy > 0 ? $gap_p : $gap_n}]
         set x [expr {$cx + $r3 + $gap}]
     }
+    set row_end($row) $x
     set core_x [expr {max($core_x, $x + 0.6)}]
 }
 
-# Track helpers; each track is painted at the end over the span it serves
+# Widen a track's span; the tracks are painted last over what they serve
 set span {}
 proc use_track {name args} {
     global span
@@ -108,13 +131,14 @@ proc use_track {name args} {
     }
 }
 
+# Find a track's centre line
 proc track_y {name} {
     global tracks
     lassign [dict get $tracks $name] y1 y2
     return [expr {($y1 + $y2) / 2}]
 }
 
-# Take every other strip of a device to a track, with via2 at the track
+# Run every other strip of a device to a track
 proc to_track {name parity track} {
     global device tracks
     lassign $device($name) mos cx cy
@@ -129,19 +153,21 @@ proc to_track {name parity track} {
     return [list $x1 $x2]
 }
 
-# Tie every other strip of a device to the side of its guard ring that
-# carries metal (the n-well ring's top, the substrate ring's bottom)
+# Tie every other strip to the metal side of the guard ring (the n-well
+# ring's top, the substrate ring's bottom). The via sits off the ring's
+# centre so that the gate bar keeps the wide-metal spacing from the supply.
 proc to_ring {name parity} {
     global device
     lassign $device($name) mos cx cy
     lassign [dict get $mos ring] r1 r2 r3 r4
     set sign [expr {$cy > 0 ? 1 : -1}]
     set side [expr {$cy + ($sign > 0 ? $r4 : $r2) - $sign * 0.085}]
-    lassign [layout::strips $mos $cx $cy $parity $sign [expr {$side + $sign * 0.16}]] x1 x2
-    layout::via m1 m2 [expr {$x1 + 0.03}] [expr {$side - 0.13}] [expr {$x2 - 0.03}] [expr {$side + 0.13}]
+    set via [expr {$side + $sign * 0.05}]
+    lassign [layout::strips $mos $cx $cy $parity $sign [expr {$via + $sign * 0.16}]] x1 x2
+    layout::via m1 m2 [expr {$x1 + 0.03}] [expr {$via - 0.13}] [expr {$x2 - 0.03}] [expr {$via + 0.13}]
 }
 
-# Take a device's gates out to its stack and along m4 to a track
+# Run a device's gates along m4 to a track
 proc gate_to_track {name track} {
     global device
     lassign $device($name) mos cx cy
@@ -155,8 +181,7 @@ proc gate_to_track {name track} {
 
 puts "bias: wiring the mirrors"
 
-# p-channel row: sources to the n-well ring, drains down to their tracks,
-# gates to pref, except the bleeder replica's gate on vbleed
+# Wire the p-channel row; the bleeder replica's gate is on vbleed
 foreach {name track gate} {pm pref pref pg vg pref pl vlo pref} {
     to_ring $name 0
     to_track $name 1 $track
@@ -165,7 +190,7 @@ foreach {name track gate} {pm pref pref pg vg pref pl vlo pref} {
 to_ring pr 0
 gate_to_track pr vbleed
 
-# n-channel rows: sources to the substrate ring, drains up to their tracks
+# Wire the n-channel rows
 foreach {name track} {np pref ref_a iref ref_b iref2 nb vbleed2} {
     to_ring $name 0
     to_track $name 1 $track
@@ -176,7 +201,7 @@ gate_to_track mr vg
 to_track md 1 vlo
 gate_to_track md vlo
 
-# Join the second band to the first at the left
+# Join the lower band to the upper one at the left
 foreach {name x} {iref 2.1 vbleed 3.2} {
     set y1 [track_y ${name}2]
     set y2 [track_y $name]
@@ -189,7 +214,7 @@ foreach {name x} {iref 2.1 vbleed 3.2} {
 
 puts "bias: wiring the replica legs"
 
-# Resistors of the replica legs stand in the band beside their devices
+# Place the replica resistors beside their devices; R0 lies along the bottom
 lassign $device(mr) mr_mos mr_x mr_y
 lassign $device(pr) pr_mos pr_x pr_y
 lassign $device(md) md_mos md_x md_y
@@ -204,13 +229,13 @@ layout::device rp $res_gen $pr_x $rp_y 0 l $size(rp_l) guard 0
 set r0_x [expr {$md_x - $outer(r0) + 1.0}]
 layout::device r0 $res_gen $r0_x $r0_y 90 l $size(r0_l) guard 0
 
-# Join a plate to a resistor head with via1 between y1 and y2
+# Drop a plate onto a resistor head
 proc plate_to_head {plate y1 y2} {
     lassign $plate x1 x2
     layout::via m1 m2 $x1 $y1 $x2 $y2
 }
 
-# Bring a head of the resistor at x to a track: m1 from the head and a stack
+# Run a resistor head to a track
 proc head_to_track {x head_y track} {
     set ty [track_y $track]
     layout::rect m1 [expr {$x - 0.655}] [expr {$ty - 0.3}] [expr {$x + 0.655}] $head_y
@@ -218,24 +243,29 @@ proc head_to_track {x head_y track} {
     use_track $track [expr {$x - 0.4}] [expr {$x + 0.4}]
 }
 
-# Replica of A: MR's drain into RN's lower head, RN's upper head to vg
+# Wire the vg replica: MR's drain to RN, RN to vg
 set plate [layout::strips $mr_mos $mr_x $mr_y 1 1 [expr {$rn_y - $inner(rn) - 0.5}]]
 plate_to_head $plate [expr {$rn_y - $outer(rn) + 0.2}] [expr {$rn_y - $inner(rn) - 0.2}]
 head_to_track $mr_x [expr {$rn_y + ($inner(rn) + $outer(rn)) / 2}] vg
 
-# Bleeder replica: MPR's drain into RP's upper head, RP's lower head to vbleed
+# Wire the bleeder replica: MPR's drain to RP, RP to vbleed
 set plate [layout::strips $pr_mos $pr_x $pr_y 1 -1 [expr {$rp_y + $inner(rp) + 0.5}]]
 plate_to_head $plate [expr {$rp_y + $inner(rp) + 0.2}] [expr {$rp_y + $outer(rp) - 0.2}]
 head_to_track $pr_x [expr {$rp_y - ($inner(rp) + $outer(rp)) / 2}] vbleed
 
-# LO replica: MD's source down to R0's right head; the left head goes to vss below
+# Wire the LO replica: MD's source to R0's right head
 set plate [layout::strips $md_mos $md_x $md_y 0 -1 [expr {$r0_y - 0.5}]]
 plate_to_head $plate [expr {$r0_y - 0.5}] [expr {$r0_y + 0.5}]
 
 puts "bias: supplies"
 
-# vdd along the top edge, with each n-well ring brought up to it
-set top $half_height
+# Find the half height of the cell, set by the coupling caps or the rows
+set cc_def [layout::cell sky130_fd_pr__cap_mim_m3_1 w $size(cc_w) l $size(cc_l)]
+lassign [layout::bounds [layout::shapes $cc_def metal3]] cm_x1 cm_y1 cm_x2 cm_y2
+set cc_y [expr {$lo_gap - $cm_y1}]
+set top [expr {max($cc_y + $cm_y2, $row_y(p) + $reach(p) + 2.6, 0.7 + 2.6 - $r0_y)}]
+
+# Run vdd along the top edge and bring each n-well ring up to it
 layout::rect m1 0 [expr {$top - 2.0}] $core_x $top
 layout::rect m2 0 [expr {$top - 2.0}] $core_x $top
 layout::via m1 m2 0.2 [expr {$top - 1.8}] [expr {$core_x - 0.2}] [expr {$top - 0.2}]
@@ -246,7 +276,7 @@ foreach name {pm pg pl pr} {
 }
 layout::pin vdd m2 0 [expr {$top - 2.0}] 2.0 $top
 
-# vss along the bottom edge; each n-channel row has a rail along its lowest ring
+# Run vss along the bottom edge, with a rail under each n-channel row
 layout::rect m1 0 [expr {-$top}] $core_x [expr {2.0 - $top}]
 layout::rect m2 0 [expr {-$top}] $core_x [expr {2.0 - $top}]
 layout::via m1 m2 0.2 [expr {0.2 - $top}] [expr {$core_x - 0.2}] [expr {1.8 - $top}]
@@ -263,17 +293,15 @@ foreach row [list [list np ref_a mr] [list ref_b nb md]] {
     }
     layout::rect m1 0.3 [expr {$low - 0.03}] [expr {$cx + $r3 + 0.05}] [expr {$low + 0.2}]
 }
-layout::rect m1 0.3 [expr {-$top}] 1.3 [expr {$row_n1 - 1.0}]
+layout::rect m1 0.3 [expr {-$top}] 1.3 [expr {$row_y(n1) - 1.0}]
 layout::rect m1 [expr {$r0_x - $outer(r0)}] [expr {-$top}] [expr {$r0_x - $inner(r0)}] [expr {$r0_y + 0.3}]
 layout::pin vss m2 0 [expr {-$top}] 2.0 [expr {2.0 - $top}]
 
 puts "bias: placing the LO coupling"
 
-set cc_def [layout::cell sky130_fd_pr__cap_mim_m3_1 w $size(cc_w) l $size(cc_l)]
-lassign [layout::bounds [layout::shapes $cc_def metal3]] cm_x1 cm_y1 cm_x2 cm_y2
+# Place the coupling caps with their bottom plate strips outward
 lassign [layout::bounds [layout::shapes $cc_def mimcap]] ca_x1 ca_y1 ca_x2 ca_y2
 lassign [layout::bounds [layout::shapes $cc_def mimcapcontact]] ct_x1 ct_y1 ct_x2 ct_y2
-set cc_y [expr {$top - $cm_y2}]
 set cc_x1 [expr {$core_x + 1.4 - $cm_x1}]
 set cc_x2 [expr {$cc_x1 - 2 * $ca_x1 + 1.0}]
 set rg_x [expr {($cc_x1 + $cc_x2) / 2}]
@@ -287,12 +315,12 @@ foreach side {p n} sign {1 -1} left_turn {h 180} right_turn {0 v} {
         w $size(cc_w) l $size(cc_l)
     layout::device rg_$side $res_gen $rg_x [expr {$sign * $rg_y}] 0 l $size(rg_l) guard 0
 
-    # Bottom plates joined between the caps, with the LO port at the edge
+    # Join the bottom plates between the caps
     layout::rect m3 [expr {$cc_x1 + $cm_x2 - 0.2}] [expr {$sign * ($cc_y + $cm_y1)}] \
         [expr {$cc_x2 + $cm_x1 + 0.2}] [expr {$sign * $top}]
     layout::pin lo_$side m3 [expr {$rg_x - 0.5}] [expr {$sign * ($top - 1.0)}] [expr {$rg_x + 0.5}] [expr {$sign * $top}]
 
-    # Gate line under the caps, into both top plates and out to the right edge
+    # Run the gate line under the caps into both top plates
     lassign $gate_line g1 g2
     layout::rect m4 [expr {$cc_x1 - 1.0}] [expr {$sign * $g1}] $right [expr {$sign * $g2}]
     foreach cx [list $cc_x1 $cc_x2] {
@@ -301,15 +329,18 @@ foreach side {p n} sign {1 -1} left_turn {h 180} right_turn {0 v} {
     }
     layout::pin gate_$side m4 [expr {$right - 1.0}] [expr {$sign * $g1}] $right [expr {$sign * $g2}]
 
-    # Resistor from the gate line to vlo at the centre
+    # Tie the gate resistor's outer head to the gate line
     set outer_y [expr {$sign * ($rg_y + ($inner(rg) + $outer(rg)) / 2)}]
     layout::via m1 m4 [expr {$rg_x - 0.25}] [expr {$outer_y - 0.25}] [expr {$rg_x + 0.25}] [expr {$outer_y + 0.25}]
 }
+
+# Join both gate resistors' inner heads to vlo
 layout::rect m1 [expr {$rg_x - 0.655}] [expr {$outer(rg) - $rg_y - 0.3}] [expr {$rg_x + 0.655}] [expr {$rg_y - $outer(rg) + 0.3}]
-layout::via m1 m3 [expr {$rg_x - 0.25}] -0.25 [expr {$rg_x + 0.25}] 0.25
+set vlo_y [track_y vlo]
+layout::via m1 m3 [expr {$rg_x - 0.25}] [expr {$vlo_y - 0.25}] [expr {$rg_x + 0.25}] [expr {$vlo_y + 0.25}]
 use_track vlo [expr {$rg_x + 0.4}]
 
-# Paint the tracks; vg, vbleed and iref reach the left edge as ports
+# Paint the tracks, with vg, vbleed and iref out to the left edge
 foreach name {vg vbleed iref} {
     use_track $name 0
     lassign [dict get $tracks $name] y1 y2

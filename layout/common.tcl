@@ -184,7 +184,7 @@ proc layout::write {cell} {
     gds write [file join $folder $cell.gds]
     set here [pwd]
     cd $folder
-    writeall force
+    writeall force $cell {*}[cellname list children $cell]
     cd $here
     puts "$cell: wrote [file join build layout $cell.gds]"
 }

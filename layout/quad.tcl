@@ -28,15 +28,16 @@ set gate_offset 0.9
 set gate_x 5.0
 set bleeder_gate_x 3.0
 
-load quad -force
+cellname create quad
+load quad
 puts "quad: placing devices"
 
 # Learn the device geometry
-set finger [expr {$size(sw_w) / $size(sw_nf)}]
+set finger [expr {double($size(sw_w)) / $size(sw_nf)}]
 set switch [list w $finger l $size(sw_l) nf [expr {$size(sw_nf) / 2}] viagt 100 viagb 100]
 set sw [layout::mos [layout::cell sky130_fd_pr__nfet_01v8 {*}$switch]]
 lassign [dict get $sw ring] sw_x1 sw_y1 sw_x2 sw_y2
-set bleeder [list w [expr {$size(bl_w) / $size(bl_nf)}] l $size(bl_l) nf $size(bl_nf) viagt 100]
+set bleeder [list w [expr {double($size(bl_w)) / $size(bl_nf)}] l $size(bl_l) nf $size(bl_nf) viagt 100]
 set bl_def [layout::cell sky130_fd_pr__pfet_01v8 {*}$bleeder]
 set bl [layout::mos $bl_def]
 lassign [dict get $bl ring] bl_x1 bl_y1 bl_x2 bl_y2
@@ -44,11 +45,13 @@ lassign [layout::bounds [layout::shapes $bl_def nwell]] nw_x1 nw_y1 nw_x2 nw_y2
 set rl_gen sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $size(rl_w)]]
 set loads [list l $size(rl_l) nx 4 guard 1 viagb 100]
 set rl_def [layout::cell $rl_gen {*}$loads]
+set rl_ring [layout::bounds [layout::shapes $rl_def psubdiffcont]]
+set rl_heads [layout::shapes $rl_def xpolycontact]
 set cf_def [layout::cell sky130_fd_pr__cap_mim_m3_1 w $size(cf_w) l $size(cf_l)]
 lassign [layout::bounds [layout::shapes $cf_def metal3]] cm_x1 cm_y1 cm_x2 cm_y2
 lassign [layout::bounds [layout::shapes $cf_def mimcapcontact]] ct_x1 ct_y1 ct_x2 ct_y2
 
-# Floorplan: rows about the channel, b buses outside them, bleeders beyond
+# Lay the rows about the IF channel, the b buses outside them, the bleeders beyond
 set row_y [expr {$sw_y2 + $channel}]
 set b_bus [list [expr {$row_y + $sw_y2 + 0.6}] [expr {$row_y + $sw_y2 + 2.6}]]
 set bl_y [expr {[lindex $b_bus 1] + 0.8 - $nw_y1}]
@@ -58,7 +61,7 @@ set bl_x [expr {$bleeder_gate_x + 0.7 - $bl_x1}]
 set n_x [expr {$col_x + 3 * $pitch + $sw_x2 + 0.9}]
 set vss_x [list [expr {$n_x + 1.2}] [expr {$n_x + 3.2}]]
 set cf_x [expr {[lindex $vss_x 1] + 0.5 - $cm_x1}]
-set rl_x [expr {[lindex $vss_x 1] + 0.5 + 3.8}]
+set rl_x [expr {[lindex $vss_x 1] + 0.5 + [lindex $rl_ring 3]}]
 
 # Place the switch array
 for {set column 0} {$column < 4} {incr column} {
@@ -68,11 +71,10 @@ for {set column 0} {$column < 4} {incr column} {
     }
 }
 
-# Place the bleeders, the loads turned so that the bars run across, and the IF caps
+# Place the bleeders, the loads turned to run across, and the IF caps
 layout::device bleed_p sky130_fd_pr__pfet_01v8 $bl_x $bl_y 0 {*}$bleeder
 layout::device bleed_n sky130_fd_pr__pfet_01v8 $bl_x [expr {-$bl_y}] v {*}$bleeder
 layout::device loads $rl_gen $rl_x 0 90 {*}$loads
-set rl_ring [layout::bounds [layout::shapes $rl_def psubdiffcont]]
 set cf_y [expr {[lindex $rl_ring 2] + 0.5 - $cm_y1}]
 layout::device cf_p sky130_fd_pr__cap_mim_m3_1 $cf_x $cf_y 0 w $size(cf_w) l $size(cf_l)
 layout::device cf_n sky130_fd_pr__cap_mim_m3_1 $cf_x [expr {-$cf_y}] v w $size(cf_w) l $size(cf_l)
@@ -86,28 +88,29 @@ for {set column 0} {$column < 4} {incr column} {
     foreach row {0 1} sign {1 -1} {
         set cy [expr {$sign * $row_y}]
 
-        # Drains toward the channel, where the two rows' plates meet
+        # Run the drains into the channel, where the two rows meet
         lassign [layout::strips $sw $cx $cy 1 [expr {-$sign}] 0] d1 d2
 
-        # Sources out to the b bus
+        # Run the sources out to the b bus
         set reach [expr {$sign * [lindex $b_bus 1]}]
         lassign [layout::strips $sw $cx $cy 0 $sign $reach] s1 s2
         layout::via m2 m3 [expr {$s1 + 0.05}] [expr {$sign * ([lindex $b_bus 0] + 0.1)}] \
             [expr {$s2 - 0.05}] [expr {$sign * ([lindex $b_bus 1] - 0.1)}]
 
-        # Gates to a stack on the line of their net: p outside, n inside
+        # Stack the gates on their line, p outside and n inside
         set net [lindex $gates $row $column]
         set gy [expr {$cy + ($net eq "p" ? $sign : -$sign) * $gate_offset}]
         dict lappend stacks $net$row [layout::gates $sw $cx $cy $gy m4]
     }
 
-    # Column drain to its IF track
+    # Drop the column onto its IF track
     set sign [expr {[lindex $columns $column] eq "if_p" ? 1 : -1}]
     layout::via m2 m3 [expr {$d1 + 0.05}] [expr {$sign * ([lindex $track 0] + 0.05)}] \
         [expr {$d2 - 0.05}] [expr {$sign * ([lindex $track 1] - 0.05)}]
 }
 
-# Gate lines over the rows: p lines joined at the left and n lines at the right
+# Run the gate lines over the rows, p joined at the left and n at the right,
+# both out to the top edge
 foreach row {0 1} sign {1 -1} {
     set p_y [expr {$sign * ($row_y + $gate_offset)}]
     set n_y [expr {$sign * ($row_y - $gate_offset)}]
@@ -119,36 +122,36 @@ foreach row {0 1} sign {1 -1} {
 set p_far [expr {$row_y + $gate_offset + 0.4}]
 layout::rect m4 [expr {$gate_x - 0.4}] [expr {-$p_far}] [expr {$gate_x + 0.4}] $top
 layout::pin gate_p m4 [expr {$gate_x - 0.4}] [expr {$top - 1.0}] [expr {$gate_x + 0.4}] $top
-set n_near [expr {$row_y - $gate_offset + 0.4}]
-layout::rect m4 [expr {$n_x - 0.4}] [expr {-$top}] [expr {$n_x + 0.4}] $n_near
-layout::pin gate_n m4 [expr {$n_x - 0.4}] [expr {-$top}] [expr {$n_x + 0.4}] [expr {1.0 - $top}]
+set n_far [expr {$row_y - $gate_offset + 0.4}]
+layout::rect m4 [expr {$n_x - 0.4}] [expr {-$n_far}] [expr {$n_x + 0.4}] $top
+layout::pin gate_n m4 [expr {$n_x - 0.4}] [expr {$top - 1.0}] [expr {$n_x + 0.4}] $top
 
 puts "quad: strapping the bleeders"
 foreach side {p n} sign {1 -1} {
     set cy [expr {$sign * $bl_y}]
 
-    # Drains down to the b bus and sources out to the vdd strap
+    # Run the drains to the b bus and the sources to the vdd strap
     set b_near [expr {$sign * [lindex $b_bus 0]}]
     lassign [layout::strips $bl $bl_x $cy 1 [expr {-$sign}] $b_near] d1 d2
     layout::via m2 m3 [expr {$d1 + 0.05}] [expr {$sign * ([lindex $b_bus 0] + 0.1)}] \
         [expr {$d2 - 0.05}] [expr {$sign * ([lindex $b_bus 1] - 0.1)}]
     lassign [layout::strips $bl $bl_x $cy 0 $sign [expr {$sign * $top}]] s1 s2
 
-    # Tie the n-well ring to the sources through its outer side
+    # Tie the n-well ring to the sources
     set ring_y [expr {$cy + $sign * ($bl_y2 - 0.085)}]
     layout::via m1 m2 [expr {$s1 + 0.2}] [expr {$ring_y - 0.13}] [expr {$s2 - 0.2}] [expr {$ring_y + 0.13}]
 
-    # Gates to the vbleed line
+    # Stack the gates on the vbleed line
     layout::gates $bl $bl_x $cy $cy m4
 
-    # b bus from the left edge past the last switch, doubled on m2 where the
-    # plates meet it so that they are one shape for the wide-metal spacing
+    # Run the b bus from the left edge past the last switch. It is doubled on
+    # m2 so that the wide plates meeting it are one shape (met2.3b).
     set b_end [expr {$col_x + 3 * $pitch + $sw_x2}]
     layout::rect m3 0 [expr {$sign * [lindex $b_bus 0]}] $b_end [expr {$sign * [lindex $b_bus 1]}]
     layout::rect m2 $d1 [expr {$sign * [lindex $b_bus 0]}] [expr {$b_end - 0.5}] [expr {$sign * [lindex $b_bus 1]}]
     layout::pin b_$side m3 0 [expr {$sign * [lindex $b_bus 0]}] 1.0 [expr {$sign * [lindex $b_bus 1]}]
 
-    # vdd strap along the edge
+    # Run the vdd strap along the edge
     layout::rect m2 0 [expr {$sign * ($top - 2.0)}] [expr {$bl_x + $nw_x2 + 0.5}] [expr {$sign * $top}]
 }
 layout::rect m4 [expr {$bleeder_gate_x - 0.3}] [expr {-$bl_y}] [expr {$bleeder_gate_x + 0.3}] $bl_y
@@ -159,7 +162,7 @@ layout::pin vdd m2 2.0 [expr {$top - 2.0}] 4.0 $top
 
 puts "quad: wiring the loads and IF caps"
 
-# IF tracks through the channel, over the loads to the right edge
+# Run the IF tracks through the channel and over the loads to the right edge
 foreach net {if_p if_n} sign {1 -1} {
     layout::rect m3 [expr {$col_x + $sw_x1}] [expr {$sign * [lindex $track 0]}] $right \
         [expr {$sign * [lindex $track 1]}]
@@ -167,48 +170,53 @@ foreach net {if_p if_n} sign {1 -1} {
         [expr {$sign * [lindex $track 1]}]
 }
 
-# vss strap: the substrate rails, the load ring and the IF caps' bottom plates
+# Tie the substrate rails, the load ring and the IF caps' bottom plates to
+# the vss strap. Its vias stop short of the port so that the port is plain m2.
 lassign $vss_x v1 v2
+set clear [expr {$top - 1.5}]
 layout::rect m1 $v1 [expr {-$top}] $v2 $top
-layout::via m1 m2 [expr {$v1 + 0.1}] [expr {0.1 - $top}] [expr {$v2 - 0.1}] [expr {$top - 0.1}]
+layout::rect m2 $v1 [expr {-$top}] $v2 $top
+layout::via m1 m2 [expr {$v1 + 0.1}] [expr {-$clear}] [expr {$v2 - 0.1}] $clear
 foreach sign {1 -1} {
     foreach y [list [expr {$row_y + $sw_y2 - 0.2}] [expr {$row_y - $sw_y2 - 0.03}]] {
         layout::rect m1 [expr {$col_x + $sw_x1 + 0.11}] [expr {$sign * $y}] $v1 [expr {$sign * ($y + 0.23)}]
     }
     layout::rect m3 $v1 [expr {$sign * ($cf_y + $cm_y1)}] [expr {$cf_x + $cm_x1 + 0.2}] [expr {$sign * ($cf_y + $cm_y2)}]
     layout::via m2 m3 [expr {$v1 + 0.1}] [expr {$sign * ($cf_y + $cm_y1 + 0.3)}] \
-        [expr {$v2 - 0.1}] [expr {$sign * ($cf_y + $cm_y2 - 0.3)}]
+        [expr {$v2 - 0.1}] [expr {$sign * min($cf_y + $cm_y2 - 0.3, $clear)}]
 }
 lassign $rl_ring r1 r2 r3 r4
 layout::rect m1 $v2 [expr {$r1 + 0.5}] [expr {$rl_x + $r2 + 0.2}] [expr {$r3 - 0.5}]
 layout::pin vss m2 $v1 [expr {$top - 1.0}] $v2 $top
 
-# Loads: the bars from the top are a dummy, RL1, RL2 and a dummy. The inner
-# heads face the channel and the outer heads share the vdd_if strap.
-set vdd_if [list [expr {$rl_x + 1.0}] [expr {$rl_x + 3.1}]]
+# Wire the loads: from the top a dummy, RL1, RL2 and a dummy. The inner
+# heads face the channel, the outer heads share the vdd_if strap, and each
+# dummy is shorted head to head so that LVS drops it.
+lassign [lindex $rl_heads 0] h1 head_in h2 head_out
+set vdd_if [list [expr {$rl_x + $head_in + 0.03}] [expr {$rl_x + $head_out - 0.03}]]
 layout::rect m2 [lindex $vdd_if 0] [expr {-$top}] [lindex $vdd_if 1] $top
 layout::pin vdd_if m2 [lindex $vdd_if 0] [expr {$top - 1.0}] [lindex $vdd_if 1] $top
 set bars {}
-foreach head [layout::shapes $rl_def xpolycontact] {
+foreach head $rl_heads {
     lassign $head x1 y1 x2 y2
     if {$y1 > 0} {lappend bars [expr {-($x1 + $x2) / 2}]}
 }
 set bars [lsort -real -decreasing $bars]
 foreach bar_y $bars use {dummy if_p if_n dummy} {
-    set y1 [expr {$bar_y - 2.4}]
-    set y2 [expr {$bar_y + 2.4}]
-    layout::via m1 m2 [expr {$rl_x + 1.2}] $y1 [expr {$rl_x + 2.9}] $y2
+    set y1 [expr {$bar_y - $size(rl_w) / 2 + 0.45}]
+    set y2 [expr {$bar_y + $size(rl_w) / 2 - 0.45}]
+    layout::via m1 m2 [expr {$rl_x + $head_in + 0.2}] $y1 [expr {$rl_x + $head_out - 0.2}] $y2
     if {$use eq "dummy"} {
-        layout::via m1 m2 [expr {$rl_x - 2.9}] $y1 [expr {$rl_x - 1.2}] $y2
-        layout::rect m2 [expr {$rl_x - 2.93}] $y1 [lindex $vdd_if 1] $y2
+        layout::via m1 m2 [expr {$rl_x - $head_out + 0.2}] $y1 [expr {$rl_x - $head_in - 0.2}] $y2
+        layout::rect m2 [expr {$rl_x - $head_out + 0.17}] $y1 [lindex $vdd_if 1] $y2
     } else {
         set sign [expr {$use eq "if_p" ? 1 : -1}]
-        layout::via m1 m3 [expr {$rl_x - 2.9}] [expr {$sign * ([lindex $track 0] + 0.1)}] \
-            [expr {$rl_x - 1.2}] [expr {$sign * ([lindex $track 1] - 0.1)}]
+        layout::via m1 m3 [expr {$rl_x - $head_out + 0.2}] [expr {$sign * ([lindex $track 0] + 0.1)}] \
+            [expr {$rl_x - $head_in - 0.2}] [expr {$sign * ([lindex $track 1] - 0.1)}]
     }
 }
 
-# IF caps' top plates down to their tracks
+# Drop the IF caps' top plates onto their tracks
 foreach sign {1 -1} {
     set x1 [expr {$cf_x + 2.7}]
     set x2 [expr {$cf_x + 3.7}]
