@@ -69,6 +69,16 @@ def simulate(folder, code):
     return 20 * math.log10(abs(output) / abs(image))
 
 
+def least(residual):
+    """The code with the least image at the IF. An edge code means the bank ran out of range."""
+    if sorted(residual) != list(CODES):
+        raise ValueError(f"a search needs all 16 codes, not {sorted(residual)}")
+    best = min(residual, key=residual.get)
+    if best in (CODES[0], CODES[-1]):
+        raise RuntimeError(f"the least IF lies on the edge code {best:04b}, so the bank ran out of range")
+    return best
+
+
 def search():
     folder = Path(os.environ["SIGNOFF_DIR"])
     process = os.environ["SIGNOFF_PROCESS"]
@@ -82,9 +92,7 @@ def search():
     # Keep the code with the least IF
     for code, value in residual.items():
         print(f"code {code:04b} residual {value:.2f} dB")
-    best = min(residual, key=residual.get)
-    if best in (CODES[0], CODES[-1]):
-        raise RuntimeError(f"the least IF lies on the edge code {best:04b}, so the bank ran out of range")
+    best = least(residual)
     print(f"code = {best}")
     print(f"residual_db = {residual[best]:.2f}")
     print(f"{process} code={best:04b} residual={residual[best]:.1f} dB")

@@ -1,0 +1,120 @@
+# Trim search and notch sweep tests
+
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def module(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    loaded = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loaded)
+    return loaded
+
+
+trim = module("trim")
+sweeps = module("sweeps")
+
+
+# Trim search
+def residuals(best, depth=-30.0):
+    return {code: -5.0 - abs(code - best) + (depth if code == best else 0.0) for code in range(16)}
+
+
+@pytest.mark.parametrize("best", [1, 7, 14])
+def test_least_picks_the_deepest_code(best):
+    assert trim.least(residuals(best)) == best
+
+
+def test_least_ignores_the_order_of_the_codes():
+    values = residuals(9)
+    reversed_order = dict(reversed(list(values.items())))
+    assert trim.least(values) == trim.least(reversed_order) == 9
+
+
+@pytest.mark.parametrize("edge", [0, 15])
+def test_least_fails_on_an_edge_code(edge):
+    with pytest.raises(RuntimeError, match="edge code"):
+        trim.least(residuals(edge))
+
+
+def test_least_fails_on_a_missing_code():
+    values = residuals(6)
+    del values[3]
+    with pytest.raises(ValueError, match="all 16 codes"):
+        trim.least(values)
+
+
+# Notch sweep
+def write_code(folder, code, null, floor=1e-4, peak=(0.5, 0.8, 1.0)):
+    """A V-shaped null at null Hz on the grid of the sweep deck, and three band points."""
+    frequency = np.linspace(1.25e9, 1.75e9, 1001)
+    magnitude = floor + np.abs(frequency - null) / 1e9
+    np.savetxt(folder / f"notch_{code}", np.column_stack([frequency, magnitude]))
+    np.savetxt(folder / f"band_{code}", np.column_stack([sweeps.BAND, peak]))
+
+
+def test_figures_of_a_known_null(tmp_path):
+    write_code(tmp_path, 3, 1.4605e9)
+    row = sweeps.figures(tmp_path, 3)
+    assert row["fnull_mhz"] == pytest.approx(1460.5)
+    assert row["offset_mhz"] == pytest.approx(-14.5)
+    assert row["depth_db"] == pytest.approx(20 * math.log10(0.8 / 1e-4), abs=0.01)
+    image = 1e-4 + 14.5e6 / 1e9
+    assert row["image_db"] == pytest.approx(20 * math.log10(0.8 / image), abs=0.01)
+    # B over the 2 V differential drive
+    assert row["b_1950_db"] == pytest.approx(20 * math.log10(0.25), abs=0.01)
+    assert row["b_2100_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+
+
+def test_figures_of_a_null_above_the_image(tmp_path):
+    write_code(tmp_path, 5, 1.5e9)
+    assert sweeps.figures(tmp_path, 5)["offset_mhz"] == pytest.approx(25.0)
+
+
+def test_figures_without_a_null_in_the_window(tmp_path):
+    write_code(tmp_path, 0, 1.2e9)
+    assert math.isnan(sweeps.figures(tmp_path, 0)["fnull_mhz"])
+
+
+def test_figures_fail_on_a_garbled_table(tmp_path):
+    write_code(tmp_path, 2, 1.47e9)
+    (tmp_path / "notch_2").write_text("1.25e9 0.1\n1.2505e9 garbage\n")
+    with pytest.raises(ValueError):
+        sweeps.figures(tmp_path, 2)
+
+
+def test_figures_fail_on_a_missing_table(tmp_path):
+    write_code(tmp_path, 2, 1.47e9)
+    (tmp_path / "band_2").unlink()
+    with pytest.raises(OSError):
+        sweeps.figures(tmp_path, 2)
+
+
+def test_figures_fail_on_wrong_band_points(tmp_path):
+    write_code(tmp_path, 4, 1.47e9)
+    np.savetxt(tmp_path / "band_4", np.column_stack([[1.9e9, 2.0e9, 2.1e9], [1, 1, 1]]))
+    with pytest.raises(ValueError, match="2.025"):
+        sweeps.figures(tmp_path, 4)
+
+
+def test_mim_growth_keeps_the_width_offset(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text("XC1 a b sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 mf=1 m=1\nR1 a b 10\n")
+    grown = tmp_path / "grown.spice"
+    sweeps.grow_mims(source, 1.042, grown)
+    side = float(grown.read_text().split("w=")[1].split()[0])
+    assert (side + 0.15) ** 2 == pytest.approx(1.042 * 7.85 ** 2, rel=1e-4)
+    assert "R1 a b 10" in grown.read_text()
+
+
+def test_mim_growth_fails_without_a_size(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text("XC1 a b sky130_fd_pr__cap_mim_m3_1 mf=1\n")
+    with pytest.raises(ValueError, match="MIM"):
+        sweeps.grow_mims(source, 1.042, tmp_path / "grown.spice")
