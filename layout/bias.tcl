@@ -8,13 +8,13 @@ array set size {
     ref_nf  16
     np_w    16
     np_nf   8
-    nb_w    24
-    nb_nf   12
+    nb_w    22
+    nb_nf   11
     mir_l   2
     pm_w    80
     pm_nf   4
-    pg_w    280
-    pg_nf   14
+    pg_w    200
+    pg_nf   10
     pl_w    80
     pl_nf   4
     pmir_l  1
@@ -23,7 +23,7 @@ array set size {
     pr_w    10
     pr_l    0.5
     rn_l    4.0
-    r0_l    42
+    r0_l    36
     rp_l    5.3
     rg_l    2.9
     res_w   1.41

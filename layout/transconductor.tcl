@@ -4,13 +4,13 @@ source [file join [file dirname [info script]] common.tcl]
 
 # Sizes from xschem/transconductor.sch
 array set size {
-    gm_w    100
+    gm_w    140
     gm_l    0.15
-    gm_nf   20
+    gm_nf   28
     dc_w    29.8
     dc_l    29.8
-    cex_w   13.5
-    cex_l   13.5
+    cex_w   12.6
+    cex_l   12.6
     rb_w    1.41
     rb_l    2.0
 }
