@@ -18,8 +18,10 @@ array set size {
     pl_w    80
     pl_nf   4
     pmir_l  1
-    rep_w   5
-    rep_l   0.15
+    rep_w   6
+    rep_l   0.18
+    md_w    5
+    md_l    0.15
     pr_w    10
     pr_l    0.5
     rn_l    4.0
@@ -75,7 +77,7 @@ set rows [list \
     n2 [list \
         ref_b [nfet [expr {$size(ref_w) / 2}] [expr {$size(ref_nf) / 2}] $size(mir_l)] \
         nb [nfet $size(nb_w) $size(nb_nf) $size(mir_l)] \
-        md [nfet $size(rep_w) 1 $size(rep_l)]]]
+        md [nfet $size(md_w) 1 $size(md_l)]]]
 
 # Find each row's height: the n-well for the p row, the guard rings for the others
 foreach {row devices} $rows {

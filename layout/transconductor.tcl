@@ -4,13 +4,13 @@ source [file join [file dirname [info script]] common.tcl]
 
 # Sizes from xschem/transconductor.sch
 array set size {
-    gm_w    140
-    gm_l    0.15
+    gm_w    168
+    gm_l    0.18
     gm_nf   28
     dc_w    29.8
     dc_l    29.8
-    cex_w   12.6
-    cex_l   12.6
+    cex_w   11
+    cex_l   11
     rb_w    1.41
     rb_l    2.0
 }

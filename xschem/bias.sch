@@ -115,8 +115,8 @@ mult=1}
 T {Drops 0.21 V so the replica drain sits
 near A} 640 -170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MR
-L=0.15
-W=5
+L=0.18
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -128,7 +128,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {One 5 um finger of the transconductor
+T {One 6 um finger of the transconductor
 (1/28). Narrower fingers lose tracking
 at ff_cold.} 640 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MD

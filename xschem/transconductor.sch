@@ -7,11 +7,11 @@ S {}
 E {}
 T {Gate time constant Rb (Cdc + Cex + Cgs) near 1.8 ns} -520 260 0 0 0.3 0.3 {}
 T {Match coils outside the core: Lg 14 nH, Ls 0.39 nH} -520 300 0 0 0.3 0.3 {}
-T {140 um, 3.5 mA a side, near weak inversion
-for gm at the hot fast corner} -170 60 0 0 0.25 0.25 {}
+T {168 um, L 0.18, 3.5 mA a side. The longer channel
+holds the current when A moves with the LO swing} -170 60 0 0 0.25 0.25 {}
 T {DC block, 1.8 pF, small loss at 2 GHz} -520 -60 0 0 0.25 0.25 {}
 T {740 ohm from vg, sets the 2 ns gate time constant} -520 -150 0 0 0.25 0.25 {}
-T {Cex 0.33 pF, sets Q_in with the Cgs of the 140 um device} -380 130 0 0 0.25 0.25 {}
+T {Cex 0.25 pF, sets Q_in with the Cgs of the 168 um device} -380 130 0 0 0.25 0.25 {}
 N -370 0 -340 0 {lab=gate_p}
 N -340 0 -300 0 {lab=gate_p}
 N -300 0 -260 0 {lab=gate_p}
@@ -51,8 +51,8 @@ C {devices/iopin.sym} 180 -180 3 0 {name=pan lab=a_n}
 C {devices/ipin.sym} -40 -240 0 0 {name=pvg lab=vg}
 C {devices/iopin.sym} -40 200 0 1 {name=pvss lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MP
-L=0.15
-W=140
+L=0.18
+W=168
 nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -71,14 +71,14 @@ L=2.0
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -260 60 0 0 {name=CexP model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -260 60 0 0 {name=CexP model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -340 0 3 0 {name=lgp sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} -300 -150 1 0 {name=lvgp sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} -140 0 0 1 {name=lbmp sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -340 -90 0 0 {name=lbrp sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 1 {name=MN
-L=0.15
-W=140
+L=0.18
+W=168
 nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -97,7 +97,7 @@ L=2.0
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 60 0 0 {name=CexN model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 60 0 0 {name=CexN model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 0 3 1 {name=lgn sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 300 -150 1 0 {name=lvgn sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 140 0 0 0 {name=lbmn sig_type=std_logic lab=vss}
