@@ -100,3 +100,134 @@ ports, and the trim search found no IF tone.
 
 Fix: the generated symbols were removed, and the netlist step now fails when a
 netlist's port order differs from the order of the schematic's pins.
+
+Null depth falling away from the balanced code
+----------------------------------------------
+
+With one R1 for every code, the branch resistance balanced the coil loss only
+near code 3 or 4. At the codes that the twins used the null was 44 dB (tt),
+33 dB (ss) and 36 to 41 dB (ff) below the RF response, so the least-IF search
+traded position for depth and kept the fast twin on code 2 with the notch at
+1495 MHz at ff_hot.
+
+Cause: the exact null needs a branch resistance of about
+2 R_coil sqrt(1 - C2/C1), which rises about 2.5 times across the codes in use,
+while R1 stayed fixed.
+
+Fix: each bank unit got a res_high_po in series with its plates and switch,
+sized so that every unit has the same RC. The branch resistance is then
+R1 + RC C_on / C1^2, which follows the square root closely from code 2 up, and
+R1 shrank to the 0.5 ohm of the A and B straps. ``make sweeps`` now shows the
+null 37 to 76 dB deep at the codes in use, against 29 to 78 dB over codes 2 to
+13, and the trimmed notch moved to within 15.5 MHz at every corner (schematic,
+committed codes 0100, 1001, 0010).
+
+The aim of a null within 6 dB of its best over codes 2 to 13 is met at ss_hot
+(4 dB) and ff_cold (0 dB) and missed at ff_hot (9 dB), ss_cold (13 dB) and tt
+(16 dB). In each miss the best is one code where the balance happens to be
+exact and the 0.5 MHz grid reads 66 to 78 dB, while the code in use still reads
+44 dB or more, so the least-IF search picks by position.
+
+Fast twin out of range once M is drawn
+--------------------------------------
+
+The wire-load estimate put 50 fF at M. Drawn, M carries C2's top plate and a
+short strap, about 5 fF, and with that the fast twin's code 0 sat at 1509 to
+1522 MHz. The 4.2% plate-to-plate capacitance that Magic adds to every MIM
+would have hidden the shortfall on the extracted core.
+
+Fix: the estimate at M is 5 fF, the bank units are 1, 2, 4 and 8 plates of
+7.7 um a side and CF1 is 22.4 um. ``make sweeps`` runs every code with and
+without the MIMs grown by 4.2%. Without, the fast twin lands on code 2 and the
+slow one on code 9 or 10. With, they land on 3 and 12 or 13 (notch bench AC, least image
+response at 1.475 GHz). The trim search now fails when the least IF lies on
+code 0 or 15.
+
+The zero equation sets the price. The MIM corners and the extracted parasitics
+need C1 to move the zero over a ratio of 1.33 in C2, and two spare codes at each
+end leave the steps near C1 = C2 at about 50 MHz. The fast twin therefore lands
+between codes, and the trimmed notch there stays 14 to 16 MHz off.
+
+Notch target of 12 MHz at the fast corners
+------------------------------------------
+
+The notch row is 25 MHz. The aim before drawing was 12 MHz at every corner,
+and three sizings of the bank were tried against it. Each was a scratch run
+of the notch network outside the project's benches (AC at all 16 codes at the
+five corners and at the 27 C twins, with the MIMs as drawn and grown by 4.2%,
+code taken by the least response at 1.475 GHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sizes tried
+     - Worst offset after trim
+   * - 1
+     - unit plate 7.7 um, CF1 from 22.25 to 22.5 um
+     - 15 MHz at CF1 = 22.4 um, up to 29 MHz at the others
+   * - 2
+     - unit plate 7.55 um, CF1 from 22.4 to 22.6 um
+     - 15 MHz at CF1 = 22.5 um
+   * - 3
+     - unit resistor length 1.9 to 2.7 um at CF1 = 22.4 um
+     - 16 MHz at both ends, since the length moves the null depth but not its position
+
+The 50 MHz step at the fast end and the 31 MHz that the MIM parasitics move
+the zero leave at best about 10 MHz either way, and the spread between -40 and
+105 C adds 3 MHz. The design keeps CF1 = 22.4 um and a 7.7 um plate. The best
+figure is 15.5 MHz at ff_hot on the schematic, against the 25 MHz row.
+
+R1 simulated without its heads
+------------------------------
+
+R1 was res_generic_po, 12 um wide. The kit's model of that device has no head
+term, so about 4.3 ohm of poly contacts a head were missing from simulation and
+R1 would have been 17 to 19 ohm on silicon against 8 ohm simulated.
+
+Fix: R1 and R2, the A and B straps of the bank, are res_generic_m4, and the M
+strap and the C2 return are res_generic_m4 and res_generic_m3. Magic extracts
+these as devices, so they stay in the capacitance-only netlist. The unit
+resistors are res_high_po, whose model carries its heads.
+
+IIP3 of -10.8 dBm at ss_hot
+---------------------------
+
+The fundamental grew only 0.92 dB per dB at the upper level of the iip3 bench.
+
+Cause: at ss_hot, 1.62 V, the load drop left the IF at 1.14 V while B ran at
+0.86 V, so an on switch had 0.28 V across it against about 0.38 V of overdrive
+at the LO peak and sat in triode.
+
+Fix: R0 in the vlo replica went from 42 to 36 um, which lowers vlo and B by
+about 60 mV. B with the LO stopped stays at 0.42 V or more (notch_headroom).
+A lower R0 cost S11 in the AC benches, whose transconductor then sits near
+triode, so it went no further.
+
+Gain of 9.7 dB at ff_hot after the vlo change
+---------------------------------------------
+
+Lower B cost the fast hot corner about 0.3 dB and left 1.7 dB of margin.
+Raising the transconductor current to 4.5 mA gained only 0.5 dB, and moving
+the input match toward the fast corner (Lg of 12 to 13 nH with a larger Cex)
+lost S11 at ss_cold.
+
+Fix: the transconductor was widened to 140 um with Cex reduced to keep the
+match, and the bleeders to 1.4 mA so that the quad keeps 2 mA. The gain at
+ff_hot rose to 11.3 dB.
+
+Quad current of 2.47 mA at the fast, high-resistance crossing
+-------------------------------------------------------------
+
+``make crossings`` read 2.47 mA a side at ff transistors with high resistors
+and capacitors, against the 2.3 mA of the quad_current row.
+
+Cause: high resistors raise vlo through R0 and high capacitors raise the LO
+swing at the gates, so B and A ran 0.1 V higher than at ff_hot, and the
+0.15 um transconductor carried 0.4 mA more through its channel-length
+modulation. The quad current is the difference of that and the bleeders, so
+the whole error reached the switches.
+
+Fix: the transconductor is 168 um at L = 0.18 um with Cex of 0.25 pF, and its
+replica finger follows. The crossing now reads 2.20 mA, the five corners read
+1.89 to 2.19 mA, and the gain at ff_hot rose to 11.9 dB.
