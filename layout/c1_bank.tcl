@@ -37,22 +37,58 @@ namespace eval c1_bank_cell {
     }
 
     # Generator facts
-    variable resistor_end 0.285
     variable poly_width {0p35 0.35 1p41 1.41 2p85 2.85 5p73 5.73}
     variable head_length 2.16
     variable ring_reach 0.65
-    variable plate_gap 2.3
 
     variable plate $size(unit_plate)
     variable fixed $size(fixed_plate)
     variable pitch [expr {$plate + $plate_gap}]
 
+    # Device outlines from the kit generators, measured from the device origin
+    proc resistor_half {flavour length} {
+        variable head_length
+        variable ring_reach
+        variable poly_width
+        set poly [dict get $poly_width $flavour]
+        set body [expr {($length - 0.16) / 2.0}]
+        return [list [expr {$poly / 2.0 + $ring_reach}] \
+            [expr {$body + $head_length + $ring_reach}] $body $poly]
+    }
+
+    # Source and drain stripe of the switch, from its origin
+    proc stripe_x {fingers i} {
+        if {$fingers == 1} {
+            return [expr {-0.22 + 0.44 * $i}]
+        }
+        return [expr {($i - $fingers / 2.0) * 0.48}]
+    }
+
+    # Width of one unit's devices, laid out as in unit_devices
+    proc unit_width {k} {
+        variable size
+        variable unit
+        set parts $unit($k)
+        set fingers [dict get $parts fingers]
+        set ru [lindex [resistor_half [dict get $parts resistor] $size(unit_res_l)] 0]
+        set hold [lindex [resistor_half 0p35 $size(hold_l)] 0]
+        set switch [expr {[stripe_x $fingers $fingers] + 0.655}]
+        return [expr {2 * $ru + 1.1 + 4 * $hold + 0.4 + 2 * $switch + 0.95}]
+    }
+
     # Plate columns: outer and inner on the A side, inner and outer on the B side
     variable ca_outer [expr {$mim_contact_reach + 0.34}]
     variable ca_inner [expr {$ca_outer + $pitch}]
-    variable cb_inner [expr {$ca_outer + 4 * $pitch}]
-    variable cb_outer [expr {$ca_outer + 5 * $pitch}]
     variable column_left [expr {$ca_inner + $plate + $mim_contact_reach + 0.54}]
+    variable devices_width 0
+    foreach k {0 1 2 3} {
+        set devices_width [expr {max($devices_width, [unit_width $k])}]
+    }
+
+    # The B side moves off the grid only if the widest unit needs it
+    variable cb_inner [expr {max($ca_outer + 4 * $pitch,
+        $column_left + $devices_width + 0.4 + $mim_contact_reach)}]
+    variable cb_outer [expr {$cb_inner + $pitch}]
     variable column_right [expr {$cb_inner - $mim_contact_reach - 0.4}]
 
     # Spine: R1 from the a edge into CF1, y strap, R2 to the b edge
@@ -143,25 +179,6 @@ namespace eval c1_bank_cell {
         return [list $low $high]
     }
 
-    # Device outlines from the kit generators, measured from the device origin
-    proc resistor_half {flavour length} {
-        variable head_length
-        variable ring_reach
-        variable poly_width
-        set poly [dict get $poly_width $flavour]
-        set body [expr {($length - 0.16) / 2.0}]
-        return [list [expr {$poly / 2.0 + $ring_reach}] \
-            [expr {$body + $head_length + $ring_reach}] $body $poly]
-    }
-
-    # Source and drain stripe of the switch, from its origin
-    proc stripe_x {fingers i} {
-        if {$fingers == 1} {
-            return [expr {-0.22 + 0.44 * $i}]
-        }
-        return [expr {($i - $fingers / 2.0) * 0.48}]
-    }
-
     # Draw the resistor, switch and hold resistors of one unit above bottom y
     proc unit_devices {k bottom a_range b_range} {
         variable size
@@ -194,7 +211,7 @@ namespace eval c1_bank_cell {
         set loop_right [expr {$loop_left + 0.3}]
         set rb_x [expr {$loop_right + 0.4 + $hold_half_width}]
         set right [expr {$rb_x + $hold_half_width}]
-        if {$right > $column_right} {
+        if {$right > $column_right + 1e-6} {
             error "c1_bank: unit $k devices reach [format %.2f $right], past the device column at [format %.2f $column_right]"
         }
 

@@ -16,10 +16,7 @@ namespace eval notch_cell {
         rr_l        4
         grid_pitch  10.0
     }
-
-    # Generator facts: metal resistor end length, MIM spacing on the grid
-    variable resistor_end 0.285
-    variable plate_gap 2.3
+    # grid_pitch is the bank's plate pitch, its unit plate plus the plate gap
 
     variable c2 $size(c2_plate)
     variable slots [expr {int(ceil(($c2 + $plate_gap) / $size(grid_pitch)))}]

@@ -8,6 +8,10 @@ namespace eval notch_layout {
     variable mim_origin_shift 0.73
     variable mim_stub {1.16 1.64}
 
+    # Metal resistor end length from its generator, and the gap between MIM plates
+    variable resistor_end 0.285
+    variable plate_gap 2.3
+
     # Cut arrays that Magic writes to GDS: border, cut and space in um
     variable cut_rule
     array set cut_rule {
@@ -27,7 +31,7 @@ namespace eval notch_layout {
 # Link the shared layout facts into the calling namespace
 proc notch_layout::facts {} {
     foreach name {mim_plate_margin mim_contact_reach mim_top_inset mim_origin_shift
-            mim_stub m4_area_af m4_perimeter_af m4_over_m3_af} {
+            mim_stub resistor_end plate_gap m4_area_af m4_perimeter_af m4_over_m3_af} {
         uplevel 1 [list namespace upvar ::notch_layout $name $name]
     }
 }
@@ -96,6 +100,11 @@ proc notch_layout::mim {name width length left bottom side} {
     variable mim_origin_shift
     set centre_x [expr {$left + $width / 2.0}]
     set centre_y [expr {$bottom + $length / 2.0}]
+    foreach value [list $centre_x $centre_y] {
+        if {abs($value * 100 - round($value * 100)) > 1e-6} {
+            error "MIM $name: sides must be multiples of 0.02 um to sit on the device grid"
+        }
+    }
     if {$side eq "right"} {
         device $name sky130_fd_pr__cap_mim_m3_1 0 \
             [expr {$centre_x + $mim_origin_shift}] $centre_y w $width l $length
