@@ -389,7 +389,8 @@ namespace eval c1_bank_cell {
     rect via3 [expr {$stub_right + 0.3}] $via_low [expr {$r2_end_left - 0.1}] $via_high
     variable y_cuts [expr {[cut_count via3 [expr {$stub_left - 0.2 - $cf_right - 0.3}] \
         [expr {$via_high - $via_low}]] + [cut_count via3 \
-        [expr {$r2_end_left - 0.1 - $stub_right - 0.3}] [expr {$via_high - $via_low}]]}]
+        [expr {$r2_end_left - 0.1 - $stub_right - 0.3}] [expr {$via_high - $via_low}]] \
+        + [cut_count via3 0.32 [expr {$fixed + 0.12}]]}]
 
     # Feed x and y to the plate rows
     variable sheet_low [expr {$row0 + $mim_top_inset}]
