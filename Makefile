@@ -11,6 +11,8 @@ TWIN_tt := tt
 TWIN_ss := ss_cold
 TWIN_ff := ff_cold
 
+CORE_SCHEMATIC := build/core/chipnotchmixer_core.spice
+
 .PHONY: all netlist typ trim sweeps crossings test pytest signoff clean
 
 all: netlist
@@ -26,6 +28,15 @@ build/xschem/%.spice: xschem/%.sch
 	@# A symbol sets the port order of the netlist, so it must list the pins as the schematic does.
 	@test "$$(sed -n 's/^\*\*\.subckt $* //p' $@)" = "$$(sed -n 's/^\*\.[io]*pin //p' $@ | tr '\n' ' ' | sed 's/ $$//')" \
 	    || { echo "the symbol of $* orders its pins unlike its schematic"; rm -f $@; exit 1; }
+
+# core schematic for LVS and extraction: the leaf netlists as subcircuits, then the core
+$(CORE_SCHEMATIC): $(NETLISTS) spice/core.spice
+	@mkdir -p $(@D)
+	@{ echo "* chipnotchmixer_core and its leaf cells, written by make from build/xschem and spice/core.spice"; \
+	  for netlist in $(NETLISTS); do \
+	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/^\*\*/d' $$netlist; \
+	  done; \
+	  sed -e '/wireload/d' -e '/^\* wiring estimate/d' spice/core.spice; } > $@
 
 # whole mixer at 1.8 V, 27 C, tt
 typ: netlist
