@@ -128,6 +128,17 @@ namespace eval c1_bank_cell {
         return [expr {$row0 + $row * $pitch}]
     }
 
+    # Label a net on a square of metal2 centred at x y, and keep the square
+    # so that a parent cell can label the same metal
+    variable probes [dict create]
+    proc probe {name x y} {
+        variable probes
+        set rect [list [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]]
+        rect metal2 {*}$rect
+        label $name c metal2
+        dict set probes $name [lmap value $rect {snap $value}]
+    }
+
     # Place the plates of one unit and tie their bottom plates
     proc unit_plates {k first_row rows} {
         variable plate
@@ -303,6 +314,10 @@ namespace eval c1_bank_cell {
         rect metal2 $jog [expr {$drop_y - 0.25}] $drop_right [expr {$drop_y + 0.25}]
         cut via2 [expr {$drop_right - 0.9}] [expr {$drop_y - 0.45}] $drop_right [expr {$drop_y + 0.45}]
         cut via1 [expr {$rb_x - 0.13}] [expr {$strap_sb - 0.13}] [expr {$rb_x + 0.13}] [expr {$strap_sb + 0.13}]
+
+        # Label the switch terminals, which benches probe
+        probe sa$k [expr {($ra_x + $switch_x + [stripe_x $fingers 0]) / 2.0}] $strap_sa
+        probe sb$k [expr {$jog + 0.2}] $strap_sb
 
         # Strap the switch stripes
         for {set i 0} {$i <= $fingers} {incr i} {
