@@ -38,6 +38,20 @@ $(CORE_SCHEMATIC): $(NETLISTS) spice/core.spice
 	  done; \
 	  sed -e '/wireload/d' -e '/^\* wiring estimate/d' spice/core.spice; } > $@
 
+# drawn core: Magic runs the leaf scripts and the assembly, KLayout draws the picture
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS := build/layout/chipnotchmixer_core.gds
+
+.PHONY: layout
+layout: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
+	klayout -zz -r layout/png.py
+
+$(CORE_GDS): $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
+	@grep -E '^(core|notch|c1_bank|chipnotchmixer_core|strap)' build/layout/core.log | grep -v '^core: drawing'
+	@grep -q '^core: wrote' build/layout/core.log || { rm -f $@; echo "make layout: Magic stopped before writing the core, see build/layout/core.log"; exit 1; }
+
 # whole mixer at 1.8 V, 27 C, tt
 typ: netlist
 	@mkdir -p build

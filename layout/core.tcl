@@ -20,6 +20,7 @@ namespace eval core {
     namespace upvar ::c1_bank_cell row0 bank_row0
     namespace upvar ::c1_bank_cell cf_rows cf_rows
     namespace upvar ::c1_bank_cell ca_outer ca_outer
+    namespace upvar ::c1_bank_cell plate bank_plate
     namespace upvar ::notch_cell inner notch_inner
     namespace upvar ::notch_cell block_margin notch_margin
     namespace upvar ::notch_cell c2_left notch_c2_left
@@ -31,7 +32,6 @@ namespace eval core {
     namespace upvar ::notch_cell cap notch_cap
     namespace upvar ::notch_cell m_estimate m_estimate
     namespace upvar ::notch_layout plate_gap plate_gap
-    namespace upvar ::notch_layout resistor_end resistor_end
 
     variable pitch 10.0
     variable via4_rule {0.19 0.8 0.8}
@@ -81,9 +81,10 @@ namespace eval core {
     variable bias_y [expr {$top - $bias_half}]
 
     # Check that both banks' plates share one grid, mirrored about y = 0
-    variable first_plate [expr {$bank_y - $bank_row0 - 7.7}]
+    variable first_plate [expr {$bank_y - $bank_row0 - $bank_plate}]
     variable offset [expr {fmod($first_plate + 1000 * $pitch, $pitch)}]
-    if {abs(2 * $offset + 7.7 - $pitch) > 1e-6 && abs(2 * $offset + 7.7 - 2 * $pitch) > 1e-6} {
+    variable rest [expr {fmod(2 * $offset + $bank_plate, $pitch)}]
+    if {min($rest, $pitch - $rest) > 1e-6} {
         error "core: the two banks are off one grid (plate edge at [format %.3f $first_plate])"
     }
 
@@ -160,17 +161,19 @@ namespace eval core {
         # Branch A down to the transconductor drain
         lassign $gm_drain d1 d2
         set low_x [expr {$column_x - $lead_width}]
-        layout::rect m4 $low_x [expr {$sign * $d1}] [expr {$low_x + 6.0}] [expr {$sign * $lead_low}]
-        layout::rect m4 [expr {$gm_edge + 0.5}] [expr {$sign * $d1}] [expr {$low_x + 6.0}] [expr {$sign * $d2}]
+        layout::rect m4 $low_x [expr {$sign * ($d1 - 2.0)}] [expr {$low_x + 6.0}] [expr {$sign * $lead_low}]
+        layout::rect m4 [expr {$gm_edge + 0.5}] [expr {$sign * ($d1 - 2.0)}] [expr {$low_x + 6.0}] [expr {$sign * ($d2 + 2.0)}]
         layout::via m3 m4 [expr {$gm_edge + 0.6}] [expr {$sign * ($d1 + 0.1)}] \
             [expr {$gm_edge + 4.4}] [expr {$sign * ($d2 - 0.1)}]
         layout::rect m3 [expr {$gm_edge - 0.5}] [expr {$sign * $d1}] [expr {$gm_edge + 4.5}] [expr {$sign * $d2}]
 
-        # Branch B down to the quad input
+        # Branch B down to the quad input on both metals, because it is in
+        # series with the quad's input resistance
         lassign $quad_b q1 q2
-        set low_x [expr {$right_x + $lead_width - 6.0}]
-        layout::rect m4 $low_x [expr {$sign * $q1}] [expr {$low_x + 6.0}] [expr {$sign * $lead_low}]
-        layout::rect m4 $low_x [expr {$sign * $q1}] [expr {$quad_x - 0.5}] [expr {$sign * $q2}]
+        set low_x [expr {$right_x + $lead_width - 10.0}]
+        sheet $low_x [expr {$sign * ($q1 - 2.0)}] [expr {$low_x + 10.0}] [expr {$sign * $lead_low}]
+        sheet $low_x [expr {$sign * ($q1 - 2.0)}] [expr {$quad_x - 5.0}] [expr {$sign * ($q2 + 2.0)}]
+        layout::rect m4 [expr {$quad_x - 5.5}] [expr {$sign * ($q1 - 2.0)}] [expr {$quad_x - 0.5}] [expr {$sign * ($q2 + 2.0)}]
         layout::via m3 m4 [expr {$quad_x - 4.4}] [expr {$sign * ($q1 + 0.1)}] \
             [expr {$quad_x - 0.6}] [expr {$sign * ($q2 - 0.1)}]
         layout::rect m3 [expr {$quad_x - 4.5}] [expr {$sign * $q1}] [expr {$quad_x + 0.5}] [expr {$sign * $q2}]
@@ -349,8 +352,12 @@ namespace eval core {
     cd $folder
     save chipnotchmixer_core
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    exec magic -dnull -noconsole -rcfile $rcfile << \
+    file delete chipnotchmixer_core.gds
+    exec -ignorestderr magic -dnull -noconsole -rcfile $rcfile << \
         "load chipnotchmixer_core\ngds write chipnotchmixer_core.gds\nquit -noprompt\n" > /dev/null
+    if {![file exists chipnotchmixer_core.gds]} {
+        error "core: the second Magic session wrote no GDS"
+    }
     cd $here
     puts "core: wrote [file join build layout chipnotchmixer_core.gds]"
     puts [format "core: %.3f x %.3f um, %.0f um2" $edge_x [expr {2 * $top}] [expr {2 * $top * $edge_x}]]
@@ -368,13 +375,13 @@ namespace eval core {
             "m_$side: on RM's end" "drawn in the notch"
         notch_layout::strap "C2 return $side" m3 [expr {$notch_rr_right - $notch_rr_left}] 0 \
             "vss pin: on RR's end" "drawn in the notch"
-        notch_layout::strap "A to gm, down" m4 6.0 [expr {$lead_low - [lindex $gm_drain 1]}] \
+        notch_layout::strap "A to gm, down" m4 6.0 [expr {$lead_low - [lindex $gm_drain 1] - 2.0}] \
             "A sheet: abutted" "A to gm, across"
-        notch_layout::strap "A to gm, across" m4 2.0 [expr {$column_x - $lead_width + 6.0 - $gm_edge - 0.5}] \
+        notch_layout::strap "A to gm, across" m4 6.0 [expr {$column_x - $lead_width + 6.0 - $gm_edge - 0.5}] \
             "A to gm, down" "a_$side of gm: [notch_layout::cut_count via3 3.8 1.8] via3, 1 um of m3"
-        notch_layout::strap "B to quad, down" m4 6.0 [expr {$lead_low - [lindex $quad_b 1]}] \
+        notch_layout::strap "B to quad, down" "m4 + m5" 10.0 [expr {$lead_low - [lindex $quad_b 1] - 2.0}] \
             "B sheet: abutted" "B to quad, across"
-        notch_layout::strap "B to quad, across" m4 2.0 [expr {$quad_x - 0.5 - $right_x - $lead_width + 6.0}] \
+        notch_layout::strap "B to quad, across" "m4 + m5" 6.0 [expr {$quad_x - 0.5 - $right_x - $lead_width + 10.0}] \
             "B to quad, down" "b_$side of quad: [notch_layout::cut_count via3 3.8 1.8] via3, 1 um of m3"
     }
     puts [format "core: wiring capacitance expected at m_p and at m_n, each about %.2f fF (the notch's own; the core adds no metal at M)" $m_estimate]
