@@ -36,7 +36,7 @@ $(CORE_SCHEMATIC): $(NETLISTS) spice/core.spice
 	  for netlist in $(NETLISTS); do \
 	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/^\*\*/d' $$netlist; \
 	  done; \
-	  sed -e '/wireload/d' -e '/^\* wiring estimate/d' spice/core.spice; } > $@
+	  cat spice/core.spice; } > $@
 
 # drawn core: Magic runs the leaf scripts and the assembly, KLayout draws the picture
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -53,7 +53,7 @@ $(CORE_GDS): $(wildcard layout/*.tcl)
 	@grep -q '^core: wrote' build/layout/core.log || { rm -f $@; echo "make layout: Magic stopped before writing the core, see build/layout/core.log"; exit 1; }
 
 # whole mixer at 1.8 V, 27 C, tt
-typ: netlist
+typ: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 	@mkdir -p build
 	signoff sim $(CONFIG) conversion --corner tt > build/typ.log
 	@grep '^conversion tt:' build/typ.log | grep -oE '\b(gain_db|ir_db|power_mw)=[-+0-9.e]+' | sed 's/=/ = /' > build/typ.txt
@@ -61,7 +61,7 @@ typ: netlist
 	@cat build/typ.txt
 
 # production trim of one trim twin at 27 C
-trim:
+trim: $(CORE_SCHEMATIC) $(CORE_GDS)
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "make trim: CORNER must be one of tt, ss, ff (the trim twins)"; exit 2;; esac
 	@$(MAKE) --no-print-directory netlist
 	signoff sim $(CONFIG) trim --corner $(TWIN_$(CORNER)) --at temp=27 > build/trim_$(CORNER).log
@@ -70,7 +70,7 @@ trim:
 
 # notch bench AC at all 16 codes, every corner, with and without the MIM parasitics
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-sweeps: netlist
+sweeps: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 	@mkdir -p build/sweeps
 	@for bench in sweeps sweeps_mim; do for corner in $(SWEEP_CORNERS); do \
 	    echo "sweeps: $$bench at $$corner"; \
@@ -88,7 +88,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

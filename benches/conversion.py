@@ -19,7 +19,7 @@ RF = 2.025e9
 IMAGE = 1.475e9
 IF = 275e6
 VECTORS = ("time", "v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)", *GATES, *QUAD_INPUTS)
-BANK = tuple(f"v(xdut.xcore.xbankp.s{side}{bit})" for side in "ab" for bit in range(4))
+BANK = tuple(f"v(xdut.xcore.xbankp_s{side}{bit})" for side in "ab" for bit in range(4))
 
 
 def say(text):

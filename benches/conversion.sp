@@ -13,8 +13,8 @@ vrfn rfsrc_n 0 dc 0 sin(0 {-arf} {frf})
 .options reltol=1e-4 method=gear
 
 * bank switch terminals, p side
-.save v(xdut.xcore.xbankp.sa0) v(xdut.xcore.xbankp.sa1) v(xdut.xcore.xbankp.sa2) v(xdut.xcore.xbankp.sa3)
-.save v(xdut.xcore.xbankp.sb0) v(xdut.xcore.xbankp.sb1) v(xdut.xcore.xbankp.sb2) v(xdut.xcore.xbankp.sb3)
+.save v(xdut.xcore.xbankp_sa0) v(xdut.xcore.xbankp_sa1) v(xdut.xcore.xbankp_sa2) v(xdut.xcore.xbankp_sa3)
+.save v(xdut.xcore.xbankp_sb0) v(xdut.xcore.xbankp_sb1) v(xdut.xcore.xbankp_sb2) v(xdut.xcore.xbankp_sb3)
 .save v(vdd) v(vdd_if) v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n) i(vdd) i(vddif)
 
 .control
@@ -32,7 +32,7 @@ meas tran iquad avg quad from=12n to=52n
 let quad_ma = iquad*1000/2
 echo "quad_ma = $&quad_ma"
 echo "b_running_v = $&bp"
-write rf.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n) v(xdut.xcore.xbankp.sa0) v(xdut.xcore.xbankp.sa1) v(xdut.xcore.xbankp.sa2) v(xdut.xcore.xbankp.sa3) v(xdut.xcore.xbankp.sb0) v(xdut.xcore.xbankp.sb1) v(xdut.xcore.xbankp.sb2) v(xdut.xcore.xbankp.sb3)
+write rf.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n) v(xdut.xcore.xbankp_sa0) v(xdut.xcore.xbankp_sa1) v(xdut.xcore.xbankp_sa2) v(xdut.xcore.xbankp_sa3) v(xdut.xcore.xbankp_sb0) v(xdut.xcore.xbankp_sb1) v(xdut.xcore.xbankp_sb2) v(xdut.xcore.xbankp_sb3)
 alterparam frf = 1.475e9
 reset
 tran 4p 52n 0 4p

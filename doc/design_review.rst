@@ -123,3 +123,74 @@ Second review
        are set with it.
      - not built yet (the core is not drawn). The rule is on the pending list
        with the layout.
+
+Review of the first cut
+-----------------------
+
+The first cut, at the schematic level, was read again before the core was
+drawn, together with the plan for the drawn core. These findings continue the
+numbering of the specification's design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 11
+     - R1 balances the coil loss only near code 3 or 4, so at the codes the
+       twins use the null is 33 to 44 dB deep and the least-IF trim keeps the
+       fast twin on code 2 with the notch at 1495 MHz at ff_hot.
+     - serious
+     - Each bank unit has a res_high_po in series with its plates and switch,
+       all units with one RC, so the branch resistance rises with the code as
+       the exact null needs.
+     - ``make sweeps`` (sweeps/notch_codes.csv and doc/plots/notch_codes.png,
+       all 16 codes at the five corners); the notch row at every corner (CI).
+   * - 12
+     - Gain margin of 2.5 dB at ff_hot and IIP3 margin of 1.2 dB at ss_hot,
+       which extraction will eat.
+     - moderate
+     - vlo lowered for switch headroom, the transconductor made 168 um at
+       L = 0.18 um with Cex re-centred, the bleeders reduced to 1.4 mA.
+     - conversion_gain and iip3 rows at every corner on the extracted core
+       (CI); the schematic margins are in the failure notes.
+   * - 13
+     - The extracted netlist renumbers devices, so reading the quad current
+       from the switches' drain currents voids every conversion run.
+     - serious
+     - The loads have their own supply port vdd_if. The conversion bench reads
+       the quad current as half of that port's current and sums both supplies
+       for power.
+     - quad_current and power rows on the extracted core (CI).
+   * - 14
+     - res_generic_po has no head resistance, so the drawn R1 would be 17 to
+       19 ohm against 8 ohm simulated, and plain-metal straps in the notch are
+       invisible to a capacitance-only extraction.
+     - serious
+     - R1, R2, the M strap and the C2 return are kit metal resistors that
+       Magic extracts as devices, the unit resistors are res_high_po, and the
+       balance is sized with them. Every other strap in the notch path is
+       printed by the layout scripts.
+     - LVS of the core (CI); the one-off strap check ``make straps``, whose
+       record is in layout/straps.rst.
+   * - 15
+     - Drawn M carries about 5 fF, not 50 fF, which takes the fast twin's code
+       0 out of range, and Magic's 4.2% on every MIM would hide that.
+     - serious
+     - The bank is widened (7.7 um plates, CF1 22.4 um) so the fast twin lands
+       on code 2 or above and the slow one on 13 or below with and without
+       the MIM parasitics. The trim search fails on code 0 or 15.
+     - trim logs of the three twins on the extracted core (trim/); ``make
+       sweeps`` with the MIMs as drawn and grown by 4.2%; tests of the trim
+       pick (tests/test_notch_search.py).
+   * - 16
+     - Once the core replaces the leaves, the quad's gates are inner nets, so a
+       block simulation cannot hold a switch pair on.
+     - moderate
+     - gate_p and gate_n are core ports.
+     - not built yet (the model bench and model_agreement are on the pending
+       list).

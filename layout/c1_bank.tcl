@@ -10,7 +10,7 @@ namespace eval c1_bank_cell {
     variable size
     array set size {
         unit_plate   7.7
-        fixed_plate  22.4
+        fixed_plate  22.62
         r1_w         2
         r1_l         17
         r2_w         4

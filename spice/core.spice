@@ -1,5 +1,4 @@
 * chipnotchmixer core
-.include wireload.spice
 
 .subckt chipnotchmixer_core g_p g_n s_p s_n a_p a_n m_p m_n b_p b_n if_p if_n lo_p lo_n
 + gate_p gate_n trim0 trim1 trim2 trim3 iref vdd vdd_if vss
@@ -10,6 +9,4 @@ xbankn a_n b_n trim0 trim1 trim2 trim3 vss c1_bank
 xquad b_p b_n gate_p gate_n if_p if_n vbleed vdd vdd_if vss quad
 xbias iref lo_p lo_n gate_p gate_n vg vbleed vdd vss bias
 
-* wiring estimate, dropped once the core is drawn
-xwire a_p a_n m_p m_n b_p b_n gate_p gate_n if_p if_n vss wireload
 .ends chipnotchmixer_core

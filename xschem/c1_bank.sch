@@ -21,11 +21,11 @@ C {sky130_fd_pr/res_generic_m4.sym} -100 200 0 0 {name=R2 W=4 L=8.5 model=res_ge
 C {lab_pin.sym} -100 170 0 0 {name=l3 lab=y}
 C {lab_pin.sym} -100 230 0 0 {name=l4 lab=b}
 T {B strap, 0.1 ohm of M4} -60 240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=CF1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=CF1 model=cap_mim_m3_1 W=22.62 L=22.62 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 70 0 0 {name=l5 lab=x}
 C {lab_pin.sym} 0 130 0 0 {name=l6 lab=y}
-T {fixed part, 22.4 um, puts code 2 on the
-low-capacitance twin without MIM parasitics} 40 60 0 0 0.25 0.25 {}
+T {fixed part, 22.62 um, puts the low-capacitance twin on code 2
+with the notch within 20 MHz with and without the MIM parasitics} 40 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CA00 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l7 lab=x}
 C {lab_pin.sym} 300 30 0 0 {name=l8 lab=na0}

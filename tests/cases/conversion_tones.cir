@@ -28,14 +28,14 @@ vbp xdut.b_p 0 sin(0.8 20m 2.025g)
 vbn xdut.b_n 0 sin(0.8 -20m 2.025g)
 
 * Bank switch terminals near vss, the highest at 30 mV
-vsa0 xdut.xcore.xbankp.sa0 0 dc 5m
-vsa1 xdut.xcore.xbankp.sa1 0 dc 10m
-vsa2 xdut.xcore.xbankp.sa2 0 dc 15m
-vsa3 xdut.xcore.xbankp.sa3 0 dc 30m
-vsb0 xdut.xcore.xbankp.sb0 0 dc 0
-vsb1 xdut.xcore.xbankp.sb1 0 dc -5m
-vsb2 xdut.xcore.xbankp.sb2 0 dc 20m
-vsb3 xdut.xcore.xbankp.sb3 0 dc 25m
+vsa0 xdut.xcore.xbankp_sa0 0 dc 5m
+vsa1 xdut.xcore.xbankp_sa1 0 dc 10m
+vsa2 xdut.xcore.xbankp_sa2 0 dc 15m
+vsa3 xdut.xcore.xbankp_sa3 0 dc 30m
+vsb0 xdut.xcore.xbankp_sb0 0 dc 0
+vsb1 xdut.xcore.xbankp_sb1 0 dc -5m
+vsb2 xdut.xcore.xbankp_sb2 0 dc 20m
+vsb3 xdut.xcore.xbankp_sb3 0 dc 25m
 
 * Edges on a spare RC node, so that the time steps are uneven as in a bench
 vclk clk 0 pulse(0 1 0.3n 50p 50p 3n 7n)
@@ -45,7 +45,7 @@ cclk slow 0 1p
 .control
 set filetype=binary
 tran 50p 52n
-write conversion_rf.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n) v(xdut.xcore.xbankp.sa0) v(xdut.xcore.xbankp.sa1) v(xdut.xcore.xbankp.sa2) v(xdut.xcore.xbankp.sa3) v(xdut.xcore.xbankp.sb0) v(xdut.xcore.xbankp.sb1) v(xdut.xcore.xbankp.sb2) v(xdut.xcore.xbankp.sb3)
+write conversion_rf.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n) v(xdut.xcore.xbankp_sa0) v(xdut.xcore.xbankp_sa1) v(xdut.xcore.xbankp_sa2) v(xdut.xcore.xbankp_sa3) v(xdut.xcore.xbankp_sb0) v(xdut.xcore.xbankp_sb1) v(xdut.xcore.xbankp_sb2) v(xdut.xcore.xbankp_sb3)
 
 alterparam frf=1.475g
 alterparam gif=-11
