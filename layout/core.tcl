@@ -36,12 +36,30 @@ namespace eval core {
     variable pitch 10.0
     variable via4_rule {0.19 0.8 0.8}
 
-    # Leaf outlines and pins, in each leaf's own um
-    variable gm_width 55.015
-    variable gm_pins {
-        g_p {28.0 30.0} s_p {5.7 7.7} s_n {-7.7 -5.7} g_n {-30.0 -28.0}
+    # Read a leaf's outline or a pin's span, in the leaf's own um
+    proc outline {cell} {
+        load $cell
+        select top cell
+        return [lmap value [box values] {expr {$value * 0.005}}]
     }
-    variable gm_drain {7.07 9.07}
+    proc span {cell name} {
+        load $cell
+        findlabel $name
+        lassign [lmap value [box values] {expr {$value * 0.005}}] x1 y1 x2 y2
+        return [list $y1 $y2]
+    }
+
+    # Leaf outlines and pins that follow the device sizes
+    variable gm_width [lindex [outline transconductor] 2]
+    variable gm_pins {}
+    foreach name {g_p s_p s_n g_n} {
+        lappend gm_pins $name [span transconductor $name]
+    }
+    variable gm_drain [span transconductor a_p]
+    variable bank_a [span c1_bank a]
+    variable bank_b [span c1_bank b]
+
+    # Leaf outlines and pins of the quad and the bias, in each leaf's own um
     variable quad_width 75.7
     variable quad_top 27.73
     variable quad_b {9.34 11.34}
@@ -55,8 +73,6 @@ namespace eval core {
     variable bias_tracks {vg {2.7 3.7} vbleed {-2.1 -1.1} iref {-3.7 -2.7}}
     variable bias_gate {5.7 6.9}
     variable bias_lo {83.74 84.74}
-    variable bank_a {10.75 12.75}
-    variable bank_b {9.75 13.75}
 
     # Columns: input pins and the vg return, transconductor, left channel,
     # bank column, right channel, quad with the bias above it

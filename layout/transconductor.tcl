@@ -9,8 +9,8 @@ array set size {
     gm_nf   28
     dc_w    29.8
     dc_l    29.8
-    cex_w   11
-    cex_l   11
+    cex_w   9.4
+    cex_l   9.4
     rb_w    1.41
     rb_l    2.0
 }

@@ -11,7 +11,8 @@ T {168 um, L 0.18, 3.5 mA a side. The longer channel
 holds the current when A moves with the LO swing} -170 60 0 0 0.25 0.25 {}
 T {DC block, 1.8 pF, small loss at 2 GHz} -520 -60 0 0 0.25 0.25 {}
 T {740 ohm from vg, sets the 2 ns gate time constant} -520 -150 0 0 0.25 0.25 {}
-T {Cex 0.25 pF, sets Q_in with the Cgs of the 168 um device} -380 130 0 0 0.25 0.25 {}
+T {Cex 0.18 pF, sets Q_in with the Cgs of the 168 um device
+and the 0.12 pF that the drawn gate wiring adds} -380 130 0 0 0.25 0.25 {}
 N -370 0 -340 0 {lab=gate_p}
 N -340 0 -300 0 {lab=gate_p}
 N -300 0 -260 0 {lab=gate_p}
@@ -71,7 +72,7 @@ L=2.0
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -260 60 0 0 {name=CexP model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -260 60 0 0 {name=CexP model=cap_mim_m3_1 W=9.4 L=9.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -340 0 3 0 {name=lgp sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} -300 -150 1 0 {name=lvgp sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} -140 0 0 1 {name=lbmp sig_type=std_logic lab=vss}
@@ -97,7 +98,7 @@ L=2.0
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 60 0 0 {name=CexN model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 60 0 0 {name=CexN model=cap_mim_m3_1 W=9.4 L=9.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 0 3 1 {name=lgn sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 300 -150 1 0 {name=lvgn sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 140 0 0 0 {name=lbmn sig_type=std_logic lab=vss}
