@@ -68,18 +68,21 @@ trim: $(CORE_SCHEMATIC) $(CORE_GDS)
 	@$(PYTHON) benches/trim.py --record $(CORNER) \
 	    build/signoff/chipnotchmixer.sim.trim/spec/trim/$(TWIN_$(CORNER))_temp_27.0/command.log
 
-# notch bench AC at all 16 codes, every corner, with and without the MIM parasitics
+# notch bench AC at all 16 codes and every corner, on the extracted core and on the schematic
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 sweeps: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 	@mkdir -p build/sweeps
-	@for bench in sweeps sweeps_mim; do for corner in $(SWEEP_CORNERS); do \
-	    echo "sweeps: $$bench at $$corner"; \
-	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --schematic > build/sweeps/$$bench.$$corner.out || exit 1; \
-	    cp build/signoff/chipnotchmixer.sim.$$bench/spec/$$bench/$$corner/command.log build/sweeps/$$bench.$$corner.log || exit 1; \
+	@rm -f build/sweeps/*.log
+	@for view in extracted schematic; do for corner in $(SWEEP_CORNERS); do \
+	    echo "sweeps: $$view at $$corner"; \
+	    flag=$$( [ $$view = schematic ] && echo --schematic ); \
+	    signoff sim $(CONFIG) sweeps --corner $$corner --samples 0 $$flag > build/sweeps/$$view.$$corner.out || exit 1; \
+	    cp build/signoff/chipnotchmixer.sim.sweeps/spec/sweeps/$$corner/command.log build/sweeps/$$view.$$corner.log || exit 1; \
 	done; done
 	$(PYTHON) benches/sweeps.py --collect build/sweeps/*.log
+
 # trim every crossing, run its notch and conversion benches, write the record
-crossings: netlist
+crossings: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 	$(PYTHON) crossings/crossings.py
 
 # unit tests, then every configuration

@@ -16,8 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 IMAGE = 1.475e9
 BAND = (1.95e9, 2.025e9, 2.1e9)
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-CASES = ("plain", "mim_parasitics")
-MIM_PARASITIC = 1.042
+CASES = ("extracted", "schematic")
 RECORD = ROOT / "sweeps" / "notch_codes.csv"
 PLOT = ROOT / "doc" / "plots" / "notch_codes.png"
 FIELDS = ("case", "corner", "code", "fnull_mhz", "offset_mhz", "depth_db", "image_db",
@@ -54,22 +53,10 @@ def say(text):
     print(f"sweeps: {text}", file=sys.stderr, flush=True)
 
 
-def grow_mims(netlist, scale, target):
-    """Copy a netlist with every MIM's plate area scaled, keeping the kit's width offset."""
-    offset = 0.15
-
-    def grow(match):
-        side = (float(match.group(2)) + offset) * math.sqrt(scale) - offset
-        return f"{match.group(1)}{side:.4f}"
-
-    lines = []
-    for line in Path(netlist).read_text().splitlines():
-        if "cap_mim_m3_1" in line:
-            line, count = re.subn(r"(?i)(\b[wl]=)([0-9.]+)", grow, line)
-            if count != 2:
-                raise ValueError(f"a MIM line without W and L in {netlist}: {line}")
-        lines.append(line)
-    Path(target).write_text("\n".join(lines) + "\n")
+def case_of(netlist):
+    """extracted for Magic's netlist of the drawn core, schematic for the leaf netlists."""
+    head = Path(netlist).read_text()[:2000]
+    return "extracted" if "extracted by Magic" in head else "schematic"
 
 
 def read_table(path):
@@ -106,14 +93,11 @@ def figures(folder, code):
     }
 
 
-def sweep(case):
+def sweep():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    if case == "mim_parasitics":
-        grown = folder / "netlist_mim_parasitics.spice"
-        grow_mims(netlist, MIM_PARASITIC, grown)
-        netlist = grown
+    case = case_of(netlist)
     say(f"{corner}, {case}, 16 codes")
 
     # Run all codes in one deck
@@ -162,8 +146,8 @@ def collect(logs):
     # Write the record
     RECORD.parent.mkdir(parents=True, exist_ok=True)
     with open(RECORD, "w", newline="") as output:
-        output.write("# Notch bench AC at every code, written by make sweeps (benches/sweeps.py) from the schematic;\n")
-        output.write("# mim_parasitics grows every MIM by 4.2% as Magic's extraction does. Responses are B over the drive.\n")
+        output.write("# Notch bench AC at every code, written by make sweeps (benches/sweeps.py). extracted is the drawn core\n")
+        output.write("# as Magic extracts it (MIM plate parasitics included), schematic the leaf netlists. Responses are B over the drive.\n")
         writer = csv.DictWriter(output, fieldnames=FIELDS, lineterminator="\n")
         writer.writeheader()
         for row in sorted(rows, key=lambda row: (CASES.index(row["case"]), CORNERS.index(row["corner"]), row["code"])):
@@ -180,7 +164,7 @@ def collect(logs):
             points = sorted((row["code"], row["fnull_mhz"], row["depth_db"]) for row in rows
                             if row["case"] == case and row["corner"] == corner)
             codes = [point[0] for point in points]
-            label = corner if case == "plain" else None
+            label = corner if case == CASES[0] else None
             axes[0].plot(codes, [point[1] for point in points], style, color=colour, label=label, linewidth=1)
             axes[1].plot(codes, [point[2] for point in points], style, color=colour, linewidth=1)
     axes[0].axhspan(1450, 1500, color="0.9")
@@ -189,7 +173,7 @@ def collect(logs):
     axes[0].legend(fontsize=7)
     axes[1].set_xlabel("code")
     axes[1].set_ylabel("null depth below 2.025 GHz (dB)")
-    figure.suptitle("Notch bench, schematic (dashed: MIMs 4.2% larger)", fontsize=9)
+    figure.suptitle("Notch bench, extracted core (dashed: schematic, without the MIM parasitics)", fontsize=9)
     figure.tight_layout()
     PLOT.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(PLOT)
@@ -198,13 +182,12 @@ def collect(logs):
 
 def main():
     parser = argparse.ArgumentParser(description="Notch sweep over the codes under signoff, or --collect LOG... to write the record.")
-    parser.add_argument("--case", choices=CASES, default="plain")
     parser.add_argument("--collect", nargs="+", metavar="LOG")
     arguments = parser.parse_args()
     if arguments.collect:
         collect(arguments.collect)
     else:
-        sweep(arguments.case)
+        sweep()
 
 
 if __name__ == "__main__":

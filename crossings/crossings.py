@@ -30,7 +30,7 @@ FIGURES = {
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUMMARY = re.compile(r"^(\w+) (\w+)( temp=\S+)?: (.*)$")
 FIGURE = re.compile(rf"^(\w+)=({NUMBER})$")
-ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (.*) at (\w+)$")
+ROW = re.compile(r"^row (\w+), (met|missed)(?: on the schematic)?: (.*) at (\w+)$")
 CLOSING = re.compile(r"^Not a sign-off\. ")
 
 
@@ -247,7 +247,7 @@ def run():
 
 def write_record(crossings, rows, results, judged, cpu):
     order = [corner["name"] for corner in crossings]
-    source = "Every figure comes from the schematic (the five xschem cells with estimated wire loads, no layout)"
+    source = "Every figure comes from the extracted core (the drawn core as Magic extracts it, capacitance only, with the lumped coils)"
 
     # List every figure, with the row that judges it
     handle = io.StringIO()

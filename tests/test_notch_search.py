@@ -103,18 +103,15 @@ def test_figures_fail_on_wrong_band_points(tmp_path):
         sweeps.figures(tmp_path, 4)
 
 
-def test_mim_growth_keeps_the_width_offset(tmp_path):
-    source = tmp_path / "cells.spice"
-    source.write_text("XC1 a b sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 mf=1 m=1\nR1 a b 10\n")
-    grown = tmp_path / "grown.spice"
-    sweeps.grow_mims(source, 1.042, grown)
-    side = float(grown.read_text().split("w=")[1].split()[0])
-    assert (side + 0.15) ** 2 == pytest.approx(1.042 * 7.85 ** 2, rel=1e-4)
-    assert "R1 a b 10" in grown.read_text()
+def test_case_follows_the_netlist(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* The cells of bench sweeps\n* chipnotchmixer_core, extracted by Magic\n.subckt chipnotchmixer_core a b\n")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text("* The cells of bench sweeps\n* c1_bank\n.subckt c1_bank a b\n")
+    assert sweeps.case_of(extracted) == "extracted"
+    assert sweeps.case_of(schematic) == "schematic"
 
 
-def test_mim_growth_fails_without_a_size(tmp_path):
-    source = tmp_path / "cells.spice"
-    source.write_text("XC1 a b sky130_fd_pr__cap_mim_m3_1 mf=1\n")
-    with pytest.raises(ValueError, match="MIM"):
-        sweeps.grow_mims(source, 1.042, tmp_path / "grown.spice")
+def test_case_fails_on_a_missing_netlist(tmp_path):
+    with pytest.raises(OSError):
+        sweeps.case_of(tmp_path / "none.spice")

@@ -1,6 +1,6 @@
 # Crossings
 
-The five sign-off corners pair slow transistors with high passives and fast transistors with low ones, always at the matching supply end. The crossings are other combinations that the specification's ranges allow. They are slow transistors with typical passives at both temperature ends, fast transistors hot at the low supply, and each transistor corner against the opposite passives. The notch and conversion testbenches run once at each crossing, on the schematic and outside CI.
+The five sign-off corners pair slow transistors with high passives and fast transistors with low ones, always at the matching supply end. The crossings are other combinations that the specification's ranges allow. They are slow transistors with typical passives at both temperature ends, fast transistors hot at the low supply, and each transistor corner against the opposite passives. The notch and conversion testbenches run once at each crossing, on the extracted core and outside CI.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
