@@ -13,7 +13,7 @@ TWIN_ff := ff_cold
 
 CORE_SCHEMATIC := build/core/chipnotchmixer_core.spice
 
-.PHONY: all netlist typ trim sweeps crossings test pytest signoff clean
+.PHONY: all netlist typ trim sweeps crossings pex straps test pytest signoff clean
 
 all: netlist
 
@@ -80,6 +80,14 @@ sweeps: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 	    cp build/signoff/chipnotchmixer.sim.sweeps/spec/sweeps/$$corner/command.log build/sweeps/$$view.$$corner.log || exit 1; \
 	done; done
 	$(PYTHON) benches/sweeps.py --collect build/sweeps/*.log
+
+# extracted core netlist
+pex: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
+	signoff extract signoff/chipnotchmixer_core.toml chipnotchmixer_core
+
+# cost of the plain-metal straps in the notch path, run once outside CI
+straps: pex
+	$(PYTHON) layout/straps.py
 
 # trim every crossing, run its notch and conversion benches, write the record
 crossings: netlist $(CORE_SCHEMATIC) $(CORE_GDS)

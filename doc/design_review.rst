@@ -118,11 +118,13 @@ Second review
        2.6 times that resistance, so the extracted image rejection reads several
        dB better than the chip.
      - serious
-     - The extracted netlist used for the extracted rows must carry the wire
-       resistance of A, M, B and the vss return of C2, and R1 and the trim codes
-       are set with it.
-     - not built yet (the core is not drawn). The rule is on the pending list
-       with the layout.
+     - The resistance that the null depends on is drawn as kit metal
+       resistors, which the extraction keeps, and R1 and the trim codes are set
+       with them on the extracted core. Extraction stays capacitance only.
+     - R1, R2, the M strap and the C2 return are kit metal resistors that the
+       capacitance-only extraction keeps, and ``make straps`` puts every
+       plain-metal strap of the notch path back into the extracted core once
+       (layout/straps.rst).
 
 Review of the first cut
 -----------------------

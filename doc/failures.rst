@@ -175,8 +175,12 @@ code taken by the least response at 1.475 GHz).
 
 The 50 MHz step at the fast end and the 31 MHz that the MIM parasitics move
 the zero leave at best about 10 MHz either way, and the spread between -40 and
-105 C adds 3 MHz. The design keeps CF1 = 22.4 um and a 7.7 um plate. The best
-figure is 15.5 MHz at ff_hot on the schematic, against the 25 MHz row.
+105 C adds 3 MHz. The design kept a 7.7 um plate. On the schematic the best
+figure was 15.5 MHz at ff_hot with CF1 = 22.4 um. The extracted core then moved
+the zero by 35 MHz rather than 31, and CF1 became 22.62 um to split the two
+views (see below), so the best figures are now 19 MHz at ff_hot on the
+extracted core and 17.5 MHz at ff_cold on the schematic, against the 25 MHz
+row.
 
 R1 simulated without its heads
 ------------------------------
@@ -231,3 +235,46 @@ the whole error reached the switches.
 Fix: the transconductor is 168 um at L = 0.18 um with Cex of 0.25 pF, and its
 replica finger follows. The crossing now reads 2.20 mA, the five corners read
 1.89 to 2.19 mA, and the gain at ff_hot rose to 11.9 dB.
+
+Fast twin trimmed 37 MHz low on the extracted core
+--------------------------------------------------
+
+The first trim on the extracted core kept code 0010 for the fast twin, and the
+notch bench read 1438.5 MHz at ff_cold and 1437 MHz at ff_hot, against the
+25 MHz row.
+
+Cause: Magic adds 4.4 to 6% beside every MIM, a little more on the 7.7 um
+plates than on CF1 and C2, and the strap capacitance at M is 2.5 fF. At the
+fast end one code moves the notch by about 50 MHz, and the extracted fast twin
+fell between code 2 (1438.5 MHz) and code 3 (1489.5 MHz). The least-IF search
+weighed code 2's deeper null against code 3's closer one and kept code 2 by
+1.1 dB. Raising R1 from 0.4 to 0.7 ohm did not change the pick.
+
+Fix: CF1 went from 22.4 to 22.62 um, which raises every notch by about 20 MHz.
+On the extracted core the fast twin keeps code 2 with the notch 16.5 to 19 MHz
+low, and on the schematic, which has none of Magic's MIM capacitance, it keeps
+code 2 with the notch 14.5 to 17.5 MHz high (``make sweeps``). That split is
+the best that a 50 MHz step allows for the two views together.
+
+S11 of -7.5 dB at ss_cold on the extracted core
+-----------------------------------------------
+
+The drawn gate nets carry about 120 fF of wiring each, which lowered the input
+match of every corner. The extracted S11 was -7.5 dB at ss_cold and -9.1 dB at
+tt against the -10 dB stretch row.
+
+Fix: Cex went from 11 to 9.4 um, which leaves every corner at -10.4 dB or
+better on the extracted core.
+
+Transconductor drain left open in the drawn core
+------------------------------------------------
+
+After the Cex change the transconductor cell shrank, while layout/core.tcl
+still held the old positions of its pins as numbers. The A lead missed one
+drain segment a side. The notch bench then read B at the supply and 225 MHz of
+offset, because ``signoff sim`` simulates the extraction without running LVS.
+
+Fix: core.tcl reads the transconductor's and the bank's pin positions from the
+drawn leaves, and every layout change is followed by
+``signoff run signoff/chipnotchmixer_core.toml --only drc,lvs`` before a
+figure is taken from the extracted core.

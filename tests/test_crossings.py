@@ -26,6 +26,13 @@ def test_reads_figures_and_verdicts():
     assert verdicts == {"notch": "missed", "notch_headroom": "met"}
 
 
+def test_reads_the_extracted_core_verdicts():
+    text = NOTCH.replace(" on the schematic", "").replace("Schematic of transconductor, notch, c1_bank, quad, bias", "Configured netlists")
+    figures, verdicts = parse("notch", "ss_hot_lowrc", text, 1)
+    assert figures["offset_mhz"] == 39
+    assert verdicts == {"notch": "missed", "notch_headroom": "met"}
+
+
 def test_reads_the_trim_result():
     text = "trim ff_hot_1v62 temp=27.0: code=2, residual_db=-24.7\nNot a sign-off. Schematic\n"
     figures, verdicts = parse("trim", "ff_hot_1v62", text, 0)

@@ -1,45 +1,43 @@
 # chipnotchmixer
 
-chipnotchmixer is a hard macro for the 2 GHz heterodyne receiver of a radio chip. It is a double-balanced Gilbert down-conversion mixer on SKY130 that converts RF at 1.95 to 2.1 GHz to an IF of 200 to 350 MHz with a 1.75 GHz LO. A bridged-T LC notch on each side, between the transconductor and the switching quad, shunts the image band (1.4 to 1.55 GHz) to ground before it is commutated. The bridging capacitor C1 is trimmed by a 4-bit code, so the notch can be put back on 1.475 GHz at every process corner, and a small resistor R1 in its branch cancels the coil loss so that the notch is a true null. The macro is a core of five leaf cells plus eight lumped coils.
+chipnotchmixer is a hard macro for the 2 GHz heterodyne receiver of a radio chip. It is a double-balanced Gilbert down-conversion mixer on SKY130 that converts RF at 1.95 to 2.1 GHz to an IF of 200 to 350 MHz with a 1.75 GHz LO. A bridged-T LC notch on each side, between the transconductor and the switching quad, shunts the image band (1.4 to 1.55 GHz) to ground before it is commutated. The bridging capacitor C1 is trimmed by a 4-bit code, so the notch can be put back on 1.475 GHz at every process corner. Each bank unit carries a resistor with the same RC as every other unit, so the branch resistance rises with the code and cancels the coil loss at every code, which keeps the notch a true null. The macro is a drawn core of five leaf cells plus eight lumped coils.
 
 ```
             Lg          A     L1    M     L2    B
  rf_p ---coil--[transconductor]--coil--+--coil--[quad]--- if_p, if_n
                    |    |              |        |   ^
-                  coil  +--R1--[C1 bank]--------+   | gate_p, gate_n
+                  coil  +--R1--[C1 bank]--R2----+   | gate_p, gate_n
                    Ls                 C2            |
                    |                   |         [bias]<-- lo_p, lo_n, iref
                   vss                 vss
  (rf_n side mirrors this; trim0..trim3 drive both C1 banks)
 ```
 
+![The drawn core](doc/plots/layout.png)
+
 ## Results
 
-Every figure below comes from the schematic (the five xschem cells with estimated wire loads, no layout), from `signoff run signoff/chipnotchmixer.toml` as `make test` runs it on the committed design with the committed trim codes. `signoff sim signoff/chipnotchmixer.toml BENCH --corner CORNER` gives the same figures one bench and one corner at a time. The worst corner is given with its name. The core is not drawn yet, so no figure is from an extracted layout.
+The extracted figures come from the drawn core as Magic extracts it (capacitance only, with Magic's plate-to-plate capacitance beside every MIM) and the eight lumped coils, run by `signoff sim signoff/chipnotchmixer.toml BENCH --samples 0` at every corner with the committed trim codes (tt 0101, ss 1011, ff 0010). `signoff run`, which `make test` calls, runs the same decks and adds the eight mismatch samples of the image_rejection_mismatch row. The schematic figures come from the same benches on the five xschem leaves with estimated wire loads, the design as it stood before drawing, with the codes trimmed there (tt 0100, ss 1001, ff 0010). The worst corner is named.
 
-| Row | Limit | tt | Worst corner | Bench |
-|---|---|---|---|---|
-| Conversion gain | at least 8 dB | 16.0 dB | 10.5 dB (ff_hot) | conversion |
-| Image rejection, 2.025 against 1.475 GHz | at least 20 dB | 46.2 dB | 31.9 dB (ss_cold) | conversion |
-| Notch offset from 1.475 GHz, LO stopped | at most 25 MHz | 5.5 MHz | 19.5 MHz (ff_hot) | notch |
-| IIP3, tones at 2.000 and 2.050 GHz | at least -12 dBm | -6.1 dBm | -10.8 dBm (ss_hot) | iip3 |
-| Power at 1.8 V, 27 C, tt | at most 22 mW | 13.4 mW | | conversion |
-| S11, 1.95 to 2.1 GHz (stretch) | at most -10 dB | -15.6 dB | -10.1 dB (ff_hot) | sparam |
-| Largest S11, 0.1 to 10 GHz | below 0 dB | -0.045 dB | -0.042 dB (ss_hot) | sparam |
-| Quad current a side | 1.7 to 2.3 mA | 2.05 mA | 1.95 and 2.16 mA | conversion |
-| B with the LO stopped | at least 0.35 V | 0.54 V | 0.49 V (ff_cold) | notch |
+| Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst | Bench |
+|---|---|---|---|---|---|
+| Conversion gain | at least 8 dB | 17.9 dB | 13.3 dB (ff_hot) | 11.9 dB (ff_hot) | conversion |
+| Image rejection, 2.025 against 1.475 GHz | at least 20 dB | 38.7 dB | 38.1 dB (ss_cold) | 35.6 dB (ff_hot) | conversion |
+| Notch offset from 1.475 GHz, LO stopped | at most 25 MHz | 3.5 MHz | 19 MHz (ff_hot) | 15.5 MHz (ff_hot) | notch |
+| IIP3, tones at 2.000 and 2.050 GHz | at least -12 dBm | -7.2 dBm | -9.6 dBm (ss_hot) | -9.9 dBm (ss_hot) | iip3 |
+| Power at 1.8 V, 27 C, tt, both supplies | at most 22 mW | 12.9 mW | | 12.9 mW | conversion |
+| S11, 1.95 to 2.1 GHz (stretch) | at most -10 dB | -12.4 dB | -10.4 dB (ss_cold) | -11.0 dB (ss_cold) | sparam |
+| Largest S11, 0.1 to 10 GHz | below 0 dB | -0.056 dB | -0.053 dB (ss_hot) | -0.049 dB (ss_hot) | sparam |
+| Quad current a side, from vdd_if | 1.7 to 2.3 mA | 2.04 mA | 1.95 and 2.14 mA | 1.89 and 2.19 mA | conversion |
+| B with the LO stopped | at least 0.35 V | 0.47 V | 0.42 V (ff_cold) | 0.42 V (ff_cold) | notch |
 
 The largest S11 lies at 10 GHz, where the input is nearly a pure reactance (the Lg coil), so it sits just below 0 dB at every corner. The input resistance stays positive.
 
-The committed trim codes, found by `make trim` at 27 C, are:
+The notch steps are about 50 MHz at the fast end of the bank, where C1 is close to C2, so the fast twin keeps 16.5 to 19 MHz of offset on the extracted core and 14.5 to 17.5 MHz on the schematic without Magic's MIM capacitance (`make sweeps`, sweeps/notch_codes.csv and doc/plots/notch_codes.png).
 
-| Trim twin | Code | Residual image at the IF |
-|---|---|---|
-| tt | 0101 | -33.5 dB |
-| ss (process, passives and 1.62 V of ss_cold and ss_hot) | 1101 | -20.1 dB |
-| ff (process, passives and 1.98 V of ff_cold and ff_hot) | 0010 | -24.7 dB |
+The drawn core is 322.6 by 303.4 um (97,890 um2) with 3.0 pF of wiring capacitance. A tt conversion run on the extracted core takes 76 s of CPU for its two 52 ns transients, 38 s each.
 
-The mismatch row (8 fixed-seed samples at tt) uses the committed tt code for every sample. It does not trim each sample again.
+The crossings of the specification's ranges (slow transistors with typical passives, cold and hot, fast transistors hot at 1.62 V, and each transistor corner with the opposite passives) are run once by `make crossings`, each with its own trim, and recorded in crossings/record.md. The plain-metal straps of the notch path, left out by the capacitance-only extraction, are put back once by `make straps` and recorded in layout/straps.rst.
 
 ## Ports
 
@@ -50,29 +48,35 @@ The mismatch row (8 fixed-seed samples at tt) uses the committed tt code for eve
 | if_p, if_n | IF output, loaded in every bench by an nfet_01v8 source follower a side on its own supply |
 | trim0 to trim3 | C1 code, trim3 the most significant. A 1 is vdd. |
 | iref | 100 uA reference current sunk into the macro |
-| vdd, vss | 1.62 to 1.98 V supply and ground |
+| vdd | 1.62 to 1.98 V supply of the transconductor, the bleeders and the bias |
+| vdd_if | supply of the two load resistors, at the vdd level. Its current is the quad current of both sides. |
+| vss | ground. The core has vss pins at its top and bottom edges beside each C2 return, and the macro's ground must tie both with low resistance. |
+
+The core (chipnotchmixer_core) has the macro's ports but rf_p and rf_n, plus the coil pins (g, s, a, m and b of each side) and the quad gates gate_p and gate_n, so that a block simulation can hold a switch pair on. The coil pins are on metal5, except m_p and m_n, which are on metal4 at the end of the M strap.
 
 ## Blocks
 
 | Block | Source | Contents |
 |---|---|---|
-| transconductor | xschem/transconductor.sch | two 100 um nfet_01v8 at 3.5 mA a side, DC-blocking MIMs, res_high_po gate bias from vg, Cex for the match |
-| notch | xschem/notch.sch | C2, 1.10 pF a side |
-| c1_bank | xschem/c1_bank.sch | R1 (8 ohm res_generic_po), a fixed 1.16 pF MIM and four binary units, each two MIMs in series with an nfet_01v8 between them whose terminals are held at vss |
-| quad | xschem/quad.sch | four 200 um nfet_01v8 switches, 1.5 mA PMOS bleeders into B, res_high_po loads near 192 ohm, IF shunt MIMs |
-| bias | xschem/bias.sch | iref mirrors, replica legs for vg, vbleed and vlo, LO coupling MIMs and gate resistors |
-| core | spice/core.spice | the five cells and the estimated wire loads (spice/wireload.spice) |
+| transconductor | xschem/transconductor.sch, layout/transconductor.tcl | two 168 um nfet_01v8 at L = 0.18 um, 3.5 mA a side, interdigitated ABBA; DC-blocking MIMs; res_high_po gate bias from vg; Cex of 0.18 pF for the match |
+| notch | xschem/notch.sch, layout/notch.tcl | C2 of 1.10 pF a side, with its M strap (res_generic_m4) and return (res_generic_m3) |
+| c1_bank | xschem/c1_bank.sch, layout/c1_bank.tcl | R1 and R2 (res_generic_m4, 0.5 ohm together), a fixed 22.62 um MIM, and four units of 1, 2, 4 and 8 MIM plates of 7.7 um a side, each with a res_high_po and an nfet_01v8 switch between its plates, the switch held at vss |
+| quad | xschem/quad.sch, layout/quad.tcl | four 200 um nfet_01v8 switches as one common-centroid array, 1.4 mA PMOS bleeders into B, res_high_po loads near 192 ohm on vdd_if with dummies, IF shunt MIMs |
+| bias | xschem/bias.sch, layout/bias.tcl | iref mirrors, replica legs for vg, vbleed and vlo, LO coupling MIMs and gate resistors |
+| core | spice/core.spice, layout/core.tcl | the five cells, mirrored about the centre line, with the C2 of each side beside its bank on one 10 um MIM grid |
 | macro | spice/chipnotchmixer.spice | the core and eight coils (spice/coil.spice, Q = 10 at 1.5 GHz): Lg 14 nH, Ls 0.39 nH, L1 = L2 = 14 nH a side |
+
+There is no logic in the macro. The trim bits are pins.
 
 ## Tools
 
-You need the machine's EDA tools: ngspice, xschem, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the project's sign-off command. Python 3 needs numpy, scipy, scikit-rf, matplotlib and pytest. `.ci/run` checks the tools and installs the Python packages.
+You need the machine's EDA tools: ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the project's sign-off command. Python 3 needs numpy, scipy, scikit-rf, matplotlib and pytest. `.ci/run` checks the tools and installs the Python packages.
 
-`signoff run` judges every row at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the case today: the drawn core, the model and its rows, the sweeps, the yield record, the crossings run and the datasheet are not built yet.
+`signoff run` judges every row at every corner, and for the drawn core also DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the case today: the model and its rows, the yield record and the datasheet are not built yet.
 
 ## Use
 
-Run the whole mixer at 1.8 V, 27 C and tt, and print gain, image rejection and power:
+Run the whole mixer at 1.8 V, 27 C and tt on the extracted core, and print gain, image rejection and power:
 
 ```
 make typ
@@ -84,13 +88,23 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 make test
 ```
 
-Find the trim code of one trim twin and write it into trim/codes.spice with its log in trim/:
+Find the trim code of one trim twin on the extracted core and write it into trim/codes.spice with its log in trim/:
 
 ```
 make trim CORNER=ss
 ```
 
 Run one trim twin at a time, because every `signoff sim` run empties its own build folder.
+
+| Target | Does |
+|---|---|
+| `make layout` | draws the core in Magic (build/layout/chipnotchmixer_core.gds) and its picture (doc/plots/layout.png) |
+| `make pex` | writes the extracted core, build/extracted/chipnotchmixer_core.spice |
+| `make sweeps` | the notch bench at all 16 codes and five corners, on the extracted core and on the schematic (sweeps/notch_codes.csv) |
+| `make crossings` | trims each crossing and runs the notch and conversion benches there (crossings/record.md) |
+| `make straps` | the cost of the notch path's plain-metal straps (layout/straps.rst) |
+
+`signoff sim` simulates the extraction without comparing it with the schematic, so after any change to a layout script run `signoff run signoff/chipnotchmixer_core.toml --only drc,lvs` before you trust an extracted figure.
 
 ## Documents
 
