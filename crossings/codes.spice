@@ -4,4 +4,4 @@
 .param code_ss_hot_typrc = 5
 .param code_ff_hot_1v62 = 2
 .param code_ss_hot_lowrc = 2
-.param code_ff_hot_highrc = 9
+.param code_ff_hot_highrc = 11
