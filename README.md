@@ -17,7 +17,7 @@ chipnotchmixer is a hard macro for the 2 GHz heterodyne receiver of a radio chip
 
 ## Results
 
-The extracted figures come from the drawn core as Magic extracts it (capacitance only, with Magic's plate-to-plate capacitance beside every MIM) and the eight lumped coils, run by `signoff sim signoff/chipnotchmixer.toml BENCH --samples 0` at every corner with the committed trim codes (tt 0101, ss 1011, ff 0010). `signoff run`, which `make test` calls, runs the same decks and adds the eight mismatch samples of the image_rejection_mismatch row. The schematic figures come from the same benches on the five xschem leaves with estimated wire loads, the design as it stood before drawing, with the codes trimmed there (tt 0100, ss 1001, ff 0010). The worst corner is named.
+The extracted figures come from the drawn core as Magic extracts it (capacitance only, with Magic's plate-to-plate capacitance beside every MIM) and the eight lumped coils, from `signoff run signoff/chipnotchmixer.toml` as `make test` runs it in .ci/run on a clean clone, at every corner with the committed trim codes (tt 0101, ss 1011, ff 0010). `signoff sim signoff/chipnotchmixer.toml BENCH --samples 0` gives the same figures one bench at a time. The eight fixed-seed mismatch samples at tt read 38.2 to 38.9 dB of image rejection with the committed tt code, not trimmed again. The schematic figures come from the same benches on the five xschem leaves with estimated wire loads, the design as it stood before drawing, with the codes trimmed there (tt 0100, ss 1001, ff 0010). The worst corner is named.
 
 | Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst | Bench |
 |---|---|---|---|---|---|
