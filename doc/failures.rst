@@ -117,8 +117,9 @@ while R1 stayed fixed.
 Fix: each bank unit got a res_high_po in series with its plates and switch,
 sized so that every unit has the same RC. The branch resistance is then
 R1 + RC C_on / C1^2, which follows the square root closely from code 2 up, and
-R1 shrank to the 0.5 ohm of the A and B straps. ``make sweeps`` now shows the
-null 37 to 76 dB deep at the codes in use, against 29 to 78 dB over codes 2 to
+R1 shrank to the 0.5 ohm of the A and B straps. ``make sweeps`` on the
+schematic, before the core was drawn (CF1 22.4 um), showed the null 37 to 76 dB
+deep at the codes in use, against 29 to 78 dB over codes 2 to
 13, and the trimmed notch moved to within 15.5 MHz at every corner (schematic,
 committed codes 0100, 1001, 0010).
 
@@ -126,7 +127,11 @@ The aim of a null within 6 dB of its best over codes 2 to 13 is met at ss_hot
 (4 dB) and ff_cold (0 dB) and missed at ff_hot (9 dB), ss_cold (13 dB) and tt
 (16 dB). In each miss the best is one code where the balance happens to be
 exact and the 0.5 MHz grid reads 66 to 78 dB, while the code in use still reads
-44 dB or more, so the least-IF search picks by position.
+44 dB or more, so the least-IF search picks by position. On the extracted core
+with the committed codes the null is 40 to 47 dB deep at the codes in use, within
+6 dB of the best of codes 2 to 13 at tt (5.2 dB), ff_cold and ff_hot (0 dB), and
+7 and 15 dB short of it at ss_cold and ss_hot, where one far code balances
+exactly (``make sweeps``).
 
 Fast twin out of range once M is drawn
 --------------------------------------
