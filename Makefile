@@ -13,7 +13,7 @@ TWIN_ff := ff_cold
 
 CORE_SCHEMATIC := build/core/chipnotchmixer_core.spice
 
-.PHONY: all netlist typ trim sweeps crossings pex straps test pytest signoff clean
+.PHONY: all netlist typ trim corners sweeps crossings pex straps test pytest signoff clean
 
 all: netlist
 
@@ -67,6 +67,10 @@ trim: $(CORE_SCHEMATIC) $(CORE_GDS)
 	signoff sim $(CONFIG) trim --corner $(TWIN_$(CORNER)) --at temp=27 > build/trim_$(CORNER).log
 	@$(PYTHON) benches/trim.py --record $(CORNER) \
 	    build/signoff/chipnotchmixer.sim.trim/spec/trim/$(TWIN_$(CORNER))_temp_27.0/command.log
+
+# every row at every corner with the committed codes
+corners: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
+	signoff run $(CONFIG)
 
 # notch bench AC at all 16 codes and every corner, on the extracted core and on the schematic
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot

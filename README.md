@@ -17,7 +17,7 @@ chipnotchmixer is a hard macro for the 2 GHz heterodyne receiver of a radio chip
 
 ## Results
 
-The extracted figures come from the drawn core as Magic extracts it (capacitance only, with Magic's plate-to-plate capacitance beside every MIM) and the eight lumped coils, from `signoff run signoff/chipnotchmixer.toml` as `make test` runs it in .ci/run on a clean clone, at every corner with the committed trim codes (tt 0101, ss 1011, ff 0010). `signoff sim signoff/chipnotchmixer.toml BENCH --samples 0` gives the same figures one bench at a time. The eight fixed-seed mismatch samples at tt read 38.2 to 38.9 dB of image rejection with the committed tt code, not trimmed again. The schematic figures come from the same benches on the five xschem leaves with estimated wire loads, the design as it stood before drawing, with the codes trimmed there (tt 0100, ss 1001, ff 0010). The worst corner is named.
+The extracted figures come from the drawn core as Magic extracts it (capacitance only, with Magic's plate-to-plate capacitance beside every MIM) and the eight lumped coils, from `signoff run signoff/chipnotchmixer.toml` as `make test` runs it in .ci/run on a clean clone, at every corner with the committed trim codes (tt 0101, ss 1011, ff 0010). `signoff sim signoff/chipnotchmixer.toml BENCH --samples 0` gives the same figures one bench at a time. The eight fixed-seed mismatch samples at tt read 38.2 to 38.9 dB of image rejection with the committed tt code, not trimmed again. The schematic figures come from the same benches on the five xschem leaves with the estimated wire loads that the core carried until it was drawn, with CF1 at 22.4 um, Cex at 0.25 pF and the codes trimmed there (tt 0100, ss 1001, ff 0010). The wire loads were dropped, and CF1 and Cex reset, once the extracted core could be simulated. The worst corner is named.
 
 | Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst | Bench |
 |---|---|---|---|---|---|
@@ -98,6 +98,7 @@ Run one trim twin at a time, because every `signoff sim` run empties its own bui
 
 | Target | Does |
 |---|---|
+| `make corners` | every row at every corner with the committed codes (`signoff run` on the macro) |
 | `make layout` | draws the core in Magic (build/layout/chipnotchmixer_core.gds) and its picture (doc/plots/layout.png) |
 | `make pex` | writes the extracted core, build/extracted/chipnotchmixer_core.spice |
 | `make sweeps` | the notch bench at all 16 codes and five corners, on the extracted core and on the schematic (sweeps/notch_codes.csv) |
