@@ -26,15 +26,15 @@ def say(text):
     print(f"conversion: {text}", file=sys.stderr, flush=True)
 
 
-def measure(path, frequency, start, length, extra=()):
-    """Differential RF phasor at the drive frequency, IF phasor at 275 MHz, settling and extra levels."""
+def measure(path, frequency, start, length, extra=(), intermediate=IF):
+    """Differential RF phasor at the drive frequency, IF phasor at the intermediate frequency, settling and extra levels."""
     plot = load(path, *VECTORS)
     time = plot["time"]
     say(f"{path.name} holds {len(time)} points from {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
 
     rf = Window(time, plot["v(rf_p)"] - plot["v(rf_n)"], start, length, f"v(rf_p) - v(rf_n) of {path.name}")
     output = Window(time, plot["v(if_p)"] - plot["v(if_n)"], start, length, f"v(if_p) - v(if_n) of {path.name}")
-    rf_tone, if_tone = rf.tone(frequency), output.tone(IF)
+    rf_tone, if_tone = rf.tone(frequency), output.tone(intermediate)
     say(f"{path.name}: {abs(rf_tone) * 1e3:.4g} mV at {frequency / 1e6:g} MHz in, {abs(if_tone) * 1e3:.4g} mV at IF out")
 
     # Check settling, then read the DC levels asked for
@@ -44,6 +44,15 @@ def measure(path, frequency, start, length, extra=()):
         plot = load(path, *extra, "time")
         levels = [level(plot["time"], plot[name], start, length) for name in extra]
     return rf_tone, if_tone, drifts, levels
+
+
+def gains(rf_in, rf_out, image_in, image_out):
+    """Conversion gain, image gain and image rejection in dB from the RF and IF phasors of both runs."""
+    return {
+        "gain_db": 20 * math.log10(abs(rf_out) / abs(rf_in)),
+        "image_gain_db": 20 * math.log10(abs(image_out) / abs(image_in)),
+        "ir_db": 20 * math.log10(abs(rf_out) / abs(image_out)),
+    }
 
 
 def main():
@@ -69,9 +78,7 @@ def main():
 
     # Print only once every figure is known
     figures = {
-        "gain_db": 20 * math.log10(abs(rf_out) / abs(rf_in)),
-        "image_gain_db": 20 * math.log10(abs(image_out) / abs(image_in)),
-        "ir_db": 20 * math.log10(abs(rf_out) / abs(image_out)),
+        **gains(rf_in, rf_out, image_in, image_out),
         "settle_gate_mv": 1e3 * max(rf_drift[0], image_drift[0]),
         "settle_b_mv": 1e3 * max(rf_drift[1], image_drift[1]),
         "bank_switch_v": max(bank),

@@ -3,12 +3,7 @@
 .include fixture.spice
 .include lo.spice
 
-* RF tone at -30 dBm available from the 100 ohm differential source
-.param prf = -30
-.param arf = {sqrt(200*1e-3*pow(10, prf/10))}
-.param frf = 2.025e9
-vrfp rfsrc_p 0 dc 0 sin(0 {arf} {frf})
-vrfn rfsrc_n 0 dc 0 sin(0 {-arf} {frf})
+.include rf_tone.spice
 
 .options reltol=1e-4 method=gear
 
