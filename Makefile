@@ -13,7 +13,7 @@ TWIN_ff := ff_cold
 
 CORE_SCHEMATIC := build/core/chipnotchmixer_core.spice
 
-.PHONY: all netlist typ trim corners sweeps crossings pex straps test pytest signoff clean
+.PHONY: all netlist typ trim corners sweeps crossings pex straps band iip3-lines datasheet test pytest signoff clean
 
 all: netlist
 
@@ -71,6 +71,18 @@ trim: $(CORE_SCHEMATIC) $(CORE_GDS)
 # every row at every corner with the committed codes
 corners: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 	signoff run $(CONFIG)
+	@# The core's own configuration is run too, because the datasheet records its figures beside the macro's.
+	signoff run signoff/chipnotchmixer_core.toml
+	@# keep each run's values as a record
+	@mkdir -p runs
+	@for name in chipnotchmixer chipnotchmixer_core; do \
+	    values=build/signoff/$$name/spec/values.csv; \
+	    test -s $$values || { echo "make corners: signoff run left no $$values"; exit 1; }; \
+	    { echo "# Copied by make corners from $$values after signoff run signoff/$$name.toml."; \
+	      echo "# The configured netlist is the extracted core (capacitance only) with the lumped coils."; \
+	      cat $$values; } > runs/signoff_$$name.csv; \
+	    echo "wrote runs/signoff_$$name.csv"; \
+	done
 
 # notch bench AC at all 16 codes and every corner, on the extracted core and on the schematic
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
@@ -96,6 +108,28 @@ straps: pex
 # trim every crossing, run its notch and conversion benches, write the record
 crossings: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 	$(PYTHON) crossings/crossings.py
+
+# records outside CI, on the extracted core with the committed codes
+RUNS_CONFIG := runs/chipnotchmixer.toml
+RUNS_JOBS ?= 2
+IIP3_CORNERS := tt ss_hot
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+# gain and image rejection at 1.95, 2.025 and 2.1 GHz and every corner
+band: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
+	signoff sim $(RUNS_CONFIG) band --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) --samples 0 -j $(RUNS_JOBS)
+	$(PYTHON) benches/band.py --collect
+
+# two-tone lines over the input levels at tt and at the worst IIP3 corner
+iip3-lines: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
+	signoff sim $(RUNS_CONFIG) iip3_lines --corner $(subst $(space),$(comma),$(IIP3_CORNERS)) --samples 0 -j $(RUNS_JOBS)
+	$(PYTHON) benches/iip3_lines.py --collect $(IIP3_CORNERS)
+
+# datasheet and its plots from the recorded runs
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 # unit tests, then every configuration
 test: pytest signoff

@@ -42,5 +42,10 @@ alterparam p=-20
 reset
 tran 50p 32n
 write iip3_level2.raw v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n)
+
+alterparam p=-25
+reset
+tran 50p 32n
+write iip3_level3.raw v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n)
 .endc
 .end

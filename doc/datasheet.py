@@ -1,0 +1,764 @@
+#!/usr/bin/env python3
+# Datasheet from the recorded runs
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Import the project's package from a plain clone
+sys.path.insert(0, str(ROOT))
+
+from chipnotchmixer.intercept import PRODUCT_SLOPE_TOLERANCE, third_order_intercept  # noqa: E402
+
+LIMITS = "signoff/chipnotchmixer.limits.toml"
+CONFIG = "signoff/chipnotchmixer.toml"
+CORE_LIMITS = "signoff/chipnotchmixer_core.limits.toml"
+CORE_CONFIG = "signoff/chipnotchmixer_core.toml"
+CODES = "trim/codes.spice"
+LAYOUT_PICTURE = "doc/plots/layout.png"
+NOTCH_PICTURE = "doc/plots/notch_codes.png"
+BAND_MHZ = (1950, 2025, 2100)
+LO_MHZ = 1750
+TWINS = ("tt", "ss", "ff")
+NETLISTS = ("configured", "schematic")
+PLOT_BYTES = 100_000
+COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:cyan", "ff_cold": "tab:red", "ff_hot": "tab:orange"}
+
+# Columns of each record, by kind of value
+VALUES = {"row": "text", "where": "text", "value": "number", "unit": "any", "netlist": NETLISTS}
+BAND = {"corner": "corner", "rf_mhz": BAND_MHZ, "gain_db": "number", "ir_db": "number"}
+LINES = {"corner": "corner", "pin_dbm": "number", "fund_lower_dbm": "number", "fund_upper_dbm": "number",
+         "im3_lower_dbm": "number", "im3_upper_dbm": "number", "iip3_dbm": "number"}
+MODEL = {"corner": "corner", "code": "code", "model_gain_db": "number", "model_ir_db": "number",
+         "model_fnull_mhz": "number", "model_offset_mhz": "number", "model_nf_db": "number",
+         "transistor_gain_db": "number", "transistor_ir_db": "number", "ir_error_db": "number"}
+YIELD = {"twin": TWINS, "sample": "count", "seed": "count", "code": "code", "ir_db": "number",
+         "offset_mhz": "number", "meets": ("yes", "no")}
+NOTCH = {"case": ("extracted", "schematic"), "corner": "corner", "code": "code", "fnull_mhz": "number or nan",
+         "offset_mhz": "number or nan", "depth_db": "number", "image_db": "number", "b_1950_db": "number",
+         "b_2025_db": "number", "b_2100_db": "number"}
+
+# Record files, their columns and the target that writes each
+RECORDS = {
+    "signoff": ("signoff_chipnotchmixer.csv", VALUES, "make corners"),
+    "core": ("signoff_chipnotchmixer_core.csv", VALUES, "make corners"),
+    "band": ("band.csv", BAND, "make band"),
+    "lines": ("iip3_lines.csv", LINES, "make iip3-lines"),
+    "model": ("model.csv", MODEL, "the model target"),
+    "yield": ("yield.csv", YIELD, "the yield target"),
+}
+
+
+class RecordError(ValueError):
+    """A record that is missing or cannot be read."""
+
+
+def say(text):
+    print(f"datasheet: {text}", file=sys.stderr, flush=True)
+
+
+@dataclass
+class Record:
+    path: Path
+    header: list
+    rows: list
+
+    @property
+    def name(self):
+        try:
+            return str(self.path.relative_to(ROOT))
+        except ValueError:
+            return str(self.path)
+
+
+def convert(kind, text, where, corners):
+    """One field of a record, checked against its kind."""
+    text = text.strip()
+    if kind == "any":
+        return text
+    if kind == "text":
+        if not text:
+            raise RecordError(f"{where} is empty")
+        return text
+    if kind in ("number", "number or nan"):
+        try:
+            value = float(text)
+        except ValueError:
+            raise RecordError(f"{where} reads '{text}', which is not a number") from None
+        if math.isinf(value) or (math.isnan(value) and kind == "number"):
+            raise RecordError(f"{where} reads '{text}', which is not a finite number")
+        return value
+    if kind in ("count", "code"):
+        if not re.fullmatch(r"\d+", text):
+            raise RecordError(f"{where} reads '{text}', which is not a whole number")
+        value = int(text)
+        if kind == "code" and value > 15:
+            raise RecordError(f"{where} reads {value}, which is not a 4-bit code")
+        return value
+    choices = corners if kind == "corner" else kind
+    value = int(text) if all(isinstance(choice, int) for choice in choices) and re.fullmatch(r"\d+", text) else text
+    if value not in choices:
+        raise RecordError(f"{where} reads '{text}', which is not one of {', '.join(str(c) for c in choices)}")
+    return value
+
+
+def read_record(path, columns, target, corners):
+    """A CSV record with its leading '#' header, every field checked."""
+    if not path.is_file():
+        raise RecordError(f"{path} is missing; {target} writes it")
+    lines = path.read_text().splitlines()
+    header = []
+    while lines and lines[0].startswith("#"):
+        header.append(lines.pop(0).lstrip("#").strip())
+    if not " ".join(header).strip():
+        raise RecordError(f"{path} has no leading '#' line naming the command that wrote it")
+
+    # Check the column names
+    reader = csv.reader(lines)
+    names = next(reader, None)
+    if names != list(columns):
+        raise RecordError(f"{path} has the columns {names}, not {list(columns)}")
+
+    # Read every row
+    rows = []
+    for number, fields in enumerate(reader, start=len(header) + 2):
+        if len(fields) != len(columns):
+            raise RecordError(f"{path}, line {number}: {len(fields)} fields, not {len(columns)}")
+        rows.append({name: convert(kind, text, f"{path}, line {number}, {name},", corners)
+                     for (name, kind), text in zip(columns.items(), fields)})
+    if not rows:
+        raise RecordError(f"{path} holds no data row")
+    return Record(path, header, rows)
+
+
+def load_rows(*paths):
+    rows, corners = [], []
+    for path in paths:
+        config = tomllib.loads((ROOT / path).read_text())
+        rows += config.get("spec", [])
+        corners += [corner["name"] for corner in config.get("corner", [])]
+    return rows, corners
+
+
+def corner_table(path):
+    """Every corner with its conditions and the committed code of the trim twin that its trim_set names."""
+    text = (ROOT / CODES).read_text()
+    codes = {twin: int(code) for twin, code in re.findall(r"(?m)^\.param code_(tt|ss|ff) = (\d+)\s*$", text)}
+    if sorted(codes) != sorted(TWINS):
+        raise RecordError(f"{CODES} gives codes for {sorted(codes)}, not for tt, ss and ff")
+    rows, corner_codes = [], {}
+    for corner in tomllib.loads((ROOT / path).read_text())["corner"]:
+        twin = TWINS[corner["params"]["trim_set"]]
+        corner_codes[corner["name"]] = codes[twin]
+        rows.append([corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
+                     {"typ": "typical"}.get(corner.get("res", "typ"), corner.get("res")),
+                     twin, f"{codes[twin]:04b}"])
+    return rows, corner_codes
+
+
+# Numbers and words
+
+def number(value):
+    """A figure with the digits that a datasheet needs, two significant ones below 1."""
+    if value == 0:
+        return "0"
+    if abs(value) >= 10:
+        return f"{value:.1f}"
+    if abs(value) >= 1:
+        return f"{value:.2f}"
+    return f"{value:.{1 - math.floor(math.log10(abs(value)))}f}"
+
+
+def listing(items):
+    """Items joined by commas and a last "and"."""
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}".strip()
+    if "min" in row:
+        return f"at least {row['min']:g} {unit}".strip()
+    return f"at most {row['max']:g} {unit}".strip()
+
+
+def margin(row, value):
+    """Distance from the limit, positive when the row is met."""
+    distances = []
+    if "min" in row:
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    return min(distances)
+
+
+def worst(row, entries):
+    """The entry with the least margin, the first of equals."""
+    return min(entries, key=lambda entry: margin(row, entry[1]))
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header, *rows]:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return lines + [""]
+
+
+def provenance(record):
+    """Where a figure comes from, quoting the record's own header."""
+    words = " ".join(record.header).replace("\\", "\\\\").replace("*", "\\*").replace("`", "\\`")
+    if not words.endswith("."):
+        words += "."
+    return f"{record.name}, whose header reads: *{words}*"
+
+
+# Rows against the sign-off record
+
+def where_of(text, corners, path):
+    """Corner and mismatch sample of a where field such as tt, tt sample 3 or tt_sample_3."""
+    match = re.fullmatch(r"(\w+?)[ _]sample[ _](\d+)", text)
+    corner, sample = (match[1], int(match[2])) if match else (text, None)
+    if corner not in corners:
+        raise RecordError(f"{path} gives a value at '{text}', which is no corner of the configuration")
+    return corner, sample
+
+
+def judge(record, rows, corners, has_layout):
+    """Typical and worst value of every row, with its margin and source."""
+    entries = {}
+    for value in record.rows:
+        corner, sample = where_of(value["where"], corners, record.name)
+        entries.setdefault(value["row"], []).append((corner, sample, value))
+    names = {row["name"] for row in rows}
+    unknown = sorted(set(entries) - names)
+    if unknown:
+        raise RecordError(f"{record.name} holds rows that its configuration does not: {', '.join(unknown)}")
+
+    results = []
+    for row in rows:
+        found = entries.get(row["name"])
+        if not found:
+            raise RecordError(f"{record.name} has no value for row {row['name']}")
+        held = row.get("corners", corners)
+
+        # Check that every corner or sample the row needs is there, once
+        if "samples" in row:
+            samples = [entry for entry in found if entry[1] is not None]
+            if len(samples) != len(found):
+                raise RecordError(f"{record.name}: row {row['name']} is judged on samples, yet gives a corner value")
+            if len({(corner, sample) for corner, sample, _ in samples}) != len(samples):
+                raise RecordError(f"{record.name}: row {row['name']} gives a sample twice")
+        else:
+            places = [corner for corner, sample, _ in found]
+            if any(sample is not None for _, sample, _ in found):
+                raise RecordError(f"{record.name}: row {row['name']} gives a mismatch sample but has none")
+            for corner in held:
+                if places.count(corner) != 1:
+                    raise RecordError(f"{record.name}: row {row['name']} has {places.count(corner)} values at {corner}, not 1")
+            extra = sorted(set(places) - set(held))
+            if extra:
+                raise RecordError(f"{record.name}: row {row['name']} has values at {', '.join(extra)}, where it is not held")
+
+        # Check units and netlists
+        for corner, sample, value in found:
+            if value["unit"] != row.get("unit", ""):
+                raise RecordError(f"{record.name}: row {row['name']} is in {value['unit'] or 'no unit'}, "
+                                  f"not {row.get('unit', 'no unit')}")
+        netlists = {value["netlist"] for _, _, value in found}
+        if len(netlists) != 1:
+            raise RecordError(f"{record.name}: row {row['name']} mixes netlists {sorted(netlists)}")
+
+        # Take the typical and the worst value
+        points = [(corner if sample is None else f"{corner} sample {sample}", value["value"])
+                  for corner, sample, value in found]
+        typical = [value for place, value in points if place == "tt"]
+        unit = row.get("unit", "")
+        if typical:
+            typical_text = f"{number(typical[0])} {unit}".strip()
+        else:
+            mean = float(np.mean([value for _, value in points]))
+            typical_text = f"{number(mean)} {unit} (mean of {len(points)} samples)".replace("  ", " ")
+        place, value = worst(row, points)
+        results.append({
+            "row": row,
+            "typical": typical_text,
+            "worst": value,
+            "place": place,
+            "margin": margin(row, value),
+            "source": source(row, netlists.pop(), has_layout),
+        })
+    return results
+
+
+def source(row, netlist, has_layout):
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model against the extracted core" if "error" in row["figure"] else "model"
+    if netlist == "schematic" or not has_layout:
+        return "schematic"
+    return "extracted core"
+
+
+def rows_table(results):
+    body = []
+    for result in results:
+        row = result["row"]
+        unit = row.get("unit", "")
+        name = f"``{row['name']}``" + (" (stretch)" if row.get("stretch") else "")
+        spare = result["margin"]
+        spare_text = f"{number(spare)} {'dB' if unit == 'dBm' else unit}".strip()
+        if spare < 0:
+            spare_text += " (missed" + (", stretch row)" if row.get("stretch") else ")")
+        body.append([name, row["about"], limit_text(row), result["typical"],
+                     f"{number(result['worst'])} {unit} ({result['place']})".replace("  ", " "), spare_text,
+                     result["source"]])
+    return table(["Row", "What it holds", "Limit", "Typical", "Worst", "Margin", "Source"], body)
+
+
+# Checks of the other records
+
+def check_band(record, corners):
+    seen = [(row["corner"], row["rf_mhz"]) for row in record.rows]
+    for corner in corners:
+        for rf_mhz in BAND_MHZ:
+            if seen.count((corner, rf_mhz)) != 1:
+                raise RecordError(f"{record.name} has {seen.count((corner, rf_mhz))} rows for {corner} at {rf_mhz} MHz, not 1")
+
+
+def check_lines(record):
+    """Every corner's lines, with the intercept of the record checked against the levels."""
+    lines = {}
+    for row in record.rows:
+        lines.setdefault(row["corner"], []).append(row)
+    for corner, rows in lines.items():
+        levels = [row["pin_dbm"] for row in rows]
+        if len(set(levels)) < 3 or len(set(levels)) != len(levels):
+            raise RecordError(f"{record.name} gives {len(levels)} levels at {corner}, not three or more distinct ones")
+        intercepts = {row["iip3_dbm"] for row in rows}
+        if len(intercepts) != 1:
+            raise RecordError(f"{record.name} gives {len(intercepts)} intercepts at {corner}, not 1")
+        result = third_order_intercept(
+            levels,
+            [[row["fund_lower_dbm"], row["fund_upper_dbm"]] for row in rows],
+            [[row["im3_lower_dbm"], row["im3_upper_dbm"]] for row in rows],
+        )
+        recorded = intercepts.pop()
+        if abs(result.iip3_dbm - recorded) > 0.02:
+            raise RecordError(f"{record.name}: the intercept at {corner} disagrees with its levels "
+                              f"({result.iip3_dbm:.2f} dBm from the levels)")
+        lines[corner] = (sorted(rows, key=lambda row: row["pin_dbm"]), result, recorded)
+    return lines
+
+
+def check_model(record, corners):
+    seen = [row["corner"] for row in record.rows]
+    for corner in corners:
+        if seen.count(corner) != 1:
+            raise RecordError(f"{record.name} has {seen.count(corner)} rows for {corner}, not 1")
+
+
+def check_yield(record, ir_limit, offset_limit):
+    """Every twin present, each sample once, and meets agreeing with the limits."""
+    keys = [(row["twin"], row["sample"]) for row in record.rows]
+    if len(set(keys)) != len(keys):
+        raise RecordError(f"{record.name} lists a sample of a twin twice")
+    for twin in TWINS:
+        if not any(row["twin"] == twin for row in record.rows):
+            raise RecordError(f"{record.name} has no sample of twin {twin}")
+
+    # Allow for the rounding of the printed figures at the limits
+    slack = 0.01
+    for row in record.rows:
+        clear = row["ir_db"] >= ir_limit + slack and abs(row["offset_mhz"]) <= offset_limit - slack
+        short = row["ir_db"] < ir_limit - slack or abs(row["offset_mhz"]) > offset_limit + slack
+        if (row["meets"] == "yes" and short) or (row["meets"] == "no" and clear):
+            raise RecordError(f"{record.name}: twin {row['twin']} sample {row['sample']} says meets {row['meets']} "
+                              f"with {row['ir_db']:g} dB and {row['offset_mhz']:g} MHz")
+
+
+def check_notch(record, corners):
+    seen = [(row["case"], row["corner"], row["code"]) for row in record.rows]
+    for corner in corners:
+        for code in range(16):
+            if seen.count(("extracted", corner, code)) != 1:
+                raise RecordError(f"{record.name} has no single extracted row for {corner} at code {code}")
+
+
+# Plots
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def save(figure, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, metadata={"Software": None})
+    size = path.stat().st_size
+    if size > PLOT_BYTES:
+        raise RecordError(f"{path} came out at {size} bytes, over {PLOT_BYTES}; make the plot smaller")
+    say(f"wrote {path.name}, {size // 1000} kB")
+
+
+def plot_band(record, corners, gain_limit, ir_limit, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.1), dpi=100)
+    for corner in corners:
+        rows = sorted((row for row in record.rows if row["corner"] == corner), key=lambda row: row["rf_mhz"])
+        frequencies = [row["rf_mhz"] for row in rows]
+        axes[0].plot(frequencies, [row["gain_db"] for row in rows], "o-", color=COLOURS.get(corner), label=corner,
+                     linewidth=1, markersize=3)
+        axes[1].plot(frequencies, [row["ir_db"] for row in rows], "o-", color=COLOURS.get(corner), linewidth=1,
+                     markersize=3)
+    axes[0].axhline(gain_limit, color="0.6", linestyle="--", linewidth=0.8)
+    axes[1].axhline(ir_limit, color="0.6", linestyle="--", linewidth=0.8)
+    axes[0].set_ylabel("conversion gain (dB)")
+    axes[1].set_ylabel("image rejection (dB)")
+    for axis in axes:
+        axis.set_xlabel("RF (MHz)")
+        axis.set_xticks(BAND_MHZ)
+        axis.grid(color="0.9")
+    handles, labels = axes[0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="upper center", ncol=len(corners), fontsize=7, frameon=False,
+                  bbox_to_anchor=(0.5, 0.94))
+    figure.suptitle("make band, extracted core, committed codes (dashed: limit of the 2.025 GHz row)", fontsize=9)
+    figure.tight_layout(rect=(0, 0, 1, 0.9))
+    save(figure, path)
+    plt.close(figure)
+
+
+def plot_lines(lines, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(1, len(lines), figsize=(3.8 * len(lines), 3.2), dpi=100, squeeze=False)
+    for axis, (corner, (rows, result, intercept)) in zip(axes[0], lines.items()):
+        side = ("lower", "upper")[result.side]
+        level = np.array([row["pin_dbm"] for row in rows])
+        fundamental = np.array([row[f"fund_{side}_dbm"] for row in rows])
+        product = np.array([row[f"im3_{side}_dbm"] for row in rows])
+
+        # Extend both lines to the intercept at slopes of 1 and 3
+        gain = float(np.mean(fundamental - level))
+        span = np.linspace(level.min() - 2, intercept + 2, 50)
+        axis.plot(level, fundamental, "o", color="k", markersize=3, label="fundamental")
+        axis.plot(level, product, "s", color="tab:red", markersize=3, label="IM3 product")
+        axis.plot(span, span + gain, "-", color="k", linewidth=0.8)
+        axis.plot(span, 3 * span - 2 * intercept + gain, "-", color="tab:red", linewidth=0.8)
+        axis.plot([intercept], [intercept + gain], "x", color="tab:blue", markersize=6)
+        axis.set_ylim(min(product.min(), fundamental.min()) - 10, intercept + gain + 10)
+        axis.set_title(f"{corner}: IIP3 {intercept:.1f} dBm ({side} side)", fontsize=9)
+        axis.set_xlabel("input per tone (dBm)")
+        axis.set_ylabel("IF output (dBm, 100 ohm)")
+        axis.grid(color="0.9")
+        axis.legend(fontsize=7, loc="lower right")
+    figure.suptitle("make iip3-lines, extracted core, tones at 2.000 and 2.050 GHz", fontsize=9)
+    figure.tight_layout()
+    save(figure, path)
+    plt.close(figure)
+
+
+# The document
+
+PORTS = [
+    ["rf_p, rf_n", "RF input. Drive it through 50 ohm a side in antiphase. The transconductor blocks DC."],
+    ["lo_p, lo_n", "LO input. Drive each pin with a square of 1 V peak-to-peak and 50 ps edges through 50 ohm, "
+                   "starting at its mean."],
+    ["if_p, if_n", "IF output. Every figure here is taken with an nfet_01v8 source follower on each pin, "
+                   "fed from its own supply."],
+    ["trim0 to trim3", "C1 code, trim3 the most significant bit. A 1 is vdd."],
+    ["iref", "100 uA reference current, sunk into the macro"],
+    ["vdd", "Supply of the transconductor, the bleeders and the bias"],
+    ["vdd_if", "Supply of the two load resistors, at the vdd level. Its current is the quad current of both sides."],
+    ["vss", "Ground. The core has vss pins at its top and bottom edges beside each C2 return, and you must tie "
+            "both with low resistance."],
+]
+
+CONDITIONS = [
+    ["Supply, vdd and vdd_if", "1.62 to 1.98 V"],
+    ["Temperature", "-40 to 105 C"],
+    ["LO", "1.75 GHz square, 1 V peak-to-peak a side, 50 ps edges, through 50 ohm a side"],
+    ["RF", "1.95 to 2.1 GHz through 50 ohm a side in antiphase, -30 dBm available for the gain and image figures"],
+    ["Image band", "1.4 to 1.55 GHz"],
+    ["IF", "200 to 350 MHz"],
+    ["Reference current", "100 uA into iref"],
+]
+
+
+def write_datasheet(out, records, pictures):
+    signoff, core, band, lines_record, model, yields, notch = (
+        records[key] for key in ("signoff", "core", "band", "lines", "model", "yield", "notch"))
+    rows, corners = load_rows(LIMITS, CONFIG)
+    core_rows, core_corners = load_rows(CORE_LIMITS, CORE_CONFIG)
+    by_name = {row["name"]: row for row in rows}
+    corner_rows, codes = corner_table(LIMITS)
+
+    # Check every record before anything is written
+    results = judge(signoff, rows, corners, has_layout=True)
+    core_results = judge(core, core_rows, core_corners, has_layout=True)
+    check_band(band, corners)
+    lines = check_lines(lines_record)
+    check_model(model, corners)
+    ir_limit = by_name["image_rejection"]["min"]
+    offset_limit = by_name["notch"]["max"]
+    check_yield(yields, ir_limit, offset_limit)
+    check_notch(notch, corners)
+    for picture in pictures:
+        if not picture.is_file():
+            raise RecordError(f"{picture} is missing; make layout and make sweeps draw the pictures")
+    say("every record reads cleanly")
+
+    # Draw the plots
+    plots = out / "plots"
+    plot_band(band, corners, by_name["conversion_gain"]["min"], ir_limit, plots / "band.png")
+    plot_lines(lines, plots / "iip3_lines.png")
+
+    names = ", ".join(record.name for record in records.values())
+    text = [
+        f".. Generated by make datasheet (doc/datasheet.py) from {names}, {LIMITS}, {CONFIG}, {CORE_LIMITS} "
+        f"and {CODES}. Do not edit it by hand. Run make datasheet again instead.",
+        "",
+        "chipnotchmixer datasheet",
+        "========================",
+        "",
+        "chipnotchmixer is a double-balanced Gilbert down-conversion mixer, delivered as a hard macro on SKY130. "
+        "It converts RF at 1.95 to 2.1 GHz to an IF of 200 to 350 MHz with a 1.75 GHz LO. A bridged-T LC notch on "
+        "each side, between the transconductor and the switching quad, shunts the image band (1.4 to 1.55 GHz) to "
+        "ground before the quad commutates it. The bridging capacitor C1 is trimmed by a 4-bit code on the trim pins, "
+        "so you can put the notch back on 1.475 GHz at every process corner. The macro is a drawn core of five leaf "
+        "cells plus eight lumped coils, and it holds no logic.",
+        "",
+        ".. figure:: plots/layout.png",
+        "   :width: 60%",
+        "",
+        "   The drawn core, as make layout draws it in Magic.",
+        "",
+        "Ports",
+        "-----",
+        "",
+        *table(["Port", "Use"], PORTS),
+        "Operating conditions",
+        "--------------------",
+        "",
+        "The macro is specified over the conditions below.",
+        "",
+        *table(["Condition", "Range"], CONDITIONS),
+        "Trim",
+        "----",
+        "",
+        "You trim each die once at 27 C. Inject a 1.475 GHz image, step the code over all 16 values and keep the "
+        "code that gives the least IF at 275 MHz. The same code then serves at both temperature ends. The figures "
+        "in this datasheet use the codes that this procedure (make trim) found on the extracted core for the three "
+        "trim twins. Each twin has the process, passives and supply of its corners, at 27 C.",
+        "",
+        "Performance",
+        "-----------",
+        "",
+        "Every figure is taken at the corners below, each with the committed code of its trim twin. The resistor "
+        "and capacitor corners of the PDK move together.",
+        "",
+        *table(["Corner", "Process", "Supply", "Temperature", "Resistors and capacitors", "Trim twin", "Code"],
+               corner_rows),
+        "The table below gives every row that the macro is signed off against. The typical value is the one at tt, "
+        "and the worst value is the one with the least margin over the corners or mismatch samples. A stretch row "
+        "is printed but gates nothing. The figures come from signoff run on the macro's configuration, as make "
+        f"corners runs it, in {provenance(signoff)}",
+        "",
+        *rows_table(results),
+        "The drawn core is also signed off on its own for DRC, LVS and extraction, with the row below on the "
+        f"extracted core and the lumped coils. The figure comes from {provenance(core)}",
+        "",
+        *rows_table(core_results),
+    ]
+
+    # Notch against the code
+    committed = []
+    for corner in corners:
+        code = codes[corner]
+        row = next(row for row in notch.rows if row["case"] == "extracted" and row["corner"] == corner
+                   and row["code"] == code)
+        committed.append([corner, f"{code:04b}", number(row["fnull_mhz"]), number(row["offset_mhz"]),
+                          number(row["depth_db"])])
+    text += [
+        "Notch and trim code",
+        "-------------------",
+        "",
+        "Each step of the code moves the null upwards. The steps grow towards the fast end of the bank, where C1 "
+        "comes close to C2, so the fast corners keep the largest offset after trim. The plot and the table come "
+        "from the notch testbench at all 16 codes with the LO stopped and the quad held on, on the extracted core "
+        f"(solid) and on the schematic (dashed), in {provenance(notch)}",
+        "",
+        ".. figure:: plots/notch_codes.png",
+        "   :width: 100%",
+        "",
+        "   Null frequency and depth against the code, make sweeps.",
+        "",
+        "At the committed codes the extracted core gives the following nulls.",
+        "",
+        *table(["Corner", "Code", "Null (MHz)", "Offset from 1.475 GHz (MHz)", "Depth below 2.025 GHz (dB)"],
+               committed),
+    ]
+
+    # Across the band
+    band_rows = []
+    for corner in corners:
+        values = {row["rf_mhz"]: row for row in band.rows if row["corner"] == corner}
+        band_rows.append([corner] + [f"{number(values[rf]['gain_db'])} / {number(values[rf]['ir_db'])}"
+                                     for rf in BAND_MHZ])
+    least = min(band.rows, key=lambda row: row["ir_db"])
+    below = [row for row in band.rows if row["ir_db"] < ir_limit]
+    if below:
+        places = listing([f"{row['rf_mhz']} MHz at {row['corner']} ({number(row['ir_db'])} dB)" for row in below])
+        shortfall = [
+            f"Note that the rejection at {places} lies below the {ir_limit:g} dB that the image_rejection row holds "
+            "at 2.025 GHz. The notch is trimmed onto 1.475 GHz, and the images of the band edges lie 75 MHz from "
+            "it. The specification holds the rejection at 2.025 GHz only, so no row judges these points.",
+            "",
+        ]
+    else:
+        shortfall = []
+    text += [
+        "Across the RF band",
+        "------------------",
+        "",
+        "The conversion testbench drives one RF tone at -30 dBm and then its image at the same level, and compares "
+        "the two IF amplitudes. The sign-off rows hold this at 2.025 GHz against 1.475 GHz. The same measurement at "
+        "the band edges, with each tone against its own image at 3.5 GHz less the RF, shows how the rejection "
+        f"falls away from the centre of the notch. The least rejection is {number(least['ir_db'])} dB, at "
+        f"{least['rf_mhz']} MHz and {least['corner']}. The figures come from the extracted core with the committed "
+        f"codes, in {provenance(band)}",
+        "",
+        ".. figure:: plots/band.png",
+        "   :width: 100%",
+        "",
+        "   Conversion gain and image rejection across the RF band, make band.",
+        "",
+        *table(["Corner", *(f"{rf} MHz against {2 * LO_MHZ - rf} MHz, gain / rejection (dB)" for rf in BAND_MHZ)],
+               band_rows),
+        *shortfall,
+    ]
+
+    # Two-tone lines
+    line_rows, bent = [], []
+    for corner, (rows_at, result, intercept) in lines.items():
+        if abs(result.slope_im3 - 3) > PRODUCT_SLOPE_TOLERANCE:
+            bent.append(f"{corner} ({result.slope_im3:.2f} dB per dB)")
+        line_rows.append([corner, f"{number(rows_at[0]['pin_dbm'])} to {number(rows_at[-1]['pin_dbm'])} dBm",
+                          str(len(rows_at)), f"{number(intercept)} dBm",
+                          ("lower", "upper")[result.side], f"{result.slope_fund:.2f}", f"{result.slope_im3:.2f}"])
+    text += [
+        "Linearity",
+        "---------",
+        "",
+        "Two tones at 2.000 and 2.050 GHz, of equal available power, give IF fundamentals at 250 and 300 MHz and "
+        "third-order products at 200 and 350 MHz. The sign-off row takes the intercept from two levels, -32 and "
+        "-27 dBm a tone. The lines below cover a wider range of levels, at tt and at the corner with the least "
+        "intercept, and show the side that sets the intercept. The intercept is the mean over the levels, as the "
+        "sign-off testbench takes it, so it can differ from the sign-off figure. The figures come from the "
+        f"extracted core with the committed codes, in {provenance(lines_record)}",
+        "",
+        ".. figure:: plots/iip3_lines.png",
+        "   :width: 100%",
+        "",
+        "   Fundamental and third-order product against the input level, make iip3-lines.",
+        "",
+        *table(["Corner", "Levels", "Count", "IIP3", "Side", "Fundamental slope", "Product slope"], line_rows),
+    ]
+    if bent:
+        text += [
+            f"Note that the product does not rise at 3 dB per dB over these levels at {listing(bent)}. The "
+            "intercept then depends on the levels that it is taken from, so compare it with the sign-off row only "
+            "at the same levels.",
+            "",
+        ]
+
+    # Model and noise
+    model_rows = [[row["corner"], f"{row['code']:04b}", number(row["model_gain_db"]), number(row["transistor_gain_db"]),
+                   number(row["model_ir_db"]), number(row["transistor_ir_db"]), number(row["ir_error_db"]),
+                   number(row["model_fnull_mhz"]), number(row["model_offset_mhz"]), number(row["model_nf_db"])]
+                  for corner in corners for row in model.rows if row["corner"] == corner]
+    agreement = by_name["model_agreement"]
+    text += [
+        "Model agreement and noise",
+        "-------------------------",
+        "",
+        "The Python model covers the lossy notch, the code-to-notch map, the quad gain and the folding of RF-band "
+        "and image-band noise. Its parameters come from block simulations at the same corner. Its image "
+        f"rejection must lie within {agreement['max']:g} dB of the extracted core's at every corner. The noise "
+        "figure is an SSB estimate from .noise with each switch pair held on, because ngspice has no periodic noise "
+        "analysis. It is not a measured noise figure of the switching mixer. The model figures come from the model "
+        f"and the transistor figures from the extracted core, in {provenance(model)}",
+        "",
+        *table(["Corner", "Code", "Gain, model (dB)", "Gain, extracted (dB)", "Rejection, model (dB)",
+                "Rejection, extracted (dB)", "Rejection error (dB)", "Null, model (MHz)", "Offset, model (MHz)",
+                "SSB noise figure, .noise estimate with each switch pair held on (dB)"], model_rows),
+    ]
+
+    # Trim yield
+    share_rows, misses = [], []
+    for twin in TWINS:
+        samples = [row for row in yields.rows if row["twin"] == twin]
+        meets = [row for row in samples if row["meets"] == "yes"]
+        share_rows.append([twin, str(len(samples)), str(len(meets)), f"{100 * len(meets) / len(samples):.0f} %"])
+        misses += [row for row in samples if row["meets"] == "no"]
+    text += [
+        "Trim yield",
+        "----------",
+        "",
+        "The trim-yield record holds mismatch samples of each trim twin, each with its own seed and code. A sample "
+        f"meets when its image rejection is at least {ir_limit:g} dB and its notch lies within {offset_limit:g} MHz "
+        f"of 1.475 GHz. The image rejection comes from the model. The figures are in {provenance(yields)}",
+        "",
+        *table(["Twin", "Samples", "Meeting both", "Share"], share_rows),
+    ]
+    if misses:
+        text += ["The samples below miss.", ""]
+        text += table(["Twin", "Sample", "Seed", "Code", "Rejection (dB)", "Offset (MHz)"],
+                      [[row["twin"], str(row["sample"]), str(row["seed"]), f"{row['code']:04b}", number(row["ir_db"]),
+                        number(row["offset_mhz"])] for row in misses])
+    else:
+        text += ["Every sample meets both limits.", ""]
+
+    path = out / "datasheet.rst"
+    path.write_text("\n".join(text).rstrip() + "\n")
+    say(f"wrote {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.rst and its plots from the recorded runs.")
+    parser.add_argument("--runs", type=Path, default=ROOT / "runs", help="folder of the records")
+    parser.add_argument("--notch", type=Path, default=ROOT / "sweeps" / "notch_codes.csv", help="notch sweep record")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for datasheet.rst and plots/")
+    arguments = parser.parse_args(argv)
+
+    # Read every record
+    _, corners = load_rows(LIMITS)
+    records = {}
+    for key, (name, columns, target) in RECORDS.items():
+        core = key == "core"
+        known = load_rows(CORE_LIMITS)[1] if core else corners
+        records[key] = read_record(arguments.runs / name, columns, target, known)
+        say(f"read {records[key].name}, {len(records[key].rows)} rows")
+    records["notch"] = read_record(arguments.notch, NOTCH, "make sweeps", corners)
+    say(f"read {records['notch'].name}, {len(records['notch'].rows)} rows")
+
+    write_datasheet(arguments.out, records, [ROOT / LAYOUT_PICTURE, ROOT / NOTCH_PICTURE])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, KeyError) as error:
+        print(f"Error: datasheet: {error}", file=sys.stderr)
+        sys.exit(1)

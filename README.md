@@ -98,15 +98,20 @@ Run one trim twin at a time, because every `signoff sim` run empties its own bui
 
 | Target | Does |
 |---|---|
-| `make corners` | every row at every corner with the committed codes (`signoff run` on the macro) |
+| `make corners` | every row at every corner with the committed codes (`signoff run` on the macro, then on the core alone), keeping each run's spec/values.csv with a header as runs/signoff_chipnotchmixer.csv and runs/signoff_chipnotchmixer_core.csv |
 | `make layout` | draws the core in Magic (build/layout/chipnotchmixer_core.gds) and its picture (doc/plots/layout.png) |
 | `make pex` | writes the extracted core, build/extracted/chipnotchmixer_core.spice |
 | `make sweeps` | the notch bench at all 16 codes and five corners, on the extracted core and on the schematic (sweeps/notch_codes.csv) |
 | `make crossings` | trims each crossing and runs the notch and conversion benches there (crossings/record.md) |
 | `make straps` | the cost of the notch path's plain-metal straps (layout/straps.rst) |
+| `make band` | conversion gain and image rejection at 1.95, 2.025 and 2.1 GHz, each tone at -30 dBm against its image at 3.5 GHz less the RF, on the extracted core at every corner (runs/band.csv). It takes about 18 minutes of CPU, 11 minutes on two cores, and runs outside CI. |
+| `make iip3-lines` | the two-tone testbench at seven levels from -40 to -25 dBm a tone, at tt and at ss_hot, the corner with the least intercept (runs/iip3_lines.csv). It runs outside CI. |
+| `make datasheet` | writes doc/datasheet.rst and its plots in doc/plots from the records in runs/ and sweeps/notch_codes.csv. It simulates nothing, and it stops with an error on a record that is missing or cannot be read. |
 
 `signoff sim` simulates the extraction without comparing it with the schematic, so after any change to a layout script run `signoff run signoff/chipnotchmixer_core.toml --only drc,lvs` before you trust an extracted figure.
 
 ## Documents
 
-doc/design_review.rst holds the design review table with the test or run that covers each finding. doc/failures.rst holds each design failure with its cause and fix.
+doc/design_review.rst holds the design review table with the test or run that covers each finding. doc/failures.rst holds each design failure with its cause and fix. doc/datasheet.rst is the user's datasheet, written by `make datasheet` from the recorded runs, so never edit it by hand.
+
+The records outside CI (`make band`, `make iip3-lines`) run the benches of runs/chipnotchmixer.toml, whose corners must stay equal to those of signoff/chipnotchmixer.limits.toml. Its runs go to build/signoff/chipnotchmixer-runs.sim.BENCH, so they never empty the macro's build folders. Run each target again after a change to the design, and commit the CSV that it writes.

@@ -6,9 +6,11 @@ The raw files that the tests read are written by the small ngspice decks in this
 |---|---|---|
 | raw_probe.cir | raw_probe_binary.raw, raw_probe_ascii.raw | the raw reader (a transient and an AC plot in one file) |
 | conversion_tones.cir | conversion_rf.raw, conversion_image.raw, conversion_unsettled.raw | tones and the conversion post (gain 14 dB, image gain -11 dB, bank level 30 mV; conversion_unsettled.raw has a gate that drifts 20 mV over the run) |
-| iip3_tones.cir | iip3_level1.raw, iip3_level2.raw | the iip3 post (levels -30 and -20 dBm, IIP3 -11.5 dBm) |
+| iip3_tones.cir | iip3_level1.raw, iip3_level2.raw, iip3_level3.raw | the iip3 and iip3_lines posts (levels -30, -20 and -25 dBm, IIP3 -11.5 dBm) |
+| band_tones.cir | tone_1950.raw, tone_1550.raw, tone_2025.raw, tone_1475.raw, tone_2100.raw, tone_1400.raw | the band post (gain 14, 13 and 12 dB, image rejection 25, 29 and 33 dB) |
 | sparam_rc.cir | sparam_rc.raw, sparam_narrow.raw | the sparam post (series RC, and a sweep that stops short) |
 | sparam_divider.cir | sparam_divider.raw | the sparam post at an EMF of 0.5 V |
 
 raw_probe_truncated.raw is a garbled copy that conftest.py cuts from the first 1000 bytes of raw_probe_binary.raw, so it ends inside the first data block. Other garbled files are made by the tests themselves.
 
+The folder datasheet/ holds records in the forms that doc/datasheet.py reads, with invented figures chosen so that each worst value, miss and share is known (tests/test_datasheet.py). The datasheet tests damage copies of them to check that a missing or garbled record stops the generator. They take the notch sweep from the committed sweeps/notch_codes.csv.
