@@ -14,3 +14,5 @@ The raw files that the tests read are written by the small ngspice decks in this
 raw_probe_truncated.raw is a garbled copy that conftest.py cuts from the first 1000 bytes of raw_probe_binary.raw, so it ends inside the first data block. Other garbled files are made by the tests themselves.
 
 The folder datasheet/ holds records in the forms that doc/datasheet.py reads, with invented figures chosen so that each worst value, miss and share is known (tests/test_datasheet.py). The datasheet tests damage copies of them to check that a missing or garbled record stops the generator. They take the notch sweep from the committed sweeps/notch_codes.csv.
+
+The folder model/ holds inputs of tests/test_model.py: a block result with a garbled row, and an LO source whose Fourier coefficients have a closed form. The model's other test inputs (block tables, noise tables, drain-current grids) are written by the tests themselves from known element values.
