@@ -13,7 +13,7 @@ TWIN_ff := ff_cold
 
 CORE_SCHEMATIC := build/core/chipnotchmixer_core.spice
 
-.PHONY: all netlist typ trim corners sweeps crossings pex straps band iip3-lines datasheet test pytest signoff clean
+.PHONY: all netlist typ trim corners model yield sweeps crossings pex straps band iip3-lines datasheet test pytest signoff clean
 
 all: netlist
 
@@ -83,6 +83,23 @@ corners: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 	      cat $$values; } > runs/signoff_$$name.csv; \
 	    echo "wrote runs/signoff_$$name.csv"; \
 	done
+	$(PYTHON) benches/model.py --collect build/signoff/chipnotchmixer/spec/model
+
+# the model against the transistors at one corner
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+model: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
+	@case " $(MODEL_CORNERS) " in *" $(CORNER) "*) ;; *) echo "make model: CORNER must be one of $(MODEL_CORNERS)"; exit 2;; esac
+	@mkdir -p build
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 > build/model_$(CORNER).log
+	@$(PYTHON) benches/model.py --show build/signoff/chipnotchmixer.sim.model/spec/model/$(CORNER)/command.log
+
+# trim yield: the model trims fixed-seed mismatch samples of the extracted core at each trim twin
+YIELD_CONFIG := yield/chipnotchmixer.toml
+YIELD_SAMPLES ?= 30
+YIELD_JOBS ?= 6
+yield: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
+	signoff sim $(YIELD_CONFIG) yield --corner tt,ss_twin,ff_twin --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) > build/yield.log
+	$(PYTHON) benches/trim_yield.py --collect build/signoff/chipnotchmixer-yield.sim.yield/spec/yield
 
 # notch bench AC at all 16 codes and every corner, on the extracted core and on the schematic
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
