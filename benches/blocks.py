@@ -14,14 +14,12 @@ sys.path.insert(0, str(ROOT))
 
 from chipnotchmixer import model  # noqa: E402
 
-
 PORTS = ("g", "s", "a", "m", "b", "if")
 PHASES = 24
 FINE = 3 * PHASES
 HARMONICS = (1, 3, 5, 7)
 CODES_FILE = ROOT / "trim" / "codes.spice"
 TWIN_NAMES = {0: "code_tt", 1: "code_ss", 2: "code_ff"}
-
 SHIFT = 0.02
 
 HEAD = """* model blocks: {title}
@@ -117,6 +115,32 @@ def block_steps(codes):
     return steps
 
 
+# Quad at one LO phase with B held at its running level; B, IF or the gates driven
+PHASE_DECK = HEAD + COILS + """rsrfp rfx_p 0 50
+rsrfn rfx_n 0 50
+rslop lo_p 0 50
+rslon lo_n 0 50
+vbxp bx_p 0 dc {{level}}
+vbxn bx_n 0 dc {{level}}
+vbp b_p 0 dc {{level}} ac {{drive_b}}
+vbn b_n 0 dc {{level}} ac {{drive_b}} 180
+cax_p ax_p 0 1
+cax_n ax_n 0 1
+cifx_p ifx_p 0 1
+cifx_n ifx_n 0 1
+vif_p ifx_p if_p dc 0 ac {{drive_if}}
+vif_n ifx_n if_n dc 0 ac {{drive_if}} 180
+vgatep gate_p 0 dc {{vgp}} ac {{drive_gate}}
+vgaten gate_n 0 dc {{vgn}} ac {{drive_gate}} 180
+.param level = 0.7 vgp = 1.2 vgn = 1.2 drive_b = 1 drive_if = 0 drive_gate = 0
+xcore gx_p gx_n sx_p sx_n ax_p ax_n mx_p mx_n b_p b_n if_p if_n lo_p lo_n gate_p gate_n trim0 trim1 trim2 trim3 iref vdd vdd_if 0 chipnotchmixer_core
+.control
+{steps}
+.endc
+.end
+"""
+
+
 def phase_steps(gates, levels):
     """Quad held at each LO phase with B at its running level: the pins B and IF driven in turn, each
     differential with the other held, and the gates driven against each other."""
@@ -148,9 +172,10 @@ def lo_steps(harmonics=(1, 3, 5, 7)):
     """Gate voltages per volt of LO source at its odd harmonics."""
     steps = ["set wr_singlescale"]
     for harmonic in harmonics:
-        frequency = harmonic * 1.75e9
+        frequency = harmonic * model.LO
         steps += [f"ac lin 1 {frequency:.6e} {frequency:.6e}", f"wrdata lo_{harmonic}.txt v(gate_p) v(gate_n)"]
     return steps
+
 
 # Noise: the macro as built, one switch pair held on through the gate pins
 NOISE_DECK = HEAD + COILS + """rsrfp rfsrc_p rfx_p 50
@@ -285,28 +310,3 @@ def characterize(folder, header, netlist, code, noise=True):
             raise RuntimeError(f"the .noise run of pair {name} did not use the sparse solver; see blocks_noise_{name}.log")
         states.append(model.noise_tables(folder))
     return mixer, model.noise_figure(mixer, states, devices), model.poly_noise(states[0], devices)
-
-# Quad at one LO phase with B held at its running level; B, IF or the gates driven
-PHASE_DECK = HEAD + COILS + """rsrfp rfx_p 0 50
-rsrfn rfx_n 0 50
-rslop lo_p 0 50
-rslon lo_n 0 50
-vbxp bx_p 0 dc {{level}}
-vbxn bx_n 0 dc {{level}}
-vbp b_p 0 dc {{level}} ac {{drive_b}}
-vbn b_n 0 dc {{level}} ac {{drive_b}} 180
-cax_p ax_p 0 1
-cax_n ax_n 0 1
-cifx_p ifx_p 0 1
-cifx_n ifx_n 0 1
-vif_p ifx_p if_p dc 0 ac {{drive_if}}
-vif_n ifx_n if_n dc 0 ac {{drive_if}} 180
-vgatep gate_p 0 dc {{vgp}} ac {{drive_gate}}
-vgaten gate_n 0 dc {{vgn}} ac {{drive_gate}} 180
-.param level = 0.7 vgp = 1.2 vgn = 1.2 drive_b = 1 drive_if = 0 drive_gate = 0
-xcore gx_p gx_n sx_p sx_n ax_p ax_n mx_p mx_n b_p b_n if_p if_n lo_p lo_n gate_p gate_n trim0 trim1 trim2 trim3 iref vdd vdd_if 0 chipnotchmixer_core
-.control
-{steps}
-.endc
-.end
-"""

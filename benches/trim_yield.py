@@ -85,7 +85,7 @@ def collect(root, record=RECORD, summary=SUMMARY):
 
     # Write the summary with every miss
     lines = ["# Trim yield", "",
-             "Written by `make yield` (benches/trim_yield.py) from runs/yield.csv. Each sample is the extracted core with",
+             "Written with runs/yield.csv by `make yield` (benches/trim_yield.py --collect) from its run folders. Each sample is the extracted core with",
              "its own fixed-seed mismatch at a trim twin at 27 C. The model is fitted to the sample's block simulations and",
              "steps the 16 codes with the image injected, keeping the code with the least image at the IF, as `make trim`",
              "does on the transistors. Image rejection and notch offset are the model's at that code. A sample meets when",
