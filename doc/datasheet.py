@@ -29,7 +29,7 @@ NOTCH_PICTURE = "doc/plots/notch_codes.png"
 BAND_MHZ = (1950, 2025, 2100)
 LO_MHZ = 1750
 TWINS = ("tt", "ss", "ff")
-NETLISTS = ("configured", "schematic")
+NETLISTS = ("configured", "layout", "schematic")
 PLOT_BYTES = 100_000
 COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:cyan", "ff_cold": "tab:red", "ff_hot": "tab:orange"}
 
@@ -97,6 +97,8 @@ def convert(kind, text, where, corners):
         if math.isinf(value) or (math.isnan(value) and kind == "number"):
             raise RecordError(f"{where} reads '{text}', which is not a finite number")
         return value
+    if kind == "code" and re.fullmatch(r"[01]{4}", text):
+        return int(text, 2)
     if kind in ("count", "code"):
         if not re.fullmatch(r"\d+", text):
             raise RecordError(f"{where} reads '{text}', which is not a whole number")

@@ -34,8 +34,8 @@ First review
      - The bank was sized with the lossy, balanced network and the least-IF
        rule, so the low-capacitance twin lands on code 1 or above and the
        high one on 14 or below.
-     - trim logs of the three twins (``make trim``). The continuous
-       capacitance sweep (``make sweeps``) is not built yet.
+     - trim logs of the three twins (``make trim``), and the 16-code notch
+       sweep at every corner (``make sweeps``, sweeps/notch_codes.csv).
    * - 3
      - Image rejection at the high-capacitance corner falls to 18 to 21 dB.
      - serious
@@ -49,19 +49,25 @@ First review
      - The notch is read at the quad input with the LO stopped. The LO
        coupling sits in the bias block, so the quad's gates are DC ports.
      - notch_headroom row: B with the LO stopped at every corner (CI). The
-       model's noise run on the quad leaf is not built yet.
+       model bench holds each pair on through gate_p and gate_n for its
+       .noise runs and steps the gates through the LO cycle (CI).
    * - 5
      - The quad current is the difference of two mirrors at unlike drain
        voltages and collapses.
      - serious
      - Replica legs at the working node voltages set the quad current.
-     - quad_current row: 1.7 to 2.3 mA a side at every corner (CI). The
-       crossings run is not built yet.
+     - quad_current row: 1.7 to 2.3 mA a side at every corner (CI), and at
+       the crossings (``make crossings``, crossings/record.md).
    * - 6
      - The model leaves out the input network and the node admittances.
      - serious
-     - The model holds every element from block simulations.
-     - not built yet (model_agreement is on the pending list).
+     - The model holds every element from block simulations of the extracted
+       core at the same corner: the input network, the transconductor and its
+       curvature, the C1 units, the admittances at A, M and B, and the quad
+       as a two-port between B and the IF at each LO phase.
+     - model_agreement row at every corner (CI), with the model's gain
+       beside the transistors'. Unit tests of the lossless zero and of
+       missing or garbled block results.
    * - 7
      - At the matched gain the RF current exceeds the quad current near
        -27 dBm a tone.
@@ -85,7 +91,8 @@ First review
      - Codes keyed to process alone give the crossings the wrong code.
      - moderate
      - Each corner names its trim twin (trim_set).
-     - not built yet (``make crossings``).
+     - ``make crossings`` trims each crossing at its own twin
+       (crossings/record.md).
 
 Second review
 -------------
@@ -194,5 +201,5 @@ numbering of the specification's design review.
        block simulation cannot hold a switch pair on.
      - moderate
      - gate_p and gate_n are core ports.
-     - not built yet (the model bench and model_agreement are on the pending
-       list).
+     - the model bench drives both through the core's pins (model_agreement
+       and noise_figure rows, CI).

@@ -283,3 +283,48 @@ Fix: core.tcl reads the transconductor's and the bank's pin positions from the
 drawn leaves, and every layout change is followed by
 ``signoff run signoff/chipnotchmixer_core.toml --only drc,lvs`` before a
 figure is taken from the extracted core.
+
+Model image rejection 4 to 8 dB away from the transistors
+---------------------------------------------------------
+
+The first model (the notch network with the quad at its held-pair admittance)
+gave image rejection that tracks the notch bench, and the notch bench already
+differs from the conversion transients by -7.6 to +3.8 dB across the corners
+(``make sweeps`` against the conversion row). Fourier analysis of the image
+transient at tt shows why. B carries 0.43 mV at 2.025 GHz for 0.35 mV at
+1.475 GHz, because the common-mode ripple at twice the LO (43 mV at B, 38 mV at
+A) moves the transconductor's bias and converts the image at A to the RF
+frequency, where the notch does not stop it. The two paths reach the IF with
+comparable size, so their phases decide the image rejection.
+
+The attempts, each run with ``benches/model.py`` at the five corners on the
+extracted core against the conversion transients of the same netlist:
+
+1. The transconductor's curvature from a grid of drain and source levels, and
+   the ripple from the quasi-static B level with the gates held at each LO
+   phase. The ripple came out 1.44 times too large and 12 degrees late, and
+   the error reached 4.6 dB at ss_hot.
+2. The ripple by harmonic balance of B, with the quad's current against B and
+   the LO phase as a table and the network's admittance at every LO harmonic.
+   It matched the transient within 5% and 8 degrees at every node, but the
+   error stayed at 3.8 to 6.2 dB at two corners. A slip was found on the way:
+   the quad's B admittance still held the C1 branch (2.3 pF instead of
+   0.75 pF).
+3. Sidebands 2 LO apart solved together (two below the tone, one above), with
+   the quad's B admittance at each LO phase. Every sideband at B then matched
+   the transient, but the model read 3 to 5 dB less image rejection at every
+   corner. Driving B alone in a transient at 1.475 and at 2.025 GHz showed
+   that the quad's steering, simulated with the IF pins held, gave the right
+   IF for the upper sideband and an IF 32 degrees off for the lower one.
+
+Cause: the IF voltage acts back on B through the switches, and the image and
+RF sidebands see different networks at B, so a quad that only steers B to the
+IF misses a term that differs between them.
+
+Fix: the quad is a two-port between B and the IF in the model, with its
+forward and backward admittances and the IF's own admittance taken at each LO
+phase with B at its running level. With that, the model agrees with the
+transistors within 1.3 dB of image rejection and 0.4 dB of gain at every
+corner (``make model`` at each corner, runs/model.csv). A fit of the bank
+that drifted to 19% error at ff_hot was mended on the way by starting the fit
+from the bank's own code-0 and unit steps.

@@ -17,7 +17,9 @@ chipnotchmixer is a hard macro for the 2 GHz heterodyne receiver of a radio chip
 
 ## Results
 
-The extracted figures come from the drawn core as Magic extracts it (capacitance only, with Magic's plate-to-plate capacitance beside every MIM) and the eight lumped coils, from `signoff run signoff/chipnotchmixer.toml` as `make test` runs it in .ci/run on a clean clone, at every corner with the committed trim codes (tt 0101, ss 1011, ff 0010). `signoff sim signoff/chipnotchmixer.toml BENCH --samples 0` gives the same figures one bench at a time. The eight fixed-seed mismatch samples at tt read 38.2 to 38.9 dB of image rejection with the committed tt code, not trimmed again. The schematic figures come from the same benches on the five xschem leaves with the estimated wire loads that the core carried until it was drawn, with CF1 at 22.4 um, Cex at 0.25 pF and the codes trimmed there (tt 0100, ss 1001, ff 0010). The wire loads were dropped, and CF1 and Cex reset, once the extracted core could be simulated. The worst corner is named.
+doc/datasheet.rst is the datasheet: every row with its limit, typical value, worst corner and margin, the plots, the model against the transistors and the trim yield, each figure with the run that made it. It is written by `make datasheet` from the records in runs/.
+
+The extracted figures come from the drawn core as Magic extracts it (capacitance only, with Magic's plate-to-plate capacitance beside every MIM) and the eight lumped coils, from `signoff run signoff/chipnotchmixer.toml` as `make corners` and `make test` run it, at every corner with the committed trim codes (tt 0101, ss 1011, ff 0010). `signoff sim signoff/chipnotchmixer.toml BENCH --samples 0` gives the same figures one bench at a time. The eight fixed-seed mismatch samples at tt read 38.2 to 38.9 dB of image rejection with the committed tt code, not trimmed again. The schematic figures come from the same benches on the five xschem leaves with the estimated wire loads that the core carried until it was drawn, with CF1 at 22.4 um, Cex at 0.25 pF and the codes trimmed there (tt 0100, ss 1001, ff 0010). The wire loads were dropped, and CF1 and Cex reset, once the extracted core could be simulated. The model's figures come from the model bench in the same run, fitted to block simulations of the extracted core at each corner. The worst corner is named.
 
 | Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst | Bench |
 |---|---|---|---|---|---|
@@ -30,12 +32,16 @@ The extracted figures come from the drawn core as Magic extracts it (capacitance
 | Largest S11, 0.1 to 10 GHz | below 0 dB | -0.056 dB | -0.053 dB (ss_hot) | -0.049 dB (ss_hot) | sparam |
 | Quad current a side, from vdd_if | 1.7 to 2.3 mA | 2.04 mA | 1.95 and 2.14 mA | 1.89 and 2.19 mA | conversion |
 | B with the LO stopped | at least 0.35 V | 0.47 V | 0.42 V (ff_cold) | 0.42 V (ff_cold) | notch |
+| Model image rejection against the extracted figure | at most 3 dB | 1.25 dB | 1.28 dB (ss_cold) | | model |
+| SSB noise figure, a .noise estimate with each switch pair held on (stretch) | at most 12 dB | 4.3 dB | 5.0 dB (ff_hot) | | model |
 
 The largest S11 lies at 10 GHz, where the input is nearly a pure reactance (the Lg coil), so it sits just below 0 dB at every corner. The input resistance stays positive.
 
 The notch steps are about 50 MHz at the fast end of the bank, where C1 is close to C2, so the fast twin keeps 16.5 to 19 MHz of offset on the extracted core and 14.5 to 17.5 MHz on the schematic without Magic's MIM capacitance (`make sweeps`, sweeps/notch_codes.csv and doc/plots/notch_codes.png).
 
 The drawn core is 322.6 by 303.4 um (97,890 um2) with 3.0 pF of wiring capacitance. A tt conversion run on the extracted core takes 76 s of CPU for its two 52 ns transients, 38 s each.
+
+The trim yield (`make yield`, runs/yield.md) trims 30 fixed-seed mismatch samples of the extracted core at each trim twin with the model. Every sample keeps its twin's committed code and meets 20 dB and 25 MHz: 36.8 to 38.0 dB at tt, 40.3 to 41.4 dB at the slow twin and 38.9 to 43.0 dB at the fast twin, all from the model.
 
 The crossings of the specification's ranges (slow transistors with typical passives, cold and hot, fast transistors hot at 1.62 V, and each transistor corner with the opposite passives) are run once by `make crossings`, each with its own trim, and recorded in crossings/record.md. The plain-metal straps of the notch path, left out by the capacitance-only extraction, are put back once by `make straps` and recorded in layout/straps.rst.
 
@@ -66,13 +72,39 @@ The core (chipnotchmixer_core) has the macro's ports but rf_p and rf_n, plus the
 | core | spice/core.spice, layout/core.tcl | the five cells, mirrored about the centre line, with the C2 of each side beside its bank on one 10 um MIM grid |
 | macro | spice/chipnotchmixer.spice | the core and eight coils (spice/coil.spice, Q = 10 at 1.5 GHz): Lg 14 nH, Ls 0.39 nH, L1 = L2 = 14 nH a side |
 
-There is no logic in the macro. The trim bits are pins.
+There is no logic in the macro. The trim bits are pins, so there is no logic testbench and no OpenROAD flow.
+
+## Model
+
+chipnotchmixer/model.py is the macro written as its equations, one side of the differential circuit at a time. The input network is the 50 ohm source, Lg and Ls with their loss, and the transconductor as a small-signal circuit (coupling capacitor, bias resistor, Cgs plus Cex, Cgd, gm with its channel resistance, output conductance). The notch is the lossy bridged-T: L1 and L2 with their loss, C2 behind its strap and return at M, and the C1 branch as R1 plus R2 in series with the fixed MIM and the four units, each its own resistance and capacitance. A and B carry their own node admittances. The quad is taken across the LO cycle: its current against B gives the ripple at twice the LO by harmonic balance, that ripple moves the transconductor's bias and converts the image to the RF frequency, and the quad joins the sidebands at B to the IF in both directions. Gain and image rejection come from the RF and image tones with their sidebands solved together. The SSB noise figure is an estimate from .noise with each switch pair held on, with the noise at B in the RF and image bands folded to the IF through the quad's first LO harmonic.
+
+Every element comes from block simulations of the extracted core at the same corner, driven through the core's pins (benches/blocks.py): the pin admittances with one pair held on through gate_p and gate_n, the C1 branch at codes 0, 1, 2, 4 and 8, the transconductor's drain current on a grid of pin levels, the quad's current against B at 72 LO phases, and the quad's admittances at 24 LO phases with B at its running level. The model bench (benches/model.py) runs them, then the conversion transients and the notch bench on the same netlist, and prints ir_error_db for the model_agreement row and nf_db for the noise_figure row. A run takes about 2.5 minutes of CPU at one corner.
+
+Print the model's figures beside the transistors' at one corner:
+
+```
+make model CORNER=tt
+```
+
+`make yield` trims 30 fixed-seed mismatch samples of the extracted core at each trim twin (tt, and the slow and fast twins at 27 C) and writes runs/yield.csv and runs/yield.md. A transistor trim steps 16 codes through an image transient each and would take about 10 minutes of CPU a sample, so the model does the search: it is fitted to each sample's block simulations, steps the codes with the image injected and keeps the code with the least image at the IF. The code, image rejection and notch offset of each sample are the model's. The target runs outside CI and takes about 2 hours of CPU.
+
+## Planted faults
+
+Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project, rebuilds and simulates. Its first lines say what the slip is.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| bank_msb_resistors_as_lsb | the MSB unit's resistors pasted from the LSB unit, in the schematic and the layout | notch row (signoff/chipnotchmixer.toml) |
+| bank_fixed_mim_short | CF1 pasted at 20.62 um instead of 22.62 um, in the schematic and the layout | notch row (signoff/chipnotchmixer.toml) |
+| core_trim_pins_swapped | the trim2 and trim3 pins swapped in layout/core.tcl | LVS (signoff/chipnotchmixer_core.toml) |
+
+bank_fixed_mim_short moves the model with the circuit. One `signoff sim signoff/chipnotchmixer.toml model --corner tt --samples 0` run on a patched copy put the model's notch 89.6 MHz below 1.475 GHz with 24.2 dB of image rejection, and the extracted transistors read 90 MHz and 24.1 dB. The same run on the unpatched core gives 4.1 MHz and 37.4 dB in the model.
 
 ## Tools
 
 You need the machine's EDA tools: ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the project's sign-off command. Python 3 needs numpy, scipy, scikit-rf, matplotlib and pytest. `.ci/run` checks the tools and installs the Python packages.
 
-`signoff run` judges every row at every corner, and for the drawn core also DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the case today: the model and its rows, the yield record and the datasheet are not built yet.
+`signoff run` judges every row at every corner, and for the drawn core also DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. Today both configurations end in SIGNOFF PASS and signoff/pending holds no row.
 
 ## Use
 
@@ -98,7 +130,9 @@ Run one trim twin at a time, because every `signoff sim` run empties its own bui
 
 | Target | Does |
 |---|---|
-| `make corners` | every row at every corner with the committed codes (`signoff run` on the macro, then on the core alone), keeping each run's spec/values.csv with a header as runs/signoff_chipnotchmixer.csv and runs/signoff_chipnotchmixer_core.csv |
+| `make corners` | every row at every corner with the committed codes (`signoff run` on the macro, then on the core alone), keeping each run's spec/values.csv with a header as runs/signoff_chipnotchmixer.csv and runs/signoff_chipnotchmixer_core.csv, and the model bench's figures as runs/model.csv |
+| `make model CORNER=c` | the model bench at one corner, with the model's gain, image rejection, notch offset and noise figure beside the transistors' |
+| `make yield` | the model's trim of 30 mismatch samples at each trim twin (runs/yield.csv, runs/yield.md) |
 | `make layout` | draws the core in Magic (build/layout/chipnotchmixer_core.gds) and its picture (doc/plots/layout.png) |
 | `make pex` | writes the extracted core, build/extracted/chipnotchmixer_core.spice |
 | `make sweeps` | the notch bench at all 16 codes and five corners, on the extracted core and on the schematic (sweeps/notch_codes.csv) |
