@@ -13,7 +13,7 @@ TWIN_ff := ff_cold
 
 CORE_SCHEMATIC := build/core/chipnotchmixer_core.spice
 
-.PHONY: all netlist typ trim corners model yield sweeps crossings pex straps band iip3-lines datasheet test pytest signoff clean
+.PHONY: all netlist typ trim corners model yield sweeps crossings pex straps antenna band iip3-lines datasheet test pytest signoff clean
 
 all: netlist
 
@@ -122,6 +122,10 @@ pex: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 straps: pex
 	$(PYTHON) layout/straps.py
 
+# antenna rules of the kit on the drawn core, which signoff does not run
+antenna: $(CORE_GDS)
+	$(PYTHON) layout/antenna.py
+
 # trim every crossing, run its notch and conversion benches, write the record
 crossings: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 	$(PYTHON) crossings/crossings.py
@@ -148,8 +152,8 @@ iip3-lines: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 datasheet:
 	$(PYTHON) doc/datasheet.py
 
-# unit tests, then every configuration
-test: pytest signoff
+# unit tests, the antenna check, then every configuration
+test: pytest antenna signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
