@@ -1,6 +1,6 @@
 # chipnotchmixer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := transconductor notch c1_bank quad bias
+CELLS := transconductor notch c1_bank quad bias decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/chipnotchmixer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -2,7 +2,9 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# Sizes from xschem/bias.sch
+# Sizes from xschem/bias.sch. The bleeder replica (MPR, RP) and the LO
+# replica (MD, R0) are drawn in the quad beside the devices they set, so
+# their sizes are in layout/quad.tcl.
 array set size {
     ref_w   32
     ref_nf  16
@@ -20,14 +22,9 @@ array set size {
     pmir_l  1
     rep_w   6
     rep_l   0.18
-    md_w    5
-    md_l    0.15
-    pr_w    10
-    pr_l    0.5
     rn_l    4.0
-    r0_l    36
-    rp_l    5.3
     rg_l    2.9
+    rg_w    1.41
     res_w   1.41
     cc_w    23
     cc_l    23
@@ -35,9 +32,8 @@ array set size {
 
 # The mirrors stand in three rows, the p-channel row on top. Each row's
 # drains run to the tracks of the band beside it and its sources tie to its
-# own guard ring, so no source bus is needed. The tracks are ordered so that
-# a p-channel drain never passes an n-channel one; only MPM and MD cross,
-# from the two ends of the cell. The LO coupling is at the right, p above n.
+# own guard ring, so no source bus is needed. vg and vlo leave the band at
+# the left and right edges on the centre line, vbleed at the right.
 set tracks {
     vg      {2.7 3.7}
     vlo     {1.1 2.1}
@@ -48,7 +44,6 @@ set tracks {
 set left 5.0
 set gap_n 1.4
 set gap_p 2.0
-set lo_gap 8.0
 
 cellname create bias
 load bias
@@ -61,23 +56,22 @@ proc nfet {w nf l args} {
 proc pfet {w nf l args} {
     return [list sky130_fd_pr__pfet_01v8 w [expr {double($w) / $nf}] l $l nf $nf viagt 100 {*}$args]
 }
-set res_gen sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $size(res_w)]]
+proc resistor {width} {
+    return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
+}
 
 # List each row's devices from the left
 set rows [list \
     p [list \
         pm [pfet $size(pm_w) $size(pm_nf) $size(pmir_l)] \
         pg [pfet $size(pg_w) $size(pg_nf) $size(pmir_l)] \
-        pl [pfet $size(pl_w) $size(pl_nf) $size(pmir_l)] \
-        pr [pfet $size(pr_w) 1 $size(pr_l)]] \
+        pl [pfet $size(pl_w) $size(pl_nf) $size(pmir_l)]] \
     n1 [list \
         np [nfet $size(np_w) $size(np_nf) $size(mir_l)] \
-        ref_a [nfet [expr {$size(ref_w) / 2}] [expr {$size(ref_nf) / 2}] $size(mir_l)] \
-        mr [nfet $size(rep_w) 1 $size(rep_l)]] \
+        ref_a [nfet [expr {$size(ref_w) / 2}] [expr {$size(ref_nf) / 2}] $size(mir_l)]] \
     n2 [list \
         ref_b [nfet [expr {$size(ref_w) / 2}] [expr {$size(ref_nf) / 2}] $size(mir_l)] \
-        nb [nfet $size(nb_w) $size(nb_nf) $size(mir_l)] \
-        md [nfet $size(md_w) 1 $size(md_l)]]]
+        nb [nfet $size(nb_w) $size(nb_nf) $size(mir_l)]]]
 
 # Find each row's height: the n-well for the p row, the guard rings for the others
 foreach {row devices} $rows {
@@ -97,7 +91,6 @@ set low [expr {$row_y(n1) - $reach(n1)}]
 dict set tracks iref2 [list [expr {$low - 1.6}] [expr {$low - 0.6}]]
 dict set tracks vbleed2 [list [expr {$low - 3.2}] [expr {$low - 2.2}]]
 set row_y(n2) [expr {$low - 3.8 - $reach(n2)}]
-set r0_y [expr {$row_y(n2) - $reach(n2) - 2.5}]
 
 # Place each row from the left, keeping the n-wells apart
 set core_x 0
@@ -108,19 +101,15 @@ foreach {row devices} $rows {
         set def [layout::cell {*}$call]
         set mos [layout::mos $def]
         lassign [dict get $mos ring] r1 r2 r3 r4
-
-        # Keep RN clear of RP, and MD's rising drain and gate clear of both rows
-        if {$name eq "mr"} {set x [expr {max($x, $row_end(p) + 0.6)}]}
-        if {$name eq "md"} {set x [expr {max($x, $row_end(p) - 1.0, $row_end(n1) - 0.4)}]}
         set cx [expr {$x - $r1}]
         layout::device $name {*}[lrange $call 0 0] $cx $cy 0 {*}[lrange $call 1 end]
         set device($name) [list $mos $cx $cy]
         set gap [expr {$cy > 0 ? $gap_p : $gap_n}]
         set x [expr {$cx + $r3 + $gap}]
     }
-    set row_end($row) $x
     set core_x [expr {max($core_x, $x + 0.6)}]
 }
+set width [expr {$core_x + $left - 0.6}]
 
 # Widen a track's span; the tracks are painted last over what they serve
 set span {}
@@ -183,14 +172,12 @@ proc gate_to_track {name track} {
 
 puts "bias: wiring the mirrors"
 
-# Wire the p-channel row; the bleeder replica's gate is on vbleed
+# Wire the p-channel row
 foreach {name track gate} {pm pref pref pg vg pref pl vlo pref} {
     to_ring $name 0
     to_track $name 1 $track
     gate_to_track $name $gate
 }
-to_ring pr 0
-gate_to_track pr vbleed
 
 # Wire the n-channel rows
 foreach {name track} {np pref ref_a iref ref_b iref2 nb vbleed2} {
@@ -198,13 +185,9 @@ foreach {name track} {np pref ref_a iref ref_b iref2 nb vbleed2} {
     to_track $name 1 $track
     gate_to_track $name [expr {$name in {ref_b nb} ? "iref2" : "iref"}]
 }
-to_ring mr 0
-gate_to_track mr vg
-to_track md 1 vlo
-gate_to_track md vlo
 
 # Join the lower band to the upper one at the left
-foreach {name x} {iref 2.1 vbleed 3.2} {
+foreach {name x} {iref 1.1 vbleed 2.2} {
     set y1 [track_y ${name}2]
     set y2 [track_y $name]
     use_track ${name}2 [expr {$x - 0.4}]
@@ -214,75 +197,27 @@ foreach {name x} {iref 2.1 vbleed 3.2} {
     }
 }
 
-puts "bias: wiring the replica legs"
-
-# Place the replica resistors beside their devices; R0 lies along the bottom
-lassign $device(mr) mr_mos mr_x mr_y
-lassign $device(pr) pr_mos pr_x pr_y
-lassign $device(md) md_mos md_x md_y
-foreach {name length} [list rn $size(rn_l) rp $size(rp_l) r0 $size(r0_l) rg $size(rg_l)] {
-    set def [layout::cell $res_gen l $length guard 0]
-    lassign [lindex [layout::shapes $def xpolycontact] 0] h1 inner($name) h2 outer($name)
-}
-set rn_y [expr {$mr_y + [lindex [dict get $mr_mos ring] 3] + 0.5 + $outer(rn)}]
-layout::device rn $res_gen $mr_x $rn_y 0 l $size(rn_l) guard 0
-set rp_y [expr {$pr_y + [lindex [dict get $pr_mos ring] 1] - 1.0 - $outer(rp)}]
-layout::device rp $res_gen $pr_x $rp_y 0 l $size(rp_l) guard 0
-set r0_x [expr {$md_x - $outer(r0) + 1.0}]
-layout::device r0 $res_gen $r0_x $r0_y 90 l $size(r0_l) guard 0
-
-# Drop a plate onto a resistor head
-proc plate_to_head {plate y1 y2} {
-    lassign $plate x1 x2
-    layout::via m1 m2 $x1 $y1 $x2 $y2
-}
-
-# Run a resistor head to a track
-proc head_to_track {x head_y track} {
-    set ty [track_y $track]
-    layout::rect m1 [expr {$x - 0.655}] [expr {$ty - 0.3}] [expr {$x + 0.655}] $head_y
-    layout::via m1 m3 [expr {$x - 0.25}] [expr {$ty - 0.25}] [expr {$x + 0.25}] [expr {$ty + 0.25}]
-    use_track $track [expr {$x - 0.4}] [expr {$x + 0.4}]
-}
-
-# Wire the vg replica: MR's drain to RN, RN to vg
-set plate [layout::strips $mr_mos $mr_x $mr_y 1 1 [expr {$rn_y - $inner(rn) - 0.5}]]
-plate_to_head $plate [expr {$rn_y - $outer(rn) + 0.2}] [expr {$rn_y - $inner(rn) - 0.2}]
-head_to_track $mr_x [expr {$rn_y + ($inner(rn) + $outer(rn)) / 2}] vg
-
-# Wire the bleeder replica: MPR's drain to RP, RP to vbleed
-set plate [layout::strips $pr_mos $pr_x $pr_y 1 -1 [expr {$rp_y + $inner(rp) + 0.5}]]
-plate_to_head $plate [expr {$rp_y + $inner(rp) + 0.2}] [expr {$rp_y + $outer(rp) - 0.2}]
-head_to_track $pr_x [expr {$rp_y - ($inner(rp) + $outer(rp)) / 2}] vbleed
-
-# Wire the LO replica: MD's source to R0's right head
-set plate [layout::strips $md_mos $md_x $md_y 0 -1 [expr {$r0_y - 0.5}]]
-plate_to_head $plate [expr {$r0_y - 0.5}] [expr {$r0_y + 0.5}]
-
 puts "bias: supplies"
 
-# Find the half height of the cell, set by the coupling caps or the rows
-set cc_def [layout::cell sky130_fd_pr__cap_mim_m3_1 w $size(cc_w) l $size(cc_l)]
-lassign [layout::bounds [layout::shapes $cc_def metal3]] cm_x1 cm_y1 cm_x2 cm_y2
-set cc_y [expr {$lo_gap - $cm_y1}]
-set top [expr {max($cc_y + $cm_y2, $row_y(p) + $reach(p) + 2.6, 0.7 + 2.6 - $r0_y)}]
+# Find the half height of the cell, set by the p-channel row
+set top [expr {max($row_y(p) + $reach(p) + 2.6, 2.6 - $row_y(n2) + $reach(n2) + 0.3)}]
 
 # Run vdd along the top edge and bring each n-well ring up to it
-layout::rect m1 0 [expr {$top - 2.0}] $core_x $top
-layout::rect m2 0 [expr {$top - 2.0}] $core_x $top
-layout::via m1 m2 0.2 [expr {$top - 1.8}] [expr {$core_x - 0.2}] [expr {$top - 0.2}]
-foreach name {pm pg pl pr} {
+layout::rect m1 0 [expr {$top - 2.0}] $width $top
+layout::rect m2 0 [expr {$top - 2.0}] $width $top
+layout::via m1 m2 0.2 [expr {$top - 1.8}] [expr {$width - 0.2}] [expr {$top - 0.2}]
+foreach name {pm pg pl} {
     lassign $device($name) mos cx cy
     lassign [dict get $mos ring] r1 r2 r3 r4
     layout::rect m1 [expr {$cx + $r1 + 0.5}] [expr {$cy + $r4 - 0.2}] [expr {$cx + $r3 - 0.5}] [expr {$top - 1.0}]
 }
-layout::pin vdd m2 0 [expr {$top - 2.0}] 2.0 $top
+layout::pin vdd m2 0 [expr {$top - 2.0}] $width $top
 
 # Run vss along the bottom edge, with a rail under each n-channel row
-layout::rect m1 0 [expr {-$top}] $core_x [expr {2.0 - $top}]
-layout::rect m2 0 [expr {-$top}] $core_x [expr {2.0 - $top}]
-layout::via m1 m2 0.2 [expr {0.2 - $top}] [expr {$core_x - 0.2}] [expr {1.8 - $top}]
-foreach row [list [list np ref_a mr] [list ref_b nb md]] {
+layout::rect m1 0 [expr {-$top}] $width [expr {2.0 - $top}]
+layout::rect m2 0 [expr {-$top}] $width [expr {2.0 - $top}]
+layout::via m1 m2 0.2 [expr {0.2 - $top}] [expr {$width - 0.2}] [expr {1.8 - $top}]
+foreach row [list [list np ref_a] [list ref_b nb]] {
     set low 0
     foreach name $row {
         lassign $device($name) mos cx cy
@@ -296,62 +231,147 @@ foreach row [list [list np ref_a mr] [list ref_b nb md]] {
     layout::rect m1 0.3 [expr {$low - 0.03}] [expr {$cx + $r3 + 0.05}] [expr {$low + 0.2}]
 }
 layout::rect m1 0.3 [expr {-$top}] 1.3 [expr {$row_y(n1) - 1.0}]
-layout::rect m1 [expr {$r0_x - $outer(r0)}] [expr {-$top}] [expr {$r0_x - $inner(r0)}] [expr {$r0_y + 0.3}]
-layout::pin vss m2 0 [expr {-$top}] 2.0 [expr {2.0 - $top}]
+layout::pin vss m2 0 [expr {-$top}] $width [expr {2.0 - $top}]
 
-puts "bias: placing the LO coupling"
-
-# Place the coupling caps with their bottom plate strips outward
-lassign [layout::bounds [layout::shapes $cc_def mimcap]] ca_x1 ca_y1 ca_x2 ca_y2
-lassign [layout::bounds [layout::shapes $cc_def mimcapcontact]] ct_x1 ct_y1 ct_x2 ct_y2
-set cc_x1 [expr {$core_x + 1.4 - $cm_x1}]
-set cc_x2 [expr {$cc_x1 - 2 * $ca_x1 + 1.0}]
-set rg_x [expr {($cc_x1 + $cc_x2) / 2}]
-set gate_line [list [expr {$cc_y + $cm_y1 - 2.3}] [expr {$cc_y + $cm_y1 - 1.1}]]
-set rg_y [expr {[tcl::mathop::+ {*}$gate_line] / 2 - ($inner(rg) + $outer(rg)) / 2}]
-set right [expr {$cc_x2 + $cm_x2 + 0.5}]
-foreach side {p n} sign {1 -1} left_turn {h 180} right_turn {0 v} {
-    layout::device cc_${side}1 sky130_fd_pr__cap_mim_m3_1 $cc_x1 [expr {$sign * $cc_y}] $left_turn \
-        w $size(cc_w) l $size(cc_l)
-    layout::device cc_${side}2 sky130_fd_pr__cap_mim_m3_1 $cc_x2 [expr {$sign * $cc_y}] $right_turn \
-        w $size(cc_w) l $size(cc_l)
-    layout::device rg_$side $res_gen $rg_x [expr {$sign * $rg_y}] 0 l $size(rg_l) guard 0
-
-    # Join the bottom plates between the caps
-    layout::rect m3 [expr {$cc_x1 + $cm_x2 - 0.2}] [expr {$sign * ($cc_y + $cm_y1)}] \
-        [expr {$cc_x2 + $cm_x1 + 0.2}] [expr {$sign * $top}]
-    layout::pin lo_$side m3 [expr {$rg_x - 0.5}] [expr {$sign * ($top - 1.0)}] [expr {$rg_x + 0.5}] [expr {$sign * $top}]
-
-    # Run the gate line under the caps into both top plates
-    lassign $gate_line g1 g2
-    layout::rect m4 [expr {$cc_x1 - 1.0}] [expr {$sign * $g1}] $right [expr {$sign * $g2}]
-    foreach cx [list $cc_x1 $cc_x2] {
-        layout::rect m4 [expr {$cx - 1.0}] [expr {$sign * $g1}] [expr {$cx + 1.0}] \
-            [expr {$sign * ($cc_y + $ct_y1 + 0.5)}]
-    }
-    layout::pin gate_$side m4 [expr {$right - 1.0}] [expr {$sign * $g1}] $right [expr {$sign * $g2}]
-
-    # Tie the gate resistor's outer head to the gate line
-    set outer_y [expr {$sign * ($rg_y + ($inner(rg) + $outer(rg)) / 2)}]
-    layout::via m1 m4 [expr {$rg_x - 0.25}] [expr {$outer_y - 0.25}] [expr {$rg_x + 0.25}] [expr {$outer_y + 0.25}]
-}
-
-# Join both gate resistors' inner heads to vlo
-layout::rect m1 [expr {$rg_x - 0.655}] [expr {$outer(rg) - $rg_y - 0.3}] [expr {$rg_x + 0.655}] [expr {$rg_y - $outer(rg) + 0.3}]
-set vlo_y [track_y vlo]
-layout::via m1 m3 [expr {$rg_x - 0.25}] [expr {$vlo_y - 0.25}] [expr {$rg_x + 0.25}] [expr {$vlo_y + 0.25}]
-use_track vlo [expr {$rg_x + 0.4}]
-
-# Paint the tracks, with vg, vbleed and iref out to the left edge
-foreach name {vg vbleed iref} {
-    use_track $name 0
-    lassign [dict get $tracks $name] y1 y2
-    layout::pin $name m3 0 $y1 1.0 $y2
-}
+# Paint the tracks; vg leaves at the left edge on m4 on the centre line,
+# vlo at the right edge likewise, vbleed at the right on m4 and iref at the
+# left on m3
+use_track vg 0
+use_track iref 0
+use_track vlo $width
+use_track vbleed 1.8 $width
 foreach {name ys} $tracks {
     lassign [dict get $span $name] x1 x2
     layout::rect m3 $x1 [lindex $ys 0] $x2 [lindex $ys 1]
 }
+layout::pin iref m3 0 {*}[lrange [dict get $tracks iref] 0 0] 1.0 {*}[lrange [dict get $tracks iref] 1 1]
+foreach {name x} [list vg 0.5 vlo [expr {$width - 0.5}] vbleed [expr {$width - 0.5}]] {
+    set y [track_y $name]
+    layout::via m3 m4 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+}
+layout::pin vg m4 0 [expr {[track_y vg] - 0.35}] 0.85 [expr {[track_y vg] + 0.35}]
+layout::pin vlo m4 [expr {$width - 0.85}] [expr {[track_y vlo] - 0.35}] $width [expr {[track_y vlo] + 0.35}]
+layout::pin vbleed m4 [expr {$width - 0.85}] [expr {[track_y vbleed] - 0.35}] $width [expr {[track_y vbleed] + 0.35}]
 
 layout::write bias
+puts [format "bias: %.3f x %.3f um" $width [expr {2 * $top}]]
+set ::leaf(bias) [dict create width $width top $top vg [track_y vg] vlo [track_y vlo] vbleed [track_y vbleed] \
+    iref [dict get $tracks iref]]
+
+# LO coupling: the two caps of each side stacked, bottom plates on the lo
+# pin at the right edge, top plates on the gate line at the left edge, and
+# each gate resistor from vlo on the centre line up to its gate line
+cellname create lo
+load lo
+puts "lo: placing devices"
+set cc_def [layout::cell sky130_fd_pr__cap_mim_m3_1 w $size(cc_w) l $size(cc_l)]
+lassign [layout::bounds [layout::shapes $cc_def metal3]] cm_x1 cm_y1 cm_x2 cm_y2
+lassign [layout::bounds [layout::shapes $cc_def mimcap]] ca_x1 ca_y1 ca_x2 ca_y2
+lassign [layout::bounds [layout::shapes $cc_def mimcapcontact]] ct_x1 ct_y1 ct_x2 ct_y2
+set rg_gen [resistor $size(rg_w)]
+set rg_def [layout::cell $rg_gen l $size(rg_l) guard 0]
+lassign [lindex [layout::shapes $rg_def xpolycontact] 0] h1 rg_in h2 rg_out
+lassign [layout::bounds [layout::shapes $rg_def metal1]] rm_x1 rm_y1 rm_x2 rm_y2
+
+# Columns: the gate line, the gate resistor, the caps, the lo pins
+set line_x {0 1.6}
+set rg_x [expr {[lindex $line_x 1] + 0.8 - $rm_x1}]
+set cc_x [expr {$rg_x + $rm_x2 + 1.5 - $cm_x1}]
+set lo_width [expr {$cc_x + $cm_x2 + 3.4}]
+set pin_depth 3.0
+set rg_y [expr {0.4 + $rg_out}]
+set cc_y1 [expr {1.6 - $cm_y1}]
+set cc_y2 [expr {$cc_y1 + $cm_y2 - $cm_y1 + 1.4}]
+set lo_top [expr {$cc_y2 + $cm_y2 + 0.6}]
+foreach side {p n} sign {1 -1} turn {0 v} {
+    layout::device cc_${side}1 sky130_fd_pr__cap_mim_m3_1 $cc_x [expr {$sign * $cc_y1}] $turn w $size(cc_w) l $size(cc_l)
+    layout::device cc_${side}2 sky130_fd_pr__cap_mim_m3_1 $cc_x [expr {$sign * $cc_y2}] $turn w $size(cc_w) l $size(cc_l)
+    layout::device rg_$side $rg_gen $rg_x [expr {$sign * $rg_y}] 0 l $size(rg_l) guard 0
+
+    # Join the bottom plates along their contact strips and take them to
+    # the lo pin on metal5, beside the other side's pin
+    set strip_x [expr {$cc_x + $cm_x2 - 1.0}]
+    layout::rect m3 [expr {$cc_x + $ca_x2}] [expr {$sign * 1.6}] [expr {$cc_x + $cm_x2}] [expr {$sign * ($cc_y2 + $cm_y2)}]
+    layout::rect m3 [expr {$cc_x + $ca_x2}] [expr {$sign * 1.6}] [expr {$lo_width - 0.2}] [expr {$sign * 4.6}]
+    layout::via m3 m5 [expr {$lo_width - 1.56}] [expr {$sign * 1.8}] [expr {$lo_width - 0.2}] [expr {$sign * 4.4}]
+    layout::pin lo_$side m5 [expr {$lo_width - $pin_depth}] [expr {$sign * 1.68}] $lo_width [expr {$sign * 4.52}]
+
+    # Join the top plates on the gate line at the left
+    foreach cy [list $cc_y1 $cc_y2] {
+        layout::rect m4 [lindex $line_x 0] [expr {$sign * ($cy + $ct_y1 + 0.5)}] [expr {$cc_x + $ct_x1 + 1.0}] \
+            [expr {$sign * ($cy + $ct_y1 + 2.5)}]
+    }
+    layout::rect m4 {*}[lrange $line_x 0 0] [expr {$sign * ($cc_y1 + $ct_y1 + 0.5)}] {*}[lrange $line_x 1 1] \
+        [expr {$sign * $lo_top}]
+    layout::pin gate_$side m4 {*}[lrange $line_x 0 0] [expr {$sign * ($lo_top - 2.0)}] {*}[lrange $line_x 1 1] \
+        [expr {$sign * $lo_top}]
+
+    # Tie the gate resistor's outer head to the gate line
+    set outer_y [expr {$sign * ($rg_y + ($rg_in + $rg_out) / 2)}]
+    layout::rect m1 [expr {$rg_x + $rm_x1}] [expr {$outer_y - 0.3}] [expr {$rg_x + $rm_x2}] [expr {$outer_y + 0.3}]
+    layout::via m1 m4 [expr {$rg_x - 0.25}] [expr {$outer_y - 0.25}] [expr {$rg_x + 0.25}] [expr {$outer_y + 0.25}]
+    layout::rect m4 [lindex $line_x 0] [expr {$outer_y - 0.4}] [expr {$rg_x + 0.4}] [expr {$outer_y + 0.4}]
+}
+
+# Join both gate resistors' inner heads to vlo on the centre line
+set inner [expr {$rg_y - ($rg_in + $rg_out) / 2}]
+layout::rect m1 [expr {$rg_x + $rm_x1}] [expr {-$inner - 0.3}] [expr {$rg_x + $rm_x2}] [expr {$inner + 0.3}]
+layout::via m1 m3 [expr {$rg_x - 0.25}] -0.25 [expr {$rg_x + 0.25}] 0.25
+layout::rect m3 0 -0.35 [expr {$rg_x + 0.35}] 0.35
+layout::pin vlo m3 0 -0.35 0.85 0.35
+layout::write lo
+puts [format "lo: %.3f x %.3f um" $lo_width [expr {2 * $lo_top}]]
+set ::leaf(lo) [dict create width $lo_width top $lo_top line $line_x]
+
+# vg replica: MR, one finger of the transconductor, and RN, placed beside
+# the transconductor with MR's source on the vss pin beside the s pins
+cellname create replica
+load replica
+set mr_call [nfet $size(rep_w) 1 $size(rep_l)]
+set mr_def [layout::cell {*}$mr_call]
+set mr [layout::mos $mr_def]
+lassign [dict get $mr ring] m_x1 m_y1 m_x2 m_y2
+set rn_gen [resistor $size(res_w)]
+set rn_def [layout::cell $rn_gen l $size(rn_l) guard 0]
+lassign [lindex [layout::shapes $rn_def xpolycontact] 0] h1 rn_in h2 rn_out
+lassign [layout::bounds [layout::shapes $rn_def metal1]] n_x1 n_y1 n_x2 n_y2
+set mr_x [expr {3.2 - $m_x1}]
+set rn_x [expr {$mr_x + $m_x2 + 1.2 - $n_y1}]
+layout::device mr {*}[lrange $mr_call 0 0] $mr_x 0 0 {*}[lrange $mr_call 1 end]
+layout::device rn $rn_gen $rn_x 0 90 l $size(rn_l) guard 0
+set rep_width [expr {$rn_x + $n_y2 + 0.6}]
+set rep_top [expr {$m_y2 + 0.1}]
+
+# Tie MR's source and ring to the vss bar at the left, its drain to RN's
+# near head, and RN's far head and MR's gate to vg at the right
+lassign [dict get $mr strips] mr_s mr_d
+layout::rect m1 0 [expr {-$rep_top}] 1.0 $rep_top
+layout::rect m2 0 [expr {-$rep_top}] 1.0 $rep_top
+layout::via m1 m2 0.1 [expr {0.1 - $rep_top}] 0.9 [expr {$rep_top - 0.1}]
+foreach sign {1 -1} {
+    layout::rect m1 0 [expr {$sign * ($m_y2 - 0.23)}] [expr {$mr_x + $m_x1 + 0.4}] [expr {$sign * $rep_top}]
+}
+layout::via m1 m2 [expr {$mr_x + $mr_s - 0.13}] -2.2 [expr {$mr_x + $mr_s + 0.13}] -0.8
+layout::rect m2 0 -2.2 [expr {$mr_x + $mr_s + 0.16}] -0.8
+layout::pin vss m2 0 -1.0 1.0 1.0
+layout::via m1 m2 [expr {$mr_x + $mr_d - 0.13}] -0.6 [expr {$mr_x + $mr_d + 0.13}] 0.6
+set near [expr {$rn_x - ($rn_in + $rn_out) / 2}]
+set far [expr {$rn_x + ($rn_in + $rn_out) / 2}]
+layout::rect m2 [expr {$mr_x + $mr_d - 0.16}] -0.3 [expr {$near + 0.3}] 0.3
+layout::via m1 m2 [expr {$near - 0.3}] -0.3 [expr {$near + 0.3}] 0.3
+set gate_y 0.0
+set gx [layout::gates $mr $mr_x 0 $gate_y m4]
+
+# Hop MR's gate to the vg line on metal4 beside it, so that the long vg line
+# on metal3 meets the small gate only once metal4 is drawn (antenna rule)
+set hop [expr {$gx + 1.3}]
+layout::rect m4 [expr {$gx - 0.3}] -0.3 [expr {$hop + 0.4}] 0.3
+layout::via m3 m4 [expr {$hop - 0.3}] -0.3 [expr {$hop + 0.3}] 0.3
+layout::via m1 m3 [expr {$far - 0.3}] -0.3 [expr {$far + 0.3}] 0.3
+layout::rect m3 [expr {$hop - 0.35}] -0.35 $rep_width 0.35
+layout::pin vg m3 [expr {$rep_width - 0.9}] -0.35 $rep_width 0.35
+layout::write replica
+puts [format "replica: %.3f x %.3f um" $rep_width [expr {2 * $rep_top}]]
+set ::leaf(replica) [dict create width $rep_width top $rep_top landing [expr {$hop + 1.2}]]
+
 if {[file tail [lindex $::argv end]] eq [file tail [info script]]} {quit -noprompt}

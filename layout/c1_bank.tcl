@@ -12,7 +12,7 @@ namespace eval c1_bank_cell {
         unit_plate   7.7
         fixed_plate  22.62
         r1_w         2
-        r1_l         17
+        r1_l         50
         r2_w         4
         r2_l         8.5
         unit_res_l   2.1
@@ -91,8 +91,11 @@ namespace eval c1_bank_cell {
     variable cb_outer [expr {$cb_inner + $pitch}]
     variable column_right [expr {$cb_inner - $mim_contact_reach - 0.4}]
 
-    # Spine: R1 from the a edge into CF1, y strap, R2 to the b edge
-    variable r1_body_right [expr {$resistor_end + $size(r1_l)}]
+    # Spine: R1 from the a edge into CF1, y strap, R2 to the b edge. R1 ends
+    # 17 um left of CF1's strap, inside the plates' column, and reaches on to
+    # the left past the cell's plates, across the core's M channel.
+    variable r1_body_right [expr {$resistor_end + 17.0}]
+    variable r1_left [expr {$r1_body_right - $size(r1_l) - $resistor_end}]
     variable cf_left [expr {$r1_body_right + $resistor_end + $mim_plate_margin}]
     variable cf_right [expr {$cf_left + $fixed}]
     variable width [expr {max($cb_outer + $plate + $mim_contact_reach + 0.34,
@@ -341,7 +344,18 @@ namespace eval c1_bank_cell {
             [expr {max($loop_right, $trim_right)}] [expr {$gate_top + 0.19}]
         cut via2 [expr {$trim_left + 0.06}] [expr {$gate_top - 0.14}] \
             [expr {$trim_right - 0.06}] [expr {$gate_top + 0.14}]
-        set rail_bottom(trim$k) [expr {$gate_top - 0.3}]
+
+        # Reach the trim rail over a metal4 jumper. The rail then meets the
+        # gate only once metal4 is drawn, so the long metal3 rail and the
+        # core's trim line never count against this gate (antenna rule).
+        set rail_y [expr {$gate_top + 0.75}]
+        cut via3 [expr {$trim_left + 0.06}] [expr {$gate_top - 0.17}] \
+            [expr {$trim_right - 0.06}] [expr {$gate_top + 0.17}]
+        rect metal3 $trim_left [expr {$gate_top - 0.3}] $trim_right [expr {$gate_top + 0.23}]
+        cut via3 [expr {$trim_left + 0.06}] $rail_y [expr {$trim_right - 0.06}] [expr {$rail_y + 0.34}]
+        rect metal4 [expr {$trim_left - 0.01}] [expr {$gate_top - 0.29}] \
+            [expr {$trim_right + 0.01}] [expr {$rail_y + 0.4}]
+        set rail_bottom(trim$k) [expr {$rail_y - 0.1}]
 
         # Keep the straps for the report
         set sb_length [expr {$drop_right - ($switch_x + $first_b) + abs($drop_y - $strap_sb)}]
@@ -381,7 +395,7 @@ namespace eval c1_bank_cell {
     # Fixed plate CF1 and the spine
     mim CF1 $fixed $fixed $cf_left $cf_bottom right
     device R1 sky130_fd_pr__res_generic_m4 90 \
-        [expr {$resistor_end + $size(r1_l) / 2.0}] $spine_y w $size(r1_w) l $size(r1_l)
+        [expr {$r1_body_right - $size(r1_l) / 2.0}] $spine_y w $size(r1_w) l $size(r1_l)
     device R2 sky130_fd_pr__res_generic_m4 90 \
         [expr {$r2_body_left + $size(r2_l) / 2.0}] $spine_y w $size(r2_w) l $size(r2_l)
 
@@ -431,7 +445,7 @@ namespace eval c1_bank_cell {
     }
 
     # Label a and b on the resistor ends
-    pin a metal4 0 [expr {$spine_y - $half_r1}] $resistor_end [expr {$spine_y + $half_r1}]
+    pin a metal4 $r1_left [expr {$spine_y - $half_r1}] [expr {$r1_left + $resistor_end}] [expr {$spine_y + $half_r1}]
     variable half_r2 [expr {$size(r2_w) / 2.0}]
     pin b metal4 [expr {$width - $resistor_end}] [expr {$spine_y - $half_r2}] \
         $width [expr {$spine_y + $half_r2}]

@@ -101,6 +101,24 @@ proc layout::shapes {def layer} {
     return $found
 }
 
+# Rectangle of a cell's first label of the given name, in microns, read
+# from the cell's Magic file (findlabel does not always move the box when
+# several cells are loaded)
+proc layout::label_box {cell name} {
+    variable root
+    set path [file join $root build layout $cell.mag]
+    set file [open $path]
+    set text [read $file]
+    close $file
+    foreach line [split $text \n] {
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> x1 y1 x2 y2 label]
+                && $label eq $name} {
+            return [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    error "layout: $cell has no label $name"
+}
+
 # Bounding box of a list of rectangles
 proc layout::bounds {rects} {
     lassign [lindex $rects 0] x1 y1 x2 y2
@@ -173,6 +191,31 @@ proc layout::gates {mos cx cy gy top} {
     via m1 $top [expr {$gx - 0.25}] [expr {$gy - 0.25}] [expr {$gx + 0.25}] [expr {$gy + 0.25}]
     rect m1 $gx [expr {$gy - 0.25}] $j2 [expr {$gy + 0.25}]
     return $gx
+}
+
+# Count the cuts that Magic writes over a painted cut area of w by h
+proc layout::cut_count {kind w h} {
+    set rule [dict get {
+        mcon {0 0.17 0.19} via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2}
+        via3 {0.06 0.2 0.2} via4 {0.19 0.8 0.8} mimcc {0.06 0.2 0.2}
+    } $kind]
+    lassign $rule border size space
+    set pitch [expr {$size + $space}]
+    set across [expr {int(floor((abs($w) - 2 * $border + $space) / $pitch + 1e-6))}]
+    set along [expr {int(floor((abs($h) - 2 * $border + $space) / $pitch + 1e-6))}]
+    return [expr {max($across, 0) * max($along, 0)}]
+}
+
+# Print one segment of a ground or supply network between two named points.
+# Cuts are groups in series, each written KIND*COUNT, joined by +.
+proc layout::path {net from to layer width length {cuts -} {name {}}} {
+    puts [format "path %-7s %-16s %-16s %-7s %8.3f %9.3f %-24s %s" \
+        $net $from $to $layer $width $length $cuts $name]
+}
+
+# Print the point where the devices on the given nets tie to a network
+proc layout::tie {net point args} {
+    puts "tie $net $point [join $args]"
 }
 
 # Write the cell as GDS, and as Magic files beside its device cells

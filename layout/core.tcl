@@ -1,14 +1,15 @@
 # Mixer core layout
 
 # Draw the leaves in this session. Their scripts keep working variables at
-# global level under the same names, so each one's globals are cleared after it.
+# global level under the same names, so each one's globals are cleared after
+# it, all but the places that each leaf keeps for the core in ::leaf.
 set layout_folder [file dirname [file normalize [info script]]]
-foreach leaf {transconductor quad bias notch c1_bank} {
-    puts "core: drawing $leaf"
+foreach leaf_name {transconductor quad bias decap notch c1_bank} {
+    puts "core: drawing $leaf_name"
     set known [info globals]
-    source [file join $layout_folder $leaf.tcl]
+    source [file join $layout_folder $leaf_name.tcl]
     foreach name [info globals] {
-        if {$name ni $known && $name ne "known"} {unset ::$name}
+        if {$name ni $known && $name ni {known leaf}} {unset ::$name}
     }
 }
 
@@ -17,92 +18,88 @@ namespace eval core {
     namespace upvar ::c1_bank_cell width bank_width
     namespace upvar ::c1_bank_cell rail rail
     namespace upvar ::c1_bank_cell probes probes
-    namespace upvar ::c1_bank_cell row0 bank_row0
-    namespace upvar ::c1_bank_cell cf_rows cf_rows
-    namespace upvar ::c1_bank_cell ca_outer ca_outer
-    namespace upvar ::c1_bank_cell plate bank_plate
-    namespace upvar ::notch_cell inner notch_inner
-    namespace upvar ::notch_cell block_margin notch_margin
-    namespace upvar ::notch_cell c2_left notch_c2_left
-    namespace upvar ::notch_cell rm_left notch_rm_left
-    namespace upvar ::notch_cell rm_right notch_rm_right
-    namespace upvar ::notch_cell rr_left notch_rr_left
-    namespace upvar ::notch_cell rr_right notch_rr_right
-    namespace upvar ::notch_cell height notch_height
-    namespace upvar ::notch_cell cap notch_cap
+    namespace upvar ::c1_bank_cell spine_y bank_spine
+    namespace upvar ::c1_bank_cell r1_left r1_left
+    namespace upvar ::notch_cell top top
+    namespace upvar ::notch_cell width notch_width
+    namespace upvar ::notch_cell strip notch_strip
     namespace upvar ::notch_cell m_estimate m_estimate
-    namespace upvar ::notch_layout plate_gap plate_gap
+    namespace upvar ::notch_layout resistor_end resistor_end
+    foreach name {quad bias lo replica decap} {
+        variable $name [set ::leaf($name)]
+    }
 
-    variable pitch 10.0
-    variable via4_rule {0.19 0.8 0.8}
-
-    # Read a leaf's outline or a pin's span, in the leaf's own um
+    # Read a leaf's outline or a label's rectangle, in the leaf's own um
     proc outline {cell} {
         load $cell
         select top cell
         return [lmap value [box values] {expr {$value * 0.005}}]
     }
     proc span {cell name} {
-        load $cell
-        findlabel $name
-        lassign [lmap value [box values] {expr {$value * 0.005}}] x1 y1 x2 y2
-        return [list $y1 $y2]
+        return [layout::label_box $cell $name]
     }
 
-    # Leaf outlines and pins that follow the device sizes
-    variable gm_width [lindex [outline transconductor] 2]
+    # Transconductor outline and pins, which follow its device sizes
+    lassign [outline transconductor] gm_x1 gm_y1 gm_x2 gm_y2
     variable gm_pins {}
     foreach name {g_p s_p s_n g_n} {
         lappend gm_pins $name [span transconductor $name]
     }
-    variable gm_drain [span transconductor a_p]
-    variable bank_a [span c1_bank a]
-    variable bank_b [span c1_bank b]
-
-    # Leaf outlines and pins of the quad and the bias, in each leaf's own um
-    variable quad_width 75.7
-    variable quad_top 27.73
-    variable quad_b {9.34 11.34}
-    variable quad_if {0.35 1.45}
-    variable quad_gate {p {4.6 5.4} n {55.24 56.04}}
-    variable quad_vss {56.84 58.84}
-    variable quad_vdd_if {64.12 66.22}
-    variable bias_width 109.9
-    variable bias_half 31.49
-    variable bias_vss_end 57.68
-    variable bias_tracks {vg {2.7 3.7} vbleed {-2.1 -1.1} iref {-3.7 -2.7}}
-    variable bias_gate {5.7 6.9}
-    variable bias_lo {83.74 84.74}
-
-    # Columns: input pins and the vg return, transconductor, left channel,
-    # bank column, right channel, quad with the bias above it
-    variable margin 10.0
-    variable gm_x $margin
-    variable column_x 92.0
-    variable lead_width 20.0
-    variable right_x [expr {$column_x + $bank_width}]
-    variable channel [expr {$right_x + 23.0}]
-    variable quad_x [expr {$right_x + 49.0}]
-    variable bias_x $quad_x
-    variable edge_x [expr {$bias_x + $bias_width + 10.0}]
-
-    # Rows: the notch sets the height. C2P sits on the bank grid in the
-    # block next to CF1, so the bank origin follows from the notch's gap.
-    variable c2_bottom [expr {$notch_inner / 2.0}]
-    variable bank_y [expr {$c2_bottom - $notch_margin - $plate_gap \
-        - ($cf_rows * $pitch - $bank_row0)}]
-    variable gap [expr {$bank_y - $bank_height}]
-    variable top [expr {$notch_height / 2.0}]
-    variable notch_x [expr {$column_x + $ca_outer + $notch_margin - $notch_c2_left}]
-    variable bias_y [expr {$top - $bias_half}]
-
-    # Check that both banks' plates share one grid, mirrored about y = 0
-    variable first_plate [expr {$bank_y - $bank_row0 - $bank_plate}]
-    variable offset [expr {fmod($first_plate + 1000 * $pitch, $pitch)}]
-    variable rest [expr {fmod(2 * $offset + $bank_plate, $pitch)}]
-    if {min($rest, $pitch - $rest) > 1e-6} {
-        error "core: the two banks are off one grid (plate edge at [format %.3f $first_plate])"
+    lassign [span transconductor a_p] - d1 - d2
+    lassign [span transconductor vss] gv_x1 gv_y1 gv_x2 gv_y2
+    lassign [span transconductor vg] vg_x1 vg_y1 vg_x2 vg_y2
+    if {$vg_x1 > 2.0} {
+        error "core: the transconductor's vg pin must sit at its left edge, beside the replica"
     }
+    lassign [span c1_bank a] ba_x1 ba_y1 ba_x2 ba_y2
+    lassign [span c1_bank b] bb_x1 bb_y1 bb_x2 bb_y2
+    variable m_box [span notch m_p]
+
+    # Edges: the ground ring, and pins deep enough for a via from above
+    variable ring 6.0
+    variable depth 3.0
+
+    # Columns from the left: the replica, the transconductor, the A sheet,
+    # the notch, the bank, the B sheet, the trim channel and ground spoke,
+    # the bias, the quad, the vdd_if strap and the LO coupling
+    variable rep_x [expr {$ring + 1.0}]
+    variable gm_x [expr {$rep_x + [dict get $replica width] + 1.6 - $gm_x1}]
+    variable gm_edge [expr {$gm_x + $gm_x2}]
+    variable loop_x [expr {$gm_edge + 1.35}]
+    variable sheet_w 20.0
+    variable a_x [expr {$gm_edge + 4.0}]
+    variable a_right [expr {$a_x + $sheet_w}]
+    variable column_x [expr {$a_right - $ba_x2}]
+    variable notch_x [expr {$a_right + ($column_x - $a_right - $notch_width) / 2.0}]
+    variable b_x [expr {$column_x + $bb_x1}]
+    variable b_right [expr {$b_x + $sheet_w}]
+    variable trim_x {}
+    foreach index {3 2 1 0} {
+        lappend trim_x [expr {$b_right + 5.0 + 2.0 * $index}]
+    }
+    variable spoke_l [list [expr {$b_right + 13.0}] [expr {$b_right + 16.0}]]
+    variable iref_x [expr {[lindex $spoke_l 0] - 1.0}]
+    variable bias_x [expr {[lindex $spoke_l 1] + 2.0}]
+    variable bias_right [expr {$bias_x + [dict get $bias width]}]
+    variable quad_x [expr {$bias_right + 9.0}]
+    variable quad_right [expr {$quad_x + [dict get $quad width]}]
+    variable vdd_if_x [list [expr {$quad_right + 1.5}] [expr {$quad_right + 11.5}]]
+    variable lo_x [expr {[lindex $vdd_if_x 1] + 2.0}]
+    variable edge_x [expr {$lo_x + [dict get $lo width]}]
+
+    # Rows: the banks about a centre gap for the trim and vss rails, the
+    # spine (R1 and R2) near the top edge
+    variable gap 10.5
+    variable bank_y [expr {$gap + $bank_height}]
+    variable spine_y [expr {$bank_y - $bank_spine}]
+    if {$bank_y - 0.35 > $top - $ring - 1.5} {
+        error "core: the bank reaches [format %.2f [expr {$bank_y - 0.35}]], into the ground ring"
+    }
+
+    # B leads pass the bias on each side, above its outline
+    variable b_lead [list [expr {[dict get $bias top] + 2.5}] [expr {[dict get $bias top] + 8.5}]]
+    variable b_drop [list [expr {$quad_x - 2.6}] [expr {$quad_x - 1.0}]]
+    variable route_y [list [expr {[dict get $quad top] + 7.0}] [expr {[dict get $quad top] + 8.6}]]
 
     cellname create chipnotchmixer_core
     load chipnotchmixer_core
@@ -118,18 +115,22 @@ namespace eval core {
     # Paint m4 and m5 over a rectangle and join them with via4 all over it
     proc sheet {x1 y1 x2 y2} {
         lassign [lsort -real [list $y1 $y2]] y1 y2
+        lassign [lsort -real [list $x1 $x2]] x1 x2
         layout::rect m4 $x1 $y1 $x2 $y2
         layout::rect m5 $x1 $y1 $x2 $y2
-        layout::via m4 m5 [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+        layout::via m4 m5 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
     }
 
-    # Count the via4 cuts that Magic writes over a painted via4 area
-    proc via4_count {x1 y1 x2 y2} {
-        variable via4_rule
-        lassign $via4_rule border size space
-        set along [expr {int(floor((abs($x2 - $x1) - 2 * $border + $space) / ($size + $space) + 1e-6))}]
-        set across [expr {int(floor((abs($y2 - $y1) - 2 * $border + $space) / ($size + $space) + 1e-6))}]
-        return [expr {max($along, 0) * max($across, 0)}]
+    # Paint m1 and m2 over a rectangle and join them with via1 all over it,
+    # unless it overlaps metal whose own vias tie it
+    proc ground {x1 y1 x2 y2 {vias 1}} {
+        lassign [lsort -real [list $y1 $y2]] y1 y2
+        lassign [lsort -real [list $x1 $x2]] x1 x2
+        layout::rect m1 $x1 $y1 $x2 $y2
+        layout::rect m2 $x1 $y1 $x2 $y2
+        if {$vias} {
+            layout::via m1 m2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+        }
     }
 
     # Label a net on metal that is already drawn, without making a port
@@ -138,71 +139,113 @@ namespace eval core {
         label $name c $layer
     }
 
+    # Length of a run, for the tables
+    proc run {a b} {
+        return [expr {abs($b - $a)}]
+    }
+
     puts "core: placing the leaves"
+    place xrep replica $rep_x 0
     place xgm transconductor $gm_x 0
+    place xnotch notch $notch_x 0
     place xbankp c1_bank $column_x $bank_y v
     place xbankn c1_bank $column_x [expr {-$bank_y}]
-    place xnotch notch $notch_x [expr {-$top}]
+    place xbias bias $bias_x 0
     place xquad quad $quad_x 0
-    place xbias bias $bias_x $bias_y
+    place xlo lo $lo_x 0
+    variable decap_vdd [list [expr {$bias_x - 1.0}] [expr {[lindex $b_lead 1] + 12.0 + [dict get $decap top]}]]
+    variable decap_if [list [expr {$quad_x + 20.0}] [lindex $decap_vdd 1]]
+    foreach side {p n} sign {1 -1} turn {0 v} {
+        place xdecap_vdd_$side decap [lindex $decap_vdd 0] [expr {$sign * [lindex $decap_vdd 1]}] $turn
+        place xdecap_if_$side decap [lindex $decap_if 0] [expr {$sign * [lindex $decap_if 1]}] $turn
+    }
 
-    puts "core: wiring the input pins"
+    puts "core: drawing the ground ring and its pins"
+    ground 0 [expr {$top - $ring}] $edge_x $top
+    ground 0 [expr {-$top}] $edge_x [expr {$ring - $top}]
+    ground 0 [expr {$ring - $top}] $ring [expr {$top - $ring}]
+    ground [expr {$edge_x - $ring}] [expr {$ring - $top}] $edge_x [expr {$top - $ring}]
+    variable vss_pins [list \
+        left [list 0 -2.5 $depth 2.5] \
+        top [list [expr {$gm_x + 8.0}] [expr {$top - $depth}] [expr {$gm_x + 18.0}] $top] \
+        bottom [list [expr {$gm_x + 8.0}] [expr {-$top}] [expr {$gm_x + 18.0}] [expr {$depth - $top}]] \
+        right_p [list [expr {$edge_x - $depth}] 10.0 $edge_x 20.0] \
+        right_n [list [expr {$edge_x - $depth}] -20.0 $edge_x -10.0]]
+    foreach {side rect} $vss_pins {
+        lassign $rect x1 y1 x2 y2
+        layout::via m2 m5 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+        layout::pin vss m5 $x1 $y1 $x2 $y2
+    }
 
-    # Stack each coil pin of the transconductor up to metal5 at the left edge
-    foreach {name span} $gm_pins {
-        lassign $span y1 y2
-        layout::rect m3 1.0 [expr {$y1 - 1.0}] [expr {$gm_x + 0.5}] [expr {$y2 + 1.0}]
-        layout::via m3 m5 1.0 [expr {$y1 - 0.8}] 8.0 [expr {$y2 + 0.8}]
-        layout::pin $name m5 0 [expr {$y1 - 0.8}] 1.0 [expr {$y2 + 0.8}]
+    puts "core: wiring the input pins and the vg replica"
+
+    # Stack each coil pin of the transconductor up to metal5 and run it out
+    # to the left edge over the ring
+    foreach {name box} $gm_pins {
+        lassign $box - y1 - y2
+        set x1 [expr {$gm_x - 3.4}]
+        layout::rect m3 $x1 [expr {$y1 - 0.3}] [expr {$gm_x + 0.8}] [expr {$y2 + 0.3}]
+        layout::via m3 m5 [expr {$x1 + 0.1}] [expr {$y1 - 0.2}] [expr {$gm_x - 0.5}] [expr {$y2 + 0.2}]
+        layout::rect m5 0 [expr {$y1 - 0.2}] [expr {$x1 + 1.0}] [expr {$y2 + 0.2}]
+        layout::pin $name m5 0 [expr {$y1 - 0.2}] $depth [expr {$y2 + 0.2}]
+    }
+
+    # Tie the replica's vss bar to the ring beside the left pin, and its vg
+    # to the transconductor's vg pin
+    ground [expr {$ring - 0.5}] -1.0 [expr {$rep_x + 1.0}] 1.0 0
+    set vg_y [expr {($vg_y1 + $vg_y2) / 2.0}]
+    set rep_right [expr {$rep_x + [dict get $replica width]}]
+    layout::rect m3 [expr {$rep_right - 0.9}] -0.35 [expr {$gm_x + 0.9}] 0.35
+    layout::via m1 m3 [expr {$gm_x + 0.1}] [expr {$vg_y - 0.25}] [expr {$gm_x + 0.8}] [expr {$vg_y + 0.25}]
+
+    # Loop vg round the transconductor on m3, so that it reaches the replica
+    # from the centre line at the right and both sides see it alike
+    set loop_top [expr {$gm_y2 + 2.0}]
+    set land_x [expr {$rep_x + [dict get $replica landing]}]
+    foreach sign {1 -1} {
+        layout::rect m3 [expr {$loop_x - 0.35}] 0 [expr {$loop_x + 0.35}] [expr {$sign * ($loop_top + 0.35)}]
+        layout::rect m3 [expr {$land_x - 0.35}] [expr {$sign * ($loop_top - 0.35)}] [expr {$loop_x + 0.35}] \
+            [expr {$sign * ($loop_top + 0.35)}]
+        layout::rect m3 [expr {$land_x - 0.35}] 0 [expr {$land_x + 0.35}] [expr {$sign * ($loop_top + 0.35)}]
     }
 
     puts "core: wiring A, M and B"
-    variable a_y [expr {$bank_y - ([lindex $bank_a 0] + [lindex $bank_a 1]) / 2.0}]
-    variable b_y [expr {$bank_y - ([lindex $bank_b 0] + [lindex $bank_b 1]) / 2.0}]
-    variable lead_low [expr {$a_y - 6.0}]
-    variable gm_edge [expr {$gm_x + $gm_width}]
     foreach side {p n} sign {1 -1} {
 
-        # Run A and B from their pins at the top edge straight to R1 and R2
-        foreach x [list [expr {$column_x - $lead_width}] $right_x] {
-            sheet $x [expr {$sign * $lead_low}] [expr {$x + $lead_width}] [expr {$sign * ($top - 1.2)}]
-            layout::rect m4 $x [expr {$sign * ($top - 1.2)}] [expr {$x + $lead_width}] [expr {$sign * $top}]
-            layout::rect m5 $x [expr {$sign * ($top - 1.2)}] [expr {$x + $lead_width}] [expr {$sign * $top}]
-        }
-        layout::pin a_$side m5 [expr {$column_x - $lead_width}] [expr {$sign * ($top - 1.0)}] \
-            $column_x [expr {$sign * $top}]
-        layout::pin b_$side m5 $right_x [expr {$sign * ($top - 1.0)}] \
-            [expr {$right_x + $lead_width}] [expr {$sign * $top}]
+        # Run A from its pin down to R1 on a wide sheet, then down to the
+        # transconductor's drain
+        set low [expr {$spine_y - 4.0}]
+        sheet $a_x [expr {$sign * $low}] $a_right [expr {$sign * ($top - $ring - 0.5)}]
+        layout::rect m5 $a_x [expr {$sign * ($top - $ring - 0.5)}] $a_right [expr {$sign * $top}]
+        layout::pin a_$side m5 $a_x [expr {$sign * ($top - $depth)}] $a_right [expr {$sign * $top}]
+        set lead [list [expr {$d1 - 2.0}] [expr {$d2 + 2.0}]]
+        sheet $a_x [expr {$sign * [lindex $lead 0]}] [expr {$a_x + 8.0}] [expr {$sign * $low}]
+        layout::rect m4 [expr {$gm_edge - 0.9}] [expr {$sign * [lindex $lead 0]}] [expr {$a_x + 8.0}] [expr {$sign * [lindex $lead 1]}]
+        layout::via m3 m4 [expr {$gm_edge - 0.9}] [expr {$sign * ($d1 + 0.1)}] [expr {$gm_edge - 0.1}] [expr {$sign * ($d2 - 0.1)}]
 
-        # Branch A down to the transconductor drain
-        lassign $gm_drain d1 d2
-        set low_x [expr {$column_x - $lead_width}]
-        layout::rect m4 $low_x [expr {$sign * ($d1 - 2.0)}] [expr {$low_x + 6.0}] [expr {$sign * $lead_low}]
-        layout::rect m4 [expr {$gm_edge + 0.5}] [expr {$sign * ($d1 - 2.0)}] [expr {$low_x + 6.0}] [expr {$sign * ($d2 + 2.0)}]
-        layout::via m3 m4 [expr {$gm_edge + 0.6}] [expr {$sign * ($d1 + 0.1)}] \
-            [expr {$gm_edge + 4.4}] [expr {$sign * ($d2 - 0.1)}]
-        layout::rect m3 [expr {$gm_edge - 0.5}] [expr {$sign * $d1}] [expr {$gm_edge + 4.5}] [expr {$sign * $d2}]
-
-        # Branch B down to the quad input on both metals, because it is in
-        # series with the quad's input resistance
-        lassign $quad_b q1 q2
-        set low_x [expr {$right_x + $lead_width - 10.0}]
-        sheet $low_x [expr {$sign * ($q1 - 2.0)}] [expr {$low_x + 10.0}] [expr {$sign * $lead_low}]
-        sheet $low_x [expr {$sign * ($q1 - 2.0)}] [expr {$quad_x - 5.0}] [expr {$sign * ($q2 + 2.0)}]
-        layout::rect m4 [expr {$quad_x - 5.5}] [expr {$sign * ($q1 - 2.0)}] [expr {$quad_x - 0.5}] [expr {$sign * ($q2 + 2.0)}]
-        layout::via m3 m4 [expr {$quad_x - 4.4}] [expr {$sign * ($q1 + 0.1)}] \
-            [expr {$quad_x - 0.6}] [expr {$sign * ($q2 - 0.1)}]
-        layout::rect m3 [expr {$quad_x - 4.5}] [expr {$sign * $q1}] [expr {$quad_x + 0.5}] [expr {$sign * $q2}]
-
-        # Label M and the C2 return where the notch brings them to the edge
-        set m1 [expr {$notch_x + $notch_rm_left}]
-        set m2 [expr {$notch_x + $notch_rm_right}]
-        layout::pin m_$side m4 $m1 [expr {$sign * ($top - $notch_cap)}] $m2 [expr {$sign * $top}]
-        layout::pin vss m3 [expr {$notch_x + $notch_rr_left}] [expr {$sign * ($top - $notch_cap)}] \
-            [expr {$notch_x + $notch_rr_right}] [expr {$sign * $top}]
+        # Run B from its pin down past R2, then on a narrower lead round the
+        # bias to the quad's b bus
+        sheet $b_x [expr {$sign * $low}] $b_right [expr {$sign * ($top - $ring - 0.5)}]
+        layout::rect m5 $b_x [expr {$sign * ($top - $ring - 0.5)}] $b_right [expr {$sign * $top}]
+        layout::pin b_$side m5 $b_x [expr {$sign * ($top - $depth)}] $b_right [expr {$sign * $top}]
+        lassign $b_lead l1 l2
+        sheet [expr {$b_right - 10.0}] [expr {$sign * $l1}] $b_right [expr {$sign * $low}]
+        sheet $b_right [expr {$sign * $l1}] [lindex $b_drop 1] [expr {$sign * $l2}]
+        lassign [dict get $quad b_bus] q1 q2
+        set bus [expr {($q1 + $q2) / 2.0}]
+        layout::rect m5 {*}[lrange $b_drop 0 0] [expr {$sign * ($bus - 0.8)}] {*}[lrange $b_drop 1 1] [expr {$sign * $l1}]
+        set drop_x [expr {([lindex $b_drop 0] + [lindex $b_drop 1]) / 2.0}]
+        layout::via m3 m5 [expr {$drop_x - 0.68}] [expr {$sign * $bus - 0.68}] [expr {$drop_x + 0.68}] [expr {$sign * $bus + 0.68}]
+        layout::rect m3 [expr {$drop_x - 0.8}] [expr {$sign * $q1}] [expr {$quad_x + 1.0}] [expr {$sign * $q2}]
     }
 
-    puts "core: wiring the centre gap"
+    # Label M where the notch brings it to the edge
+    lassign $m_box m1 m2 m3 m4
+    foreach side {p n} sign {1 -1} {
+        layout::pin m_$side m5 [expr {$notch_x + $m1}] [expr {$sign * $m2}] [expr {$notch_x + $m3}] [expr {$sign * $m4}]
+    }
+
+    puts "core: wiring the centre gap and the trim pins"
 
     # Join the rails of both banks across the gap
     foreach {name span} [array get rail] {
@@ -210,197 +253,208 @@ namespace eval core {
         layout::rect m3 [expr {$column_x + $x1}] [expr {-$gap}] [expr {$column_x + $x2}] $gap
     }
 
-    # Run the vss trunk from the transconductor to the bank rail. It meets the
-    # notch spine on the spine's own substrate tap, which has the via2.
-    lassign $rail(vss) v1 v2
-    layout::rect m1 [expr {$gm_edge - 0.5}] -1.5 [expr {$gm_edge + 3.0}] 1.5
-    layout::via m1 m2 [expr {$gm_edge + 0.8}] -1.3 [expr {$gm_edge + 2.8}] 1.3
-    layout::rect m2 [expr {$gm_edge + 0.6}] -1.5 [expr {$column_x + $v2}] 1.5
-    layout::via m2 m3 [expr {$column_x + $v1 + 0.05}] -1.3 [expr {$column_x + $v2 - 0.05}] 1.3
-
-    # Assign the right channel's tracks, metal3 running up and down and
-    # metal2 across
-    variable track
-    set index 0
-    foreach name {vg vss vbleed iref vdd trim3 trim2 trim1 trim0} {
-        set track($name) [expr {$channel + 2.5 * $index}]
-        incr index
-    }
-
-    # Run a metal3 track at x from y1 to y2, with via2 at the ends that turn
-    proc riser {x y1 y2 {turns {}}} {
-        layout::rect m3 [expr {$x - 0.5}] [expr {min($y1, $y2) - 0.5}] [expr {$x + 0.5}] [expr {max($y1, $y2) + 0.5}]
-        foreach y $turns {
-            layout::via m2 m3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-        }
-    }
-
-    # Run a metal2 line at y from x1 to x2
-    proc runner {y x1 x2} {
-        layout::rect m2 [expr {min($x1, $x2) - 0.5}] [expr {$y - 0.5}] [expr {max($x1, $x2) + 0.5}] [expr {$y + 0.5}]
-    }
-
-    # Take each trim rail out to the bottom edge
-    foreach name {trim3 trim2 trim1 trim0} y {-3.0 -5.0 -7.0 -9.0} {
+    # Take each trim rail out to the bottom edge: m2 across the gap and down
+    # the channel, clear of the B lead, and a metal4 pin over the ring
+    foreach name {trim3 trim2 trim1 trim0} y {-3.0 -5.0 -7.0 -9.0} x $trim_x {
         lassign $rail($name) x1 x2
-        layout::via m2 m3 [expr {$column_x + $x1 + 0.05}] [expr {$y - 0.3}] \
-            [expr {$column_x + $x2 - 0.05}] [expr {$y + 0.3}]
-        runner $y [expr {$column_x + $x1}] $track($name)
-        riser $track($name) $y [expr {-$top + 0.5}] [list $y]
-        layout::pin $name m3 [expr {$track($name) - 0.5}] [expr {-$top}] \
-            [expr {$track($name) + 0.5}] [expr {1.0 - $top}]
+        layout::via m2 m3 [expr {$column_x + $x1 + 0.05}] [expr {$y - 0.3}] [expr {$column_x + $x2 - 0.05}] [expr {$y + 0.3}]
+        layout::rect m2 [expr {$column_x + $x1}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        layout::rect m2 [expr {$x - 0.5}] [expr {$ring + 1.0 - $top}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        layout::via m2 m4 [expr {$x - 0.4}] [expr {$ring + 1.1 - $top}] [expr {$x + 0.4}] [expr {$ring + 1.9 - $top}]
+        layout::rect m4 [expr {$x - 0.6}] [expr {-$top}] [expr {$x + 0.6}] [expr {$ring + 2.0 - $top}]
+        layout::pin $name m4 [expr {$x - 0.6}] [expr {-$top}] [expr {$x + 0.6}] [expr {$depth - $top}]
     }
+
+    puts "core: wiring the ground trunk and spokes"
+
+    # Run the trunk on the centre line from the transconductor's vss pin to
+    # the left spoke, tying the C2 return strip and the banks' vss rail
+    lassign $rail(vss) v1 v2
+    layout::rect m1 [expr {$gm_x + $gv_x1}] -2.0 [expr {$gm_x + $gv_x2}] 2.0
+    ground [expr {$gm_x + $gv_x1}] -2.0 [lindex $spoke_l 0] 2.0
+    layout::via m2 m3 [expr {$notch_x + 0.3}] [expr {-$notch_strip + 0.05}] [expr {$notch_x + $notch_width - 0.3}] \
+        [expr {$notch_strip - 0.05}]
+    layout::via m2 m3 [expr {$column_x + $v1 + 0.05}] -1.8 [expr {$column_x + $v2 - 0.05}] 1.8
+    ground {*}[lrange $spoke_l 0 0] [expr {$ring - $top}] {*}[lrange $spoke_l 1 1] [expr {$top - $ring}]
+
+    # Run the right spoke beside the quad, under the vdd_if strap, and tie
+    # the quad's vss to it on each side
+    variable spoke_r $vdd_if_x
+    ground {*}[lrange $spoke_r 0 0] [expr {$ring - $top}] {*}[lrange $spoke_r 1 1] [expr {$top - $ring}]
+    lassign [dict get $quad vss] s1 s2 s3 s4
+    foreach sign {1 -1} {
+        ground [expr {$quad_x + $s3}] [expr {$sign * $s2}] [lindex $spoke_r 0] [expr {$sign * $s4}]
+    }
+
+    # Tie the bias's vss rail to the left spoke
+    set bias_top [dict get $bias top]
+    ground [lindex $spoke_l 1] [expr {-$bias_top}] [expr {$bias_x + 1.0}] [expr {2.0 - $bias_top}] 0
 
     puts "core: wiring the bias"
 
-    # Take vg from the bias across the gap and round the transconductor to its pin
-    set vg_y [expr {$bias_y + 3.2}]
-    set vg_left [expr {$gm_edge + 5.5}]
-    set vg_over 47.5
-    riser $track(vg) 6.0 $vg_y [list 6.0 $vg_y]
-    runner $vg_y $track(vg) [expr {$bias_x - 0.8}]
-    runner 6.0 $vg_left $track(vg)
-    layout::rect m2 [expr {$vg_left - 0.5}] 5.5 [expr {$vg_left + 0.5}] [expr {$vg_over + 0.5}]
-    runner $vg_over 6.0 $vg_left
-    layout::rect m2 5.5 -0.3 6.5 [expr {$vg_over + 0.5}]
-    layout::via m1 m2 5.6 -0.25 6.4 0.25
-    layout::rect m1 5.5 -0.3 [expr {$gm_x + 0.5}] 0.3
+    # Take vg from the bias along the centre line to the transconductor's loop
+    set vg_track [dict get $bias vg]
+    layout::rect m4 [expr {$bias_x - 1.5}] [expr {$vg_track - 0.35}] [expr {$bias_x + 0.85}] [expr {$vg_track + 0.35}]
+    layout::rect m4 [expr {$bias_x - 1.5}] -0.2 [expr {$bias_x - 0.8}] [expr {$vg_track + 0.35}]
+    layout::rect m4 [expr {$loop_x - 0.35}] -0.2 [expr {$bias_x - 0.8}] 0.2
+    layout::via m3 m4 [expr {$loop_x - 0.3}] -0.3 [expr {$loop_x + 0.3}] 0.3
 
-    # Join the bias tracks to the channel, vias clear of the bias pins
-    foreach name {vg vbleed iref} {
-        lassign [dict get $bias_tracks $name] y1 y2
-        layout::rect m3 [expr {$bias_x - 1.4}] [expr {$bias_y + $y1}] [expr {$bias_x + 0.5}] [expr {$bias_y + $y2}]
-        layout::via m2 m3 [expr {$bias_x - 1.3}] [expr {$bias_y + $y1 + 0.15}] \
-            [expr {$bias_x - 0.6}] [expr {$bias_y + $y2 - 0.15}]
+    # Bring iref from its pin at the top edge down the channel
+    set iref_track [dict get $bias iref]
+    set iref_y [expr {([lindex $iref_track 0] + [lindex $iref_track 1]) / 2.0}]
+    layout::rect m3 [expr {$iref_x - 0.5}] [expr {$iref_y - 0.5}] [expr {$iref_x + 0.5}] 3.5
+    layout::rect m2 [expr {$iref_x - 0.5}] 2.5 [expr {$iref_x + 0.5}] [expr {$top - $ring - 1.0}]
+    layout::via m2 m3 [expr {$iref_x - 0.35}] 2.65 [expr {$iref_x + 0.35}] 3.35
+    layout::rect m3 [expr {$iref_x - 0.5}] [expr {$iref_y - 0.5}] [expr {$bias_x + 0.9}] [expr {$iref_y + 0.5}]
+    layout::via m2 m4 [expr {$iref_x - 0.4}] [expr {$top - $ring - 1.9}] [expr {$iref_x + 0.4}] [expr {$top - $ring - 1.1}]
+    layout::rect m4 [expr {$iref_x - 0.6}] [expr {$top - $ring - 2.0}] [expr {$iref_x + 0.6}] $top
+    layout::pin iref m4 [expr {$iref_x - 0.6}] [expr {$top - $depth}] [expr {$iref_x + 0.6}] $top
+
+    # Take vlo and vbleed from the bias's right edge to the quad's left edge
+    set vlo_track [dict get $bias vlo]
+    set bleed_track [dict get $bias vbleed]
+    set bleed_x [expr {$bias_right + 2.5}]
+    layout::rect m4 [expr {$bias_right - 0.85}] [expr {$vlo_track - 0.35}] [expr {$quad_x - 2.9}] [expr {$vlo_track + 0.35}]
+    layout::rect m4 [expr {$quad_x - 3.6}] -0.2 [expr {$quad_x - 2.9}] [expr {$vlo_track + 0.35}]
+    layout::rect m4 [expr {$quad_x - 3.6}] -0.2 [expr {$quad_x + 0.5}] 0.2
+    layout::rect m4 [expr {$bias_right - 0.85}] [expr {$bleed_track - 0.35}] [expr {$bleed_x + 0.4}] [expr {$bleed_track + 0.35}]
+    layout::via m3 m4 [expr {$bleed_x - 0.35}] [expr {$bleed_track - 0.35}] [expr {$bleed_x + 0.35}] [expr {$bleed_track + 0.35}]
+    set bl_y [dict get $quad bl_y]
+    layout::rect m3 [expr {$bleed_x - 0.5}] [expr {-$bl_y - 0.5}] [expr {$bleed_x + 0.5}] [expr {$bl_y + 0.5}]
+    foreach sign {1 -1} {
+        set y [expr {$sign * $bl_y}]
+        layout::via m3 m4 [expr {$bleed_x - 0.35}] [expr {$y - 0.35}] [expr {$bleed_x + 0.35}] [expr {$y + 0.35}]
+        layout::rect m4 [expr {$bleed_x - 0.4}] [expr {$y - 0.4}] [expr {$quad_x + 0.5}] [expr {$y + 0.4}]
     }
 
-    # Take vbleed down to the quad
-    set vbleed_y [expr {$bias_y - 1.6}]
-    riser $track(vbleed) 0 $vbleed_y [list 0 $vbleed_y]
-    runner $vbleed_y $track(vbleed) [expr {$bias_x - 0.8}]
-    runner 0 $track(vbleed) [expr {$quad_x - 2.0}]
-    layout::via m2 m4 [expr {$quad_x - 2.5}] -0.2 [expr {$quad_x - 1.5}] 0.2
-    layout::rect m4 [expr {$quad_x - 2.6}] -0.3 [expr {$quad_x + 0.5}] 0.3
+    puts "core: wiring the supplies"
 
-    # Take iref up to the top edge
-    set iref_y [expr {$bias_y - 3.2}]
-    riser $track(iref) $iref_y [expr {$top - 0.5}] [list $iref_y]
-    runner $iref_y $track(iref) [expr {$bias_x - 0.8}]
-    layout::pin iref m3 [expr {$track(iref) - 0.5}] [expr {$top - 1.0}] [expr {$track(iref) + 0.5}] $top
-
-    # Join the vss of the quad and the bias, and bring it to the bank rail
-    set vss_y [expr {$bias_y - $bias_half + 1.0}]
-    riser $track(vss) 3.0 $vss_y [list 3.0 $vss_y]
-    runner $vss_y $track(vss) [expr {$bias_x + 1.0}]
-    runner 3.0 [expr {$column_x + $v1}] $track(vss)
-    layout::via m2 m3 [expr {$column_x + $v1 + 0.05}] 2.7 [expr {$column_x + $v2 - 0.05}] 3.3
-    lassign $quad_vss s1 s2
-    layout::rect m2 [expr {$quad_x + $s1}] [expr {$quad_top - 1.0}] \
-        [expr {$quad_x + min($s2, $bias_vss_end)}] [expr {$bias_y - $bias_half + 0.5}]
-
-    # Join the vdd of the quad and the bias at the top edge
-    set vdd_low [expr {$quad_top - 1.0}]
-    set vdd_high [expr {$top - 1.0}]
-    riser $track(vdd) $vdd_low $vdd_high [list $vdd_low $vdd_high]
-    layout::rect m2 [expr {$track(vdd) - 0.5}] [expr {$quad_top - 2.0}] [expr {$quad_x + 1.0}] $quad_top
-    layout::rect m2 [expr {$track(vdd) - 0.5}] [expr {$top - 2.0}] [expr {$bias_x + 1.0}] $top
-    layout::pin vdd m2 [expr {$bias_x - 3.0}] [expr {$top - 1.0}] [expr {$bias_x - 1.0}] $top
-
-    # Bring the LO gate lines down to the quad, gate_p over gate_n on metal5
-    lassign $bias_gate g1 g2
-    set bias_edge [expr {$bias_x + $bias_width}]
+    # Feed each bleeder row from its own vdd pin over a 10 um strap, and the
+    # bias from the upper row's strap; a link joins the two rows' straps
+    lassign [dict get $quad vdd_strap] t1 t2 t3 t4
+    variable vdd_x [list [expr {$quad_x + $t1 + 1.0}] [expr {$quad_x + $t1 + 11.0}]]
+    set link_x [list [expr {$bias_right + 0.5}] [expr {$bias_right + 1.5}]]
     foreach side {p n} sign {1 -1} {
-        layout::rect m4 [expr {$bias_edge - 0.5}] [expr {$bias_y + $sign * $g1}] $edge_x [expr {$bias_y + $sign * $g2}]
-        layout::pin gate_$side m4 [expr {$edge_x - 1.0}] [expr {$bias_y + $sign * $g1}] $edge_x [expr {$bias_y + $sign * $g2}]
+        lassign $vdd_x x1 x2
+        layout::rect m4 $x1 [expr {$sign * ($t4 - 0.5)}] $x2 [expr {$sign * ($top - $ring - 0.5)}]
+        layout::rect m5 $x1 [expr {$sign * ($t4 - 0.5)}] $x2 [expr {$sign * ($top - $ring - 0.5)}]
+        layout::via m4 m5 [expr {$x1 + 0.3}] [expr {$sign * ($t4 + 0.5)}] [expr {$x2 - 0.3}] [expr {$sign * ($top - $ring - 0.8)}]
+        layout::rect m5 {*}[lrange $vdd_x 0 0] [expr {$sign * ($top - $ring - 0.5)}] {*}[lrange $vdd_x 1 1] [expr {$sign * $top}]
+        layout::pin vdd m5 {*}[lrange $vdd_x 0 0] [expr {$sign * ($top - $depth)}] {*}[lrange $vdd_x 1 1] [expr {$sign * $top}]
+        set y1 [expr {$sign * ($t2 + 0.2)}]
+        set y2 [expr {$sign * ($t2 + 2.2)}]
+        layout::rect m3 [lindex $link_x 0] $y1 [expr {$quad_x + $t1 + 2.0}] $y2
+        layout::via m2 m3 [lindex $link_x 0] $y1 [lindex $link_x 1] $y2
     }
-    lassign [dict get $quad_gate n] n1 n2
-    set gate_n_y [expr {$quad_top + 8.0}]
-    set drop [expr {$bias_edge + 2.0}]
-    layout::rect m4 $drop [expr {$gate_n_y - 0.6}] [expr {$drop + 1.2}] [expr {$bias_y - $g1}]
-    layout::rect m4 [expr {$quad_x + $n1}] [expr {$gate_n_y - 0.6}] [expr {$drop + 1.2}] [expr {$gate_n_y + 0.6}]
-    layout::rect m4 [expr {$quad_x + $n1}] [expr {$quad_top - 0.5}] [expr {$quad_x + $n2}] [expr {$gate_n_y + 0.6}]
-    lassign [dict get $quad_gate p] p1 p2
-    set gate_p_y [expr {$quad_top + 4.5}]
-    set drop [expr {$bias_edge + 5.0}]
-    set gate_y [expr {$bias_y + ($g1 + $g2) / 2.0}]
-    layout::via m4 m5 $drop [expr {$gate_y - 0.75}] [expr {$drop + 1.6}] [expr {$gate_y + 0.75}]
-    layout::rect m5 $drop [expr {$gate_p_y - 0.8}] [expr {$drop + 1.6}] $gate_y
-    layout::rect m5 [expr {$quad_x + $p1 - 0.6}] [expr {$gate_p_y - 0.8}] [expr {$drop + 1.6}] [expr {$gate_p_y + 0.8}]
-    layout::via m4 m5 [expr {$quad_x + $p1 - 0.6}] [expr {$gate_p_y - 0.75}] \
-        [expr {$quad_x + $p2 + 0.6}] [expr {$gate_p_y + 0.75}]
-    layout::rect m4 [expr {$quad_x + $p1}] [expr {$quad_top - 0.5}] [expr {$quad_x + $p2}] $gate_p_y
+    layout::rect m2 [lindex $link_x 0] [expr {-$t2 - 2.2}] [lindex $link_x 1] [expr {$t2 + 2.2}]
+    layout::rect m2 [expr {$bias_right - 2.0}] [expr {$bias_top - 2.0}] [lindex $link_x 1] [expr {$t2 + 2.2}]
 
-    # Take vdd_if and lo_n to the right edge, and lo_p at the top edge
-    lassign $quad_vdd_if f1 f2
-    set vdd_if_y [expr {$quad_top + 12.5}]
-    layout::rect m2 [expr {$quad_x + $f1}] [expr {$quad_top - 0.5}] [expr {$quad_x + $f2}] [expr {$vdd_if_y + 1.0}]
-    layout::rect m2 [expr {$quad_x + $f1}] [expr {$vdd_if_y - 1.0}] $edge_x [expr {$vdd_if_y + 1.0}]
-    layout::pin vdd_if m2 [expr {$edge_x - 1.0}] [expr {$vdd_if_y - 1.0}] $edge_x [expr {$vdd_if_y + 1.0}]
-    lassign $bias_lo o1 o2
-    set lo_n_y [expr {$quad_top + 17.0}]
-    set lo_x [expr {$bias_x + ($o1 + $o2) / 2.0}]
-    riser $lo_x [expr {$bias_y - $bias_half + 0.5}] $lo_n_y [list $lo_n_y]
-    runner $lo_n_y $lo_x [expr {$edge_x - 0.5}]
-    layout::pin lo_n m2 [expr {$edge_x - 1.0}] [expr {$lo_n_y - 0.5}] $edge_x [expr {$lo_n_y + 0.5}]
-    layout::pin lo_p m3 [expr {$bias_x + $o1}] [expr {$top - 1.0}] [expr {$bias_x + $o2}] $top
-
-    # Run the IF outputs to the right edge
-    lassign $quad_if i1 i2
+    # Bring vdd_if down to the loads from a pin on each edge, over a 10 um
+    # strap on m4, and on m5 too above the gate lines
+    lassign [dict get $quad vdd_if] f1 f2 f3 f4
+    lassign $route_y g1 g2
     foreach side {p n} sign {1 -1} {
-        layout::rect m3 [expr {$quad_x + $quad_width - 0.5}] [expr {$sign * $i1}] $edge_x [expr {$sign * $i2}]
-        layout::pin if_$side m3 [expr {$edge_x - 1.0}] [expr {$sign * $i1}] $edge_x [expr {$sign * $i2}]
+        set low [expr {$sign * $f3}]
+        layout::rect m4 {*}[lrange $vdd_if_x 0 0] $low {*}[lrange $vdd_if_x 1 1] [expr {$sign * $top}]
+        sheet {*}[lrange $vdd_if_x 0 0] [expr {$sign * ($g2 + 2.0)}] {*}[lrange $vdd_if_x 1 1] [expr {$sign * $top}]
+        layout::pin vdd_if m5 {*}[lrange $vdd_if_x 0 0] [expr {$sign * ($top - $depth)}] {*}[lrange $vdd_if_x 1 1] [expr {$sign * $top}]
+        layout::rect m4 [expr {$quad_x + $f1}] $low [lindex $vdd_if_x 0] [expr {$sign * $f4}]
+        layout::via m3 m4 [expr {$quad_x + $f1 + 0.1}] [expr {$sign * ($f3 + 0.1)}] [expr {$quad_x + $f2 - 0.1}] [expr {$sign * ($f4 - 0.1)}]
+    }
+
+    puts "core: wiring the quad and the LO"
+
+    # Run each IF output from its cap straight out to its edge on m4
+    lassign [dict get $quad if_pin] i1 i2 i3 i4
+    variable if_x [list [expr {$quad_x + $i1 + 0.5}] [expr {$quad_x + $i3 - 0.5}]]
+    foreach side {p n} sign {1 -1} {
+        layout::rect m4 {*}[lrange $if_x 0 0] [expr {$sign * $i2}] {*}[lrange $if_x 1 1] [expr {$sign * $top}]
+        layout::pin if_$side m4 {*}[lrange $if_x 0 0] [expr {$sign * ($top - $depth)}] {*}[lrange $if_x 1 1] [expr {$sign * $top}]
+    }
+
+    # Run each gate line from its join over the quad to the LO coupling
+    set join_w [dict get $quad join_w]
+    set line [dict get $lo line]
+    foreach side {p n} sign {1 -1} key {join_p join_n} {
+        set x [expr {$quad_x + [dict get $quad $key]}]
+        layout::rect m5 [expr {$x - $join_w / 2}] [expr {$sign * [dict get $quad top]}] [expr {$x + $join_w / 2}] [expr {$sign * $g2}]
+        layout::rect m5 [expr {$x - $join_w / 2}] [expr {$sign * $g1}] [expr {$lo_x + [lindex $line 1]}] [expr {$sign * $g2}]
+        layout::via m4 m5 [expr {$lo_x + 0.12}] [expr {$sign * $g1 + 0.12}] [expr {$lo_x + [lindex $line 1] - 0.12}] [expr {$sign * $g2 - 0.12}]
+        tag gate_$side m5 [expr {$x - $join_w / 2}] [expr {$sign * $g1}] [expr {$x + $join_w / 2}] [expr {$sign * $g2}]
+        port make
+    }
+
+    # Label the LO pins where the coupling cell brings them to the edge
+    foreach side {p n} {
+        lassign [span lo lo_$side] o1 o2 o3 o4
+        layout::pin lo_$side m5 [expr {$lo_x + $o1}] $o2 [expr {$lo_x + $o3}] $o4
+    }
+
+    # Take vlo on from the quad to the gate resistors
+    layout::rect m4 [expr {$quad_right - 0.5}] -0.2 [expr {$lo_x + 0.4}] 0.2
+    layout::via m3 m4 [expr {$lo_x + 0.05}] -0.3 [expr {$lo_x + 0.65}] 0.3
+
+    puts "core: wiring the decoupling"
+
+    # Tie each decap's top plates to its supply strap and its bottom plates
+    # to a spoke
+    set half [dict get $decap top]
+    set width [dict get $decap width]
+    lassign [dict get $decap plate] p1 p2 p3 p4
+    foreach sign {1 -1} {
+        set cy [expr {$sign * [lindex $decap_vdd 1]}]
+        set x0 [lindex $decap_vdd 0]
+        layout::rect m4 [expr {$x0 + $p3 - 4.0}] [expr {$cy - 3.0}] [lindex $vdd_x 0] [expr {$cy + 3.0}]
+        lassign [dict get $decap middle] c1 c2
+        layout::rect m2 [lindex $spoke_l 1] [expr {$cy - 3.0}] [expr {$x0 + $c2}] [expr {$cy + 3.0}]
+        layout::via m2 m3 [expr {$x0 + $c1}] [expr {$cy - 2.8}] [expr {$x0 + $c2}] [expr {$cy + 2.8}]
+        set cy [expr {$sign * [lindex $decap_if 1]}]
+        set x0 [lindex $decap_if 0]
+        set x1 [expr {$x0 + $p3 - 4.0}]
+        layout::via m4 m5 $x1 [expr {$cy - 2.7}] [expr {$x1 + 3.0}] [expr {$cy + 2.7}]
+        layout::rect m5 $x1 [expr {$cy - 3.0}] [lindex $vdd_if_x 1] [expr {$cy + 3.0}]
+        layout::rect m2 [expr {$x0 + $c1}] [expr {$cy - 3.0}] [lindex $spoke_r 0] [expr {$cy + 3.0}]
+        layout::via m2 m3 [expr {$x0 + $c1}] [expr {$cy - 2.8}] [expr {$x0 + $c2}] [expr {$cy + 2.8}]
     }
 
     # Label the probed inner nets with their names in the flat netlist
-    tag vg m2 [expr {$channel - 6.0}] 5.5 [expr {$channel - 5.0}] 6.5
-    tag vbleed m2 [expr {$quad_x - 4.5}] -0.5 [expr {$quad_x - 3.5}] 0.5
+    tag vg m3 [expr {$loop_x - 0.35}] 1.0 [expr {$loop_x + 0.35}] 2.0
+    tag vbleed m3 [expr {$bleed_x - 0.5}] 4.0 [expr {$bleed_x + 0.5}] 5.0
     dict for {name rect} $probes {
         lassign $rect x1 y1 x2 y2
         tag xbankp_$name m2 [expr {$column_x + $x1}] [expr {$bank_y - $y2}] \
             [expr {$column_x + $x2}] [expr {$bank_y - $y1}]
     }
 
-    # Save the core beside its leaves, then write the GDS from a fresh Magic.
-    # Magic drops the rpm implant of a resistor cell that it writes a second
-    # time in one session, and every leaf was written once already.
+    # Block chip fill over the whole core, so that no unextracted metal lands
+    # on the notch, the bank or the RF devices
+    layout::rect fillblock 0 [expr {-$top}] $edge_x $top
+
+    # Save the core beside its leaves, then write the GDS and the LEF from a
+    # fresh Magic. Magic drops the rpm implant of a resistor cell that it
+    # writes a second time in one session, and every leaf was written once.
     set folder [file join $::layout::root build layout]
     set here [pwd]
     cd $folder
     save chipnotchmixer_core
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    file delete chipnotchmixer_core.gds
+    file delete chipnotchmixer_core.gds chipnotchmixer_core.lef
     exec -ignorestderr magic -dnull -noconsole -rcfile $rcfile << \
         "load chipnotchmixer_core\ngds write chipnotchmixer_core.gds\nquit -noprompt\n" > /dev/null
     if {![file exists chipnotchmixer_core.gds]} {
         error "core: the second Magic session wrote no GDS"
     }
-    cd $here
-    puts "core: wrote [file join build layout chipnotchmixer_core.gds]"
-    puts [format "core: %.3f x %.3f um, %.0f um2" $edge_x [expr {2 * $top}] [expr {2 * $top * $edge_x}]]
-
-    # Report the straps that this cell adds to the notch path
-    notch_layout::strap_header chipnotchmixer_core
-    set lead [expr {$top - $a_y}]
-    set sheet_cuts [via4_count 0 0 [expr {$lead_width - 0.24}] [expr {$top - 1.2 - $lead_low - 0.24}]]
-    foreach side {p n} {
-        notch_layout::strap "a_$side pin to R1" "m4 + m5" $lead_width $lead \
-            "a_$side: $sheet_cuts via4 in all" "R1: 0 cuts, abutted"
-        notch_layout::strap "b_$side pin to R2" "m4 + m5" $lead_width [expr {$top - $b_y}] \
-            "b_$side: $sheet_cuts via4 in all" "R2: 0 cuts, abutted"
-        notch_layout::strap "m_$side pin" m4 [expr {$notch_rm_right - $notch_rm_left}] 0 \
-            "m_$side: on RM's end" "drawn in the notch"
-        notch_layout::strap "C2 return $side" m3 [expr {$notch_rr_right - $notch_rr_left}] 0 \
-            "vss pin: on RR's end" "drawn in the notch"
-        notch_layout::strap "A to gm, down" m4 6.0 [expr {$lead_low - [lindex $gm_drain 1] - 2.0}] \
-            "A sheet: abutted" "A to gm, across"
-        notch_layout::strap "A to gm, across" m4 6.0 [expr {$column_x - $lead_width + 6.0 - $gm_edge - 0.5}] \
-            "A to gm, down" "a_$side of gm: [notch_layout::cut_count via3 3.8 1.8] via3, 1 um of m3"
-        notch_layout::strap "B to quad, down" "m4 + m5" 10.0 [expr {$lead_low - [lindex $quad_b 1] - 2.0}] \
-            "B sheet: abutted" "B to quad, across"
-        notch_layout::strap "B to quad, across" "m4 + m5" 6.0 [expr {$quad_x - 0.5 - $right_x - $lead_width + 10.0}] \
-            "B to quad, down" "b_$side of quad: [notch_layout::cut_count via3 3.8 1.8] via3, 1 um of m3"
+    file mkdir lef
+    cd lef
+    exec -ignorestderr magic -dnull -noconsole -rcfile $rcfile << \
+        "gds readonly true\ngds read ../chipnotchmixer_core.gds\nload chipnotchmixer_core\nselect top cell\nlef write ../chipnotchmixer_core.lef -hide\nquit -noprompt\n" > /dev/null
+    cd $folder
+    if {![file exists chipnotchmixer_core.lef]} {
+        error "core: the third Magic session wrote no LEF"
     }
-    puts [format "core: wiring capacitance expected at m_p and at m_n, each about %.2f fF (the notch's own; the core adds no metal at M)" $m_estimate]
+    cd $here
+    puts "core: wrote [file join build layout chipnotchmixer_core.gds] and chipnotchmixer_core.lef"
+    puts [format "core: %.3f x %.3f um, %.0f um2" $edge_x [expr {2 * $top}] [expr {2 * $top * $edge_x}]]
 }
 
 if {[file tail [lindex $::argv end]] eq [file tail [info script]]} {quit -noprompt}

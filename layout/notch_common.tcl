@@ -1,5 +1,7 @@
 # Layout helpers for the notch and the C1 bank
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval notch_layout {
     # MIM geometry of the kit's cap_mim_m3_1 generator, from the capm edge
     variable mim_plate_margin 0.2
@@ -26,12 +28,15 @@ namespace eval notch_layout {
     variable m4_area_af 8.42
     variable m4_perimeter_af 36.68
     variable m4_over_m3_af 84.03
+    variable m5_area_af 6.32
+    variable m5_perimeter_af 38.85
 }
 
 # Link the shared layout facts into the calling namespace
 proc notch_layout::facts {} {
     foreach name {mim_plate_margin mim_contact_reach mim_top_inset mim_origin_shift
-            mim_stub resistor_end plate_gap m4_area_af m4_perimeter_af m4_over_m3_af} {
+            mim_stub resistor_end plate_gap m4_area_af m4_perimeter_af m4_over_m3_af
+            m5_area_af m5_perimeter_af} {
         uplevel 1 [list namespace upvar ::notch_layout $name $name]
     }
 }

@@ -8,5 +8,6 @@ xbankp a_p b_p trim0 trim1 trim2 trim3 vss c1_bank
 xbankn a_n b_n trim0 trim1 trim2 trim3 vss c1_bank
 xquad b_p b_n gate_p gate_n if_p if_n vbleed vdd vdd_if vss quad
 xbias iref lo_p lo_n gate_p gate_n vg vbleed vdd vss bias
+xdecap vdd vdd_if vss decap
 
 .ends chipnotchmixer_core

@@ -12,11 +12,12 @@ C {iopin.sym} -300 -210 0 0 {name=p4 lab=trim1}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=trim2}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=trim3}
 C {iopin.sym} -300 -120 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/res_generic_m4.sym} -100 0 0 0 {name=R1 W=2 L=17 model=res_generic_m4 mult=1}
+C {sky130_fd_pr/res_generic_m4.sym} -100 0 0 0 {name=R1 W=2 L=50 model=res_generic_m4 mult=1}
 C {lab_pin.sym} -100 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} -100 30 0 0 {name=l2 lab=x}
-T {A strap, 0.4 ohm of M4. With R2 it is the
-branch resistance of code 0, where C1 is near C2} -60 -60 0 0 0.25 0.25 {}
+T {A strap, 1.2 ohm of M4 across the core's M channel. With R2
+it sets the branch resistance of code 0, where C1 is near C2,
+and it holds the balance against the M strap in series with C2} -60 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_generic_m4.sym} -100 200 0 0 {name=R2 W=4 L=8.5 model=res_generic_m4 mult=1}
 C {lab_pin.sym} -100 170 0 0 {name=l3 lab=y}
 C {lab_pin.sym} -100 230 0 0 {name=l4 lab=b}

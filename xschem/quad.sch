@@ -90,7 +90,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {Bleeder, 1.5 mA, L 0.5 so the current
+T {Bleeder, 1.4 mA, L 0.5 so the current
 holds as B moves} 240 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MB2
 L=0.5
@@ -107,20 +107,33 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {Bleeder, same as MB1} 640 30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RL1
+C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RL1A
 W=5.73
-L=2.1
+L=5.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {Load, 192 ohm at tt, 224 ohm at ss_hot} 1040 30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 100 0 0 {name=RL2
+C {sky130_fd_pr/res_high_po.sym} 1200 100 0 0 {name=RL1B
 W=5.73
-L=2.1
+L=5.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {Load, same as RL1} 1440 30 0 0 0.25 0.25 {}
+T {Load, two halves in parallel for the common-centroid array,
+192 ohm at tt, 224 ohm at ss_hot} 1040 30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 100 0 0 {name=RL2A
+W=5.73
+L=5.48
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 100 0 0 {name=RL2B
+W=5.73
+L=5.48
+model=res_high_po
+spiceprefix=X
+mult=1}
+T {Load, same as RL1A and RL1B} 1440 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=CF1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 T {IF shunt, 0.4 pF, with the wide switches'
 drains the IF node stays under 1.3 pF} 1040 -270 0 0 0.25 0.25 {}
@@ -151,3 +164,9 @@ C {lab_pin.sym} 1000 -230 0 1 {name=l22 lab=if_p}
 C {lab_pin.sym} 1000 -170 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1400 -230 0 1 {name=l24 lab=if_n}
 C {lab_pin.sym} 1400 -170 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 1200 70 0 1 {name=l26 lab=vdd_if}
+C {lab_pin.sym} 1200 130 0 1 {name=l27 lab=if_p}
+C {lab_pin.sym} 1180 100 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 1600 70 0 1 {name=l29 lab=vdd_if}
+C {lab_pin.sym} 1600 130 0 1 {name=l30 lab=if_n}
+C {lab_pin.sym} 1580 100 0 0 {name=l31 lab=vss}
