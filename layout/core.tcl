@@ -97,8 +97,8 @@ namespace eval core {
     }
 
     # B leads pass the bias on each side, above its outline
-    variable b_lead [list [expr {[dict get $bias top] + 2.5}] [expr {[dict get $bias top] + 8.5}]]
-    variable b_drop [list [expr {$quad_x - 2.6}] [expr {$quad_x - 1.0}]]
+    variable b_lead [list [expr {[dict get $bias top] + 2.5}] [expr {[dict get $bias top] + 10.5}]]
+    variable b_drop [list [expr {$quad_x - 5.0}] [expr {$quad_x - 1.0}]]
     variable route_y [list [expr {[dict get $quad top] + 7.0}] [expr {[dict get $quad top] + 8.6}]]
 
     cellname create chipnotchmixer_core
@@ -235,8 +235,11 @@ namespace eval core {
         set bus [expr {($q1 + $q2) / 2.0}]
         layout::rect m5 {*}[lrange $b_drop 0 0] [expr {$sign * ($bus - 0.8)}] {*}[lrange $b_drop 1 1] [expr {$sign * $l1}]
         set drop_x [expr {([lindex $b_drop 0] + [lindex $b_drop 1]) / 2.0}]
-        layout::via m3 m5 [expr {$drop_x - 0.68}] [expr {$sign * $bus - 0.68}] [expr {$drop_x + 0.68}] [expr {$sign * $bus + 0.68}]
-        layout::rect m3 [expr {$drop_x - 0.8}] [expr {$sign * $q1}] [expr {$quad_x + 1.0}] [expr {$sign * $q2}]
+        set stack [list [expr {$bus - 2.3}] [expr {$bus + 2.3}]]
+        layout::via m3 m5 [expr {[lindex $b_drop 0] + 0.2}] [expr {$sign * [lindex $stack 0]}] [expr {[lindex $b_drop 1] - 0.2}] \
+            [expr {$sign * [lindex $stack 1]}]
+        layout::rect m3 [lindex $b_drop 0] [expr {$sign * [lindex $stack 0]}] [expr {$quad_x - 0.6}] [expr {$sign * [lindex $stack 1]}]
+        layout::rect m3 [lindex $b_drop 0] [expr {$sign * $q1}] [expr {$quad_x + 1.0}] [expr {$sign * $q2}]
     }
 
     # Label M where the notch brings it to the edge
@@ -286,8 +289,30 @@ namespace eval core {
         ground [expr {$quad_x + $s3}] [expr {$sign * $s2}] [lindex $spoke_r 0] [expr {$sign * $s4}]
     }
 
-    # Tie the bias's vss rail to the left spoke
+    lassign [dict get $quad vdd_strap] t1 t2 t3 t4
+
+    # Shield the B leads alike on both sides: a vss plate over the channel,
+    # where the trim lines pass under b_n and iref under b_p, and a vss line
+    # along the bias, whose top rail is vdd and bottom rail vss
+    lassign $b_lead l1 l2
     set bias_top [dict get $bias top]
+    foreach sign {1 -1} {
+        layout::rect m3 [expr {[lindex $trim_x end] - 1.5}] [expr {$sign * $l1}] [lindex $spoke_l 1] [expr {$sign * $l2}]
+        layout::via m2 m3 [expr {[lindex $spoke_l 0] + 0.2}] [expr {$sign * ($l1 + 0.2)}] [expr {[lindex $spoke_l 1] - 0.2}] \
+            [expr {$sign * ($l2 - 0.2)}]
+        layout::rect m3 [lindex $spoke_l 0] [expr {$sign * ($bias_top + 0.6)}] [expr {[lindex $b_drop 0] - 0.5}] \
+            [expr {$sign * ($bias_top + 1.6)}]
+    }
+
+    # The bias has vdd along its top edge and vss along its bottom, so the line
+    # beside b_p is tied to vss and the one beside b_n to vdd, which evens out
+    # what each B lead sees
+    layout::via m2 m3 [expr {[lindex $spoke_l 0] + 0.2}] [expr {$bias_top + 0.75}] \
+        [expr {[lindex $spoke_l 1] - 0.2}] [expr {$bias_top + 1.45}]
+    layout::rect m2 [expr {$bias_right + 0.5}] [expr {-$bias_top - 1.6}] [expr {$bias_right + 1.5}] [expr {-$t2 - 2.0}]
+    layout::via m2 m3 [expr {$bias_right + 0.55}] [expr {-$bias_top - 1.45}] [expr {$bias_right + 1.45}] [expr {-$bias_top - 0.75}]
+
+    # Tie the bias's vss rail to the left spoke
     ground [lindex $spoke_l 1] [expr {-$bias_top}] [expr {$bias_x + 1.0}] [expr {2.0 - $bias_top}] 0
 
     puts "core: wiring the bias"
@@ -455,6 +480,150 @@ namespace eval core {
     cd $here
     puts "core: wrote [file join build layout chipnotchmixer_core.gds] and chipnotchmixer_core.lef"
     puts [format "core: %.3f x %.3f um, %.0f um2" $edge_x [expr {2 * $top}] [expr {2 * $top * $edge_x}]]
+
+    # Report the straps that this cell adds to the notch path
+    notch_layout::strap_header chipnotchmixer_core
+    set sheet_cuts [layout::cut_count via4 [expr {$sheet_w - 0.6}] [expr {$top - $ring - 0.5 - $spine_y + 4.0 - 0.6}]]
+    set a_lead [run $gm_edge [expr {$a_x + 4.0}]]
+    set b_across [run $b_right [lindex $b_drop 1]]
+    set drop_area [list [expr {[run {*}$b_drop] - 0.4}] 4.6]
+    set drop_cuts "[layout::cut_count via4 {*}$drop_area] via4, [layout::cut_count via3 {*}$drop_area] via3"
+    foreach side {p n} {
+        notch_layout::strap "a_$side pin to R1" "m4 + m5" $sheet_w [expr {$top - $depth / 2.0 - $spine_y}] \
+            "a_$side: on the sheet" "R1: 0 cuts, abutted"
+        notch_layout::strap "b_$side pin to R2" "m4 + m5" $sheet_w [expr {$top - $depth / 2.0 - $spine_y}] \
+            "b_$side: on the sheet" "R2: 0 cuts, abutted"
+        notch_layout::strap "A to gm, down" "m4 + m5" 8.0 [expr {$spine_y - ($d1 + $d2) / 2.0}] \
+            "A sheet: abutted" "A to gm, across"
+        notch_layout::strap "A to gm, across" m4 [expr {$d2 - $d1 + 4.0}] $a_lead \
+            "A to gm, down" "a_$side of gm: [layout::cut_count via3 0.8 [expr {$d2 - $d1 - 0.2}]] via3"
+        notch_layout::strap "B to quad, down" "m4 + m5" 10.0 [expr {$spine_y - ($l1 + $l2) / 2.0}] \
+            "B sheet: abutted" "B to quad, across"
+        notch_layout::strap "B to quad, across" "m4 + m5" [expr {$l2 - $l1}] $b_across \
+            "B to quad, down" "B to quad, drop"
+        notch_layout::strap "B to quad, drop" m5 [run {*}$b_drop] [expr {$l1 - $bus}] \
+            "B to quad, across" "b_$side of quad: $drop_cuts"
+        notch_layout::strap "B to quad, bus" m3 [expr {$q2 - $q1}] [run [lindex $b_drop 1] $quad_x] \
+            "B to quad, drop" "b_$side of quad: abutted"
+    }
+    puts [format "core: wiring capacitance expected at m_p and at m_n, each about %.2f fF, the notch's own" $m_estimate]
+
+    # Report the ground network between its named points. The ring is m1
+    # and m2 all round; its junctions are the pins, the spokes and the corners.
+    puts "chipnotchmixer_core: ground network (um; cuts counted as Magic writes them)"
+    set y_ring [expr {$top - $ring / 2.0}]
+    set x_left [expr {$ring / 2.0}]
+    set x_right [expr {$edge_x - $ring / 2.0}]
+    set spoke_lx [expr {([lindex $spoke_l 0] + [lindex $spoke_l 1]) / 2.0}]
+    set spoke_rx [expr {([lindex $spoke_r 0] + [lindex $spoke_r 1]) / 2.0}]
+    set pin_x [expr {$gm_x + 13.0}]
+    set pin_cuts {}
+    foreach {side rect} $vss_pins {
+        lassign $rect x1 y1 x2 y2
+        set area [list [expr {$x2 - $x1 - 0.4}] [expr {$y2 - $y1 - 0.4}]]
+        dict set pin_cuts $side "via2*[layout::cut_count via2 {*}$area]+via3*[layout::cut_count via3 {*}$area]+via4*[layout::cut_count via4 {*}$area]"
+    }
+    layout::path vss pin_left ring_left - 0 0 [dict get $pin_cuts left] "left pin, beside the s pins"
+    layout::path vss ring_left corner_tl "m1+m2" $ring [run 0 $y_ring] - "ring, left side"
+    layout::path vss ring_left corner_bl "m1+m2" $ring [run 0 $y_ring] - "ring, left side"
+    foreach side {top bottom} corner {tl bl} far {tr br} sign {1 -1} {
+        set tag [expr {$sign > 0 ? "p" : "n"}]
+        layout::path vss pin_$side ring_$side - 0 0 [dict get $pin_cuts $side] "$side pin"
+        layout::path vss corner_$corner ring_$side "m1+m2" $ring [run $x_left $pin_x] - "ring, $side side"
+        layout::path vss ring_$side spoke_l_$tag "m1+m2" $ring [run $pin_x $spoke_lx] - "ring, $side side"
+        layout::path vss spoke_l_$tag spoke_r_$tag "m1+m2" $ring [run $spoke_lx $spoke_rx] - "ring, $side side"
+        layout::path vss spoke_r_$tag corner_$far "m1+m2" $ring [run $spoke_rx $x_right] - "ring, $side side"
+    }
+    layout::path vss corner_tr ring_right_p "m1+m2" $ring [run $y_ring 15.0] - "ring, right side"
+    layout::path vss ring_right_p ring_right_n "m1+m2" $ring 30.0 - "ring, right side"
+    layout::path vss ring_right_n corner_br "m1+m2" $ring [run -15.0 -$y_ring] - "ring, right side"
+    layout::path vss pin_right_p ring_right_p - 0 0 [dict get $pin_cuts right_p] "right pin"
+    layout::path vss pin_right_n ring_right_n - 0 0 [dict get $pin_cuts right_n] "right pin"
+    layout::path vss ring_left replica "m1+m2" 2.0 [run $ring [expr {$rep_x + 1.0}]] - "replica tie"
+    set spoke_w [run {*}$spoke_l]
+    set dv [lindex $decap_vdd 1]
+    set bias_y [expr {1.0 - $bias_top}]
+    foreach tag {p n} sign {1 -1} {
+        layout::path vss spoke_l_$tag decap_vdd_$tag "m1+m2" $spoke_w [run $dv $y_ring] - "left spoke"
+        set to [expr {$tag eq "p" ? "trunk_right" : "spoke_bias"}]
+        set far [expr {$tag eq "p" ? 0.0 : $bias_y}]
+        layout::path vss decap_vdd_$tag $to "m1+m2" $spoke_w [run $dv [expr {abs($far)}]] - "left spoke"
+    }
+    layout::path vss spoke_bias trunk_right "m1+m2" $spoke_w [run $bias_y 0] - "left spoke"
+    layout::path vss spoke_bias bias "m1+m2" 2.0 [expr {[run $spoke_lx $bias_x] + [dict get $bias width] / 2.0}] - \
+        "bias vss rail"
+    set c2_x [expr {$notch_x + $notch_width / 2.0}]
+    set rail_x [expr {$column_x + ($v1 + $v2) / 2.0}]
+    set gm_tie [expr {$gm_x + ($gv_x1 + $gv_x2) / 2.0}]
+    layout::path vss gm c2 "m1+m2" 4.0 [run $gm_tie $c2_x] - "trunk"
+    layout::path vss c2 rail "m1+m2" 4.0 [run $c2_x $rail_x] - "trunk"
+    layout::path vss rail trunk_right "m1+m2" 4.0 [run $rail_x $spoke_lx] - "trunk"
+    layout::path vss c2 c2_strip - 0 0 via2*[layout::cut_count via2 [expr {$notch_width - 0.6}] [expr {2 * $notch_strip - 0.1}]] \
+        "C2 return strip on the trunk"
+    layout::path vss rail rail_bank - 0 0 via2*[layout::cut_count via2 [expr {$v2 - $v1 - 0.1}] 3.6] "bank vss rail on the trunk"
+    layout::path vss rail_bank bank_p m3 [run $v1 $v2] $gap - "bank vss rail"
+    layout::path vss rail_bank bank_n m3 [run $v1 $v2] $gap - "bank vss rail"
+    set di [lindex $decap_if 1]
+    set quad_y [expr {($s2 + $s4) / 2.0}]
+    set spoke_rw [run {*}$spoke_r]
+    foreach tag {p n} {
+        layout::path vss spoke_r_$tag decap_if_$tag "m1+m2" $spoke_rw [run $di $y_ring] - "right spoke"
+        layout::path vss decap_if_$tag quad_$tag "m1+m2" $spoke_rw [run $di $quad_y] - "right spoke"
+        layout::path vss quad_$tag lo "m1+m2" $spoke_rw $quad_y - "right spoke"
+        layout::path vss quad_$tag quad "m1+m2" 2.0 [expr {[run [expr {$quad_x + $s3}] $spoke_rx] + $quad_y}] - \
+            "quad vss link and strap"
+        layout::path vss decap_if_$tag decap_if_plate_$tag m2 6.0 [run [expr {[lindex $decap_if 0] + $c1}] $spoke_rx] \
+            via2*[layout::cut_count via2 [expr {$c2 - $c1}] 5.6] "decap return"
+        layout::path vss decap_vdd_$tag decap_vdd_plate_$tag m2 6.0 [run [expr {[lindex $decap_vdd 0] + $c1}] $spoke_lx] \
+            via2*[layout::cut_count via2 [expr {$c2 - $c1}] 5.6] "decap return"
+    }
+    layout::tie vss replica xbias_dr
+    layout::tie vss quad if_* b_*
+    layout::tie vss lo gate_* lo_*
+    layout::tie vss quad xbias_v0 xbias_vlo vdd_if
+    layout::tie vss bank_p xbankp_*
+    layout::tie vss bank_n xbankn_*
+    layout::tie vss c2_strip xnotch_* m_*
+    layout::tie vss gm xgm_* g_* s_* a_* vg
+    layout::tie vss bias iref xbias_* vbleed
+    layout::tie vss decap_vdd_plate_p,decap_vdd_plate_n vdd
+    layout::tie vss rail trim* net_* *
+
+    # Report the supply networks: each strap from its pin to the devices it
+    # feeds, and the decaps on it
+    puts "chipnotchmixer_core: supply networks (um; cuts counted as Magic writes them)"
+    set strap_mid [expr {($t2 + $t4) / 2.0}]
+    set link_w [run {*}$link_x]
+    foreach tag {p n} side {top bottom} {
+        layout::path vdd pin_$side decap_$tag "m4+m5" [run {*}$vdd_x] [run [expr {$top - $depth / 2.0}] $dv] - "vdd strap"
+        layout::path vdd decap_$tag strap_$tag "m4+m5" [run {*}$vdd_x] [run $dv $strap_mid] - "vdd strap"
+        layout::path vdd decap_$tag decap_plate_$tag m4 6.0 [run [expr {[lindex $decap_vdd 0] + $p3 - 2.0}] [lindex $vdd_x 0]] - \
+            "decap top plates"
+        layout::path vdd strap_$tag link_$tag m3 2.0 [expr {[run [lindex $link_x 0] [expr {$quad_x + $t1}]] + [run {*}$vdd_x] / 2.0}] \
+            via2*[layout::cut_count via2 $link_w 2.0] "vdd link to the bias and across"
+    }
+    layout::path vdd link_p link_n m2 $link_w [expr {2 * ($t2 + 1.2)}] - "vdd link between the rows"
+    layout::path vdd link_p bias m2 2.4 [expr {[dict get $bias width] / 2.0 + 2.0}] - "bias vdd rail"
+    set f_mid [expr {($f3 + $f4) / 2.0}]
+    foreach tag {p n} side {top bottom} {
+        layout::path vdd_if pin_$side decap_$tag "m4+m5" [run {*}$vdd_if_x] [run [expr {$top - $depth / 2.0}] $di] - \
+            "vdd_if strap"
+        layout::path vdd_if decap_$tag route_$tag "m4+m5" [run {*}$vdd_if_x] [run $di [expr {$g2 + 2.0}]] - "vdd_if strap"
+        layout::path vdd_if route_$tag loads_$tag m4 [run {*}$vdd_if_x] [run [expr {$g2 + 2.0}] $f_mid] - \
+            "vdd_if strap, under the gate line"
+        layout::path vdd_if decap_$tag decap_plate_$tag m5 6.0 [run [expr {[lindex $decap_if 0] + $p3 - 2.0}] [lindex $vdd_if_x 0]] \
+            via4*[layout::cut_count via4 3.0 5.4] "decap top plates"
+        layout::path vdd_if loads_$tag loads m4 [run $f3 $f4] [run [expr {$quad_x + $f2}] [lindex $vdd_if_x 0]] \
+            via3*[layout::cut_count via3 [expr {$f2 - $f1 - 0.2}] [expr {$f4 - $f3 - 0.2}]] "link to the loads"
+    }
+    layout::tie vdd strap_p xbias_dp
+    layout::tie vdd strap_p,strap_n b_p b_n
+    layout::tie vdd bias xbias_* iref vg vbleed
+    layout::tie vdd decap_plate_p,decap_plate_n vss
+    layout::tie vdd strap_p *
+    layout::tie vdd_if loads if_*
+    layout::tie vdd_if decap_plate_p,decap_plate_n vss
+    layout::tie vdd_if loads *
 }
 
 if {[file tail [lindex $::argv end]] eq [file tail [info script]]} {quit -noprompt}

@@ -1,27 +1,46 @@
 #!/usr/bin/env python3
-# Notch strap resistance check
+# Strap, ground and supply resistance check
 
 import argparse
-import csv
+import concurrent.futures
 import math
 import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice"
 LOG = ROOT / "build" / "layout" / "core.log"
 EXTRACTED = ROOT / "build" / "extracted" / "chipnotchmixer_core.spice"
+CONFIG = ROOT / "signoff" / "chipnotchmixer.toml"
 WORK = ROOT / "build" / "straps"
 RECORD = ROOT / "layout" / "straps.rst"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+NETWORK_CORNERS = ("tt", "ss_hot")
+BENCHES = ("notch", "conversion")
+JOBS = 2
+
+# Series resistance stepped at the tied pins, in ohms
+GROUND_STEPS = (1, 3, 10, 30, 100)
+SUPPLY_STEPS = (1, 3, 10, 30)
+
+# Rows that the networks must keep (the specification's and the quad current's)
+ROWS = {
+    "offset_mhz": (None, 25.0),
+    "ir_db": (20.0, None),
+    "gain_db": (8.0, None),
+    "quad_ma": (1.7, 2.3),
+}
 
 # Kit parameter of each layer's sheet resistance and each cut's resistance
 SHEETS = {"li": "rl1", "m1": "rm1", "m2": "rm2", "m3": "rm3", "m4": "rm4", "m5": "rm5"}
 CUTS = {"mcon": "rcl1", "via1": "rcvia", "via2": "rcvia2", "via3": "rcvia3", "mimcc": "rcvia3", "via4": "rcvia4"}
 ROW = re.compile(r"^strap  (.{22}) (.{9}) +([0-9.]+) +([0-9.]+) +(\S+)  (.{24}) (.*)$")
+PATH = re.compile(r"^path (\S+) +(\S+) +(\S+) +(\S+) +([0-9.]+) +([0-9.]+) +(\S+) *(.*)$")
+TIE = re.compile(r"^tie (\S+) (\S+) (.+)$")
 
 
 def say(text):
@@ -40,27 +59,38 @@ def kit_values():
     return values
 
 
+def sheet_ohms(layer, kit):
+    """Sheet resistance of one layer or of layers in parallel, such as m4+m5."""
+    layers = [part.strip() for part in layer.split("+")]
+    if any(part not in SHEETS for part in layers):
+        raise ValueError(f"unknown layer {layer}")
+    return 1 / sum(1 / kit[SHEETS[part]] for part in layers)
+
+
 def cut_ohms(end, kit, unit):
-    """Resistance of the cuts named at one end of a strap, such as '16 via1 per head'.
+    """Resistance of the cuts named at one end of a strap, such as '16 via1 per head' or
+    '1 via4, 1 via3', the groups in series.
 
     A count per stripe or per plate repeats over the 2^k switch fingers or plates
     of bank unit k, and a count per head over the unit's resistors (two in unit 3)."""
-    found = re.search(r"(\d+) (mcon|via1|via2|via3|via4|mimcc)( per (stripe|plate|head))?", end)
-    if not found or int(found.group(1)) == 0:
-        return 0.0
-    count = int(found.group(1))
-    if found.group(4) in ("stripe", "plate"):
-        count *= 2 ** unit
-    elif found.group(4) == "head":
-        count *= 2 if unit == 3 else 1
-    return kit[CUTS[found.group(2)]] / count
+    total = 0.0
+    for count, kind, _, per in re.findall(r"(\d+) (mcon|via1|via2|via3|via4|mimcc)( per (stripe|plate|head))?", end):
+        count = int(count)
+        if count == 0:
+            continue
+        if per in ("stripe", "plate"):
+            count *= 2 ** unit
+        elif per == "head":
+            count *= 2 if unit == 3 else 1
+        total += kit[CUTS[kind]] / count
+    return total
 
 
 def strap_rows(log, kit):
-    """Every plain-metal strap of the printed tables, with its ohms. Kit resistor devices are skipped."""
+    """Every plain-metal strap of the printed notch tables, with its ohms. Kit resistor devices are skipped."""
     rows = []
     cell = None
-    for line in Path(log).read_text().splitlines():
+    for line in log.splitlines():
         header = re.match(r"^(\w+): notch path resistors and straps", line)
         if header:
             cell = header.group(1)
@@ -69,38 +99,170 @@ def strap_rows(log, kit):
             continue
         match = ROW.match(line)
         if not match:
-            raise ValueError(f"an unreadable strap line in {log}: {line}")
+            raise ValueError(f"an unreadable strap line in {LOG}: {line}")
         name, layer, width, length, squares, first, second = (part.strip() for part in match.groups())
         if "(res)" in layer:
             continue
-        layers = [part.strip() for part in layer.split("+")]
-        if any(part not in SHEETS for part in layers):
-            raise ValueError(f"strap {name} of {cell} is on an unknown layer {layer}")
-        sheet = 1 / sum(1 / kit[SHEETS[part]] for part in layers)
+        try:
+            sheet = sheet_ohms(layer, kit)
+        except ValueError as error:
+            raise ValueError(f"strap {name} of {cell}: {error}") from None
         digit = re.search(r"\d", name)
         unit = int(digit.group(0)) if digit else 0
         ohms = float(squares) * sheet + cut_ohms(first, kit, unit) + cut_ohms(second, kit, unit)
         rows.append({"cell": cell, "name": name, "layer": layer, "width": float(width), "length": float(length),
                      "squares": float(squares), "ohms": ohms})
     if not rows:
-        raise ValueError(f"{log} holds no strap table")
+        raise ValueError(f"{LOG} holds no strap table")
     return rows
 
 
-# Where each strap sits: the net it leaves, and a test for the device terminals it feeds
+def group_ohms(cuts, kit):
+    """Resistance of cut groups in series, written KIND*COUNT joined by +, or - for none."""
+    if cuts == "-":
+        return 0.0
+    total = 0.0
+    for group in cuts.split("+"):
+        found = re.fullmatch(r"(mcon|via1|via2|via3|via4|mimcc)\*(\d+)", group)
+        if not found or int(found.group(2)) == 0:
+            raise ValueError(f"an unreadable cut group {group!r}")
+        total += kit[CUTS[found.group(1)]] / int(found.group(2))
+    return total
+
+
+def networks(log, kit):
+    """The ground and supply networks that the layout prints: segments with ohms, and tie rules, by net."""
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("path "):
+            match = PATH.match(line)
+            if not match:
+                raise ValueError(f"an unreadable path line in {LOG}: {line}")
+            net, first, second, layer, width, length, cuts, name = match.groups()
+            width, length = float(width), float(length)
+            metal = 0.0
+            if layer != "-":
+                if width <= 0:
+                    raise ValueError(f"path {first} to {second} of {net} has no width")
+                metal = length / width * sheet_ohms(layer, kit)
+            ohms = metal + group_ohms(cuts, kit)
+            entry = found.setdefault(net, {"paths": [], "ties": []})
+            entry["paths"].append({"from": first, "to": second, "layer": layer, "width": width, "length": length,
+                                   "cuts": cuts, "name": name.strip(), "ohms": ohms})
+        elif line.startswith("tie "):
+            match = TIE.match(line)
+            if not match:
+                raise ValueError(f"an unreadable tie line in {LOG}: {line}")
+            net, point, patterns = match.groups()
+            found.setdefault(net, {"paths": [], "ties": []})["ties"].append((point, patterns.split()))
+    for net, entry in found.items():
+        if not entry["paths"] or not entry["ties"]:
+            raise ValueError(f"the {net} network in {LOG} has no segments or no ties")
+    return found
+
+
+def pins(network):
+    points = {path[end] for path in network["paths"] for end in ("from", "to")}
+    return sorted(point for point in points if point.startswith("pin_"))
+
+
+def connected(network, start):
+    """Every point reached from start over the network's segments."""
+    reached = {start}
+    grown = True
+    while grown:
+        grown = False
+        for path in network["paths"]:
+            if (path["from"] in reached) != (path["to"] in reached):
+                reached |= {path["from"], path["to"]}
+                grown = True
+    return reached
+
+
+def terminals(tokens):
+    """Indices of the net tokens of one element line of the extracted netlist."""
+    kind = tokens[0][0].upper()
+    if kind in "CR" and len(tokens) >= 4 and not tokens[3].startswith("sky130"):
+        return [1, 2]
+    if kind in "XR":
+        model = next((index for index, token in enumerate(tokens) if token.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            raise ValueError(f"no model on the element line: {' '.join(tokens)}")
+        return list(range(1, model))
+    raise ValueError(f"an element the check cannot read: {' '.join(tokens)}")
+
+
+def point_of(net, nets, ties, turns):
+    """The point whose tie rule first matches one of the element's other nets. A rule
+    with several points, comma-separated, deals its elements out to them in turn."""
+    others = [name for name in nets if name not in (net, "0")]
+    for number, (points, patterns) in enumerate(ties):
+        if any(pattern == "*" for pattern in patterns) or any(
+                re.fullmatch(pattern.replace("*", ".*"), name) for name in others for pattern in patterns):
+            choices = points.split(",")
+            turn = turns.get(number, 0)
+            turns[number] = turn + 1
+            return choices[turn % len(choices)]
+    return None
+
+
+def apply_network(netlist, net, network, tied, series):
+    """Put one network back in place of the ideal node: each element on the net moves to its point,
+    the segments join the points, and only the tied pins reach the port, each through series ohms."""
+    lines = netlist.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(".subckt chipnotchmixer_core"))
+    end = next(index for index, line in enumerate(lines) if line.startswith(".ends") and index > start)
+    body = start + 1
+    while body < end and lines[body].startswith("+"):
+        body += 1
+    used = set()
+    turns = {}
+    for index in range(body, end):
+        tokens = lines[index].split()
+        if not tokens or tokens[0].startswith(("*", ".", "+")):
+            continue
+        places = terminals(tokens)
+        nets = [tokens[place] for place in places]
+        if net not in nets:
+            continue
+        point = point_of(net, nets, network["ties"], turns)
+        if point is None:
+            raise ValueError(f"no {net} tie matches the element {tokens[0]} on {' '.join(nets)}")
+        used.add(point)
+        for place in places:
+            if tokens[place] == net:
+                tokens[place] = f"{net}__{point}"
+        lines[index] = " ".join(tokens)
+    reach = set()
+    for pin in tied:
+        reach |= connected(network, pin)
+    missing = sorted(used - reach)
+    if missing:
+        raise ValueError(f"the {net} points {', '.join(missing)} reach no tied pin")
+    added = [f"* {net} network from the layout's segments, tied at {', '.join(tied)}"]
+    for number, path in enumerate(network["paths"]):
+        added.append(f"Rnet_{net}_{number} {net}__{path['from']} {net}__{path['to']} {max(path['ohms'], 1e-4):.6g}")
+    for pin in tied:
+        added.append(f"Rpin_{net}_{pin} {net}__{pin} {net} {max(series, 1e-4):.6g}")
+    return "\n".join(lines[:end] + added + lines[end:]) + "\n"
+
+
+# Where each notch strap sits: the net it leaves, and a test on the element's nets and model for
+# the device terminals it feeds
 def placements(side):
-    other = "n" if side == "p" else "p"
-    bank = f"xbankp" if side == "p" else "xbankn"
+    bank = "xbankp" if side == "p" else "xbankn"
+    def device(model, *nets):
+        return lambda tokens: model in " ".join(tokens) and all(name in tokens for name in nets)
     places = {
-        "branch A": (f"a_{side}", lambda line: "res_generic_m4 w=2 l=17" in line),
-        "branch B": (f"b_{side}", lambda line: "res_generic_m4 w=4 l=8.5" in line),
-        "M": (f"m_{side}", lambda line: "res_generic_m4 w=8 l=4" in line),
-        "C2 return": ("vss", lambda line: "res_generic_m3 w=10 l=4" in line and f"xnotch_r{side}" in line.split()),
-        "transconductor drain": (f"a_{side}", lambda line: "nfet_01v8" in line and f"xgm_gate_{side}" in line.split()),
-        "quad input": (f"b_{side}", lambda line: ("nfet_01v8" in line or "pfet_01v8" in line)),
+        "branch A": (f"a_{side}", device("res_generic_m4", f"a_{side}", f"{bank}_x")),
+        "branch B": (f"b_{side}", device("res_generic_m4", f"b_{side}", f"{bank}_y")),
+        "M": (f"m_{side}", device("res_generic_m5", f"m_{side}", f"xnotch_t{side}")),
+        "transconductor drain": (f"a_{side}", device("nfet_01v8", f"xgm_gate_{side}")),
+        "quad input": (f"b_{side}", lambda tokens: ("nfet_01v8" in " ".join(tokens) or "pfet_01v8" in " ".join(tokens))
+                       and f"xgm_gate_{side}" not in tokens),
     }
     for unit in range(4):
-        places[f"unit {unit}"] = (f"{bank}_na{unit}", lambda line: "res_high_po_" in line)
+        places[f"unit {unit}"] = (f"{bank}_na{unit}", device("res_high_po_"))
     return places
 
 
@@ -114,15 +276,13 @@ def owner(cell, name, side):
         unit = re.search(r"(?:CA|CB|na|sa|sb)(\d)", name)
         return f"unit {unit.group(1)}" if unit else None
     if cell == "notch":
-        if name.endswith(f" {side.upper()}") or name == f"m_{side} pin":
-            return "M" if ("M strap" in name or "pin" in name) else "C2 return"
+        if name in (f"M landing {side.upper()}", f"M plate {side.upper()}"):
+            return "M"
         return None
     if cell == "chipnotchmixer_core":
-        if not (f"_{side} " in name + " " or name.endswith(f" {side}")):
-            return None
-        if "pin to R1" in name:
+        if name == f"a_{side} pin to R1":
             return "branch A"
-        if "pin to R2" in name:
+        if name == f"b_{side} pin to R2":
             return "branch B"
         return None
     return None
@@ -133,32 +293,6 @@ def core_rows(rows, side):
     leads = [row for row in rows if row["cell"] == "chipnotchmixer_core" and row["name"].startswith(("A to gm", "B to quad"))]
     half = len(leads) // 2
     return leads[:half] if side == "p" else leads[half:]
-
-
-def insert(netlist, side, totals):
-    """Put each place's strap resistance in series with the terminals it feeds."""
-    lines = netlist.splitlines()
-    added = []
-    for place, (net, test) in placements(side).items():
-        ohms = totals.get(place, 0.0)
-        if ohms <= 0:
-            continue
-        inner = f"{net}_strap_{side}_{len(added)}"
-        hits = 0
-        for index, line in enumerate(lines):
-            tokens = line.split()
-            if not tokens or tokens[0].startswith(("*", ".", "C")) or net not in tokens[1:] or not test(line):
-                continue
-            if place == "quad input" and f"xgm_gate_{side}" in tokens:
-                continue
-            tokens = [tokens[0]] + [inner if token == net else token for token in tokens[1:]]
-            lines[index] = " ".join(tokens)
-            hits += 1
-        if hits == 0:
-            raise ValueError(f"no device terminal on {net} for the {place} strap of side {side}")
-        added.append(f"Rstrap{side}{len(added)} {net} {inner} {ohms:.6g}")
-    end = max(index for index, line in enumerate(lines) if line.startswith(".ends"))
-    return "\n".join(lines[:end] + added + lines[end:]) + "\n"
 
 
 def totals(rows, side):
@@ -174,43 +308,54 @@ def totals(rows, side):
     return sums
 
 
+def insert(netlist, side, sums):
+    """Put each place's strap resistance in series with the terminals it feeds."""
+    lines = netlist.splitlines()
+    added = []
+    for place, (net, test) in placements(side).items():
+        ohms = sums.get(place, 0.0)
+        if ohms <= 0:
+            continue
+        inner = f"{net}_strap_{side}_{len(added)}"
+        hits = 0
+        for index, line in enumerate(lines):
+            tokens = line.split()
+            if not tokens or tokens[0].startswith(("*", ".", "C", "+")) or net not in tokens[1:] or not test(tokens):
+                continue
+            tokens = [tokens[0]] + [inner if token == net else token for token in tokens[1:]]
+            lines[index] = " ".join(tokens)
+            hits += 1
+        if hits == 0:
+            raise ValueError(f"no device terminal on {net} for the {place} strap of side {side}")
+        added.append(f"Rstrap{side}{len(added)} {net} {inner} {ohms:.6g}")
+    end = max(index for index, line in enumerate(lines) if line.startswith(".ends"))
+    return "\n".join(lines[:end] + added + lines[end:]) + "\n"
+
+
 def figures(text):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
 
 
-def run_copy(source, target, netlist, bench):
-    """Run one signoff run folder again with another netlist, then its post script."""
-    target.mkdir(parents=True, exist_ok=True)
-    for item in source.iterdir():
-        if item.is_file() and not item.name.endswith(".raw"):
-            (target / item.name).write_bytes(item.read_bytes())
-    (target / "cells.spice").write_text(netlist)
-    deck = (target / "run.sp").read_text().replace(str(source), str(target))
-    (target / "run.sp").write_text(deck)
-    with open(target / "rerun.log", "w") as output:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, stdout=output, stderr=subprocess.STDOUT)
-    text = (target / "rerun.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^\s*Error", text):
-        raise RuntimeError(f"ngspice failed in {target}; see rerun.log")
-    values = figures(text)
-    if bench == "conversion":
-        post = subprocess.run([sys.executable, str(ROOT / "benches/conversion.py"), "--start", "12n", "--length", "40n"],
-                              cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(target)), capture_output=True, text=True)
-        if post.returncode != 0:
-            raise RuntimeError(f"the conversion post failed in {target}: {post.stderr[-500:]}")
-        values.update(figures(post.stdout))
-    return values
+def post_command(bench):
+    """The post script of a bench as the macro's configuration runs it."""
+    config = tomllib.loads(CONFIG.read_text())
+    for entry in config.get("bench", []):
+        if entry.get("name") == bench:
+            return entry.get("post")
+    raise LookupError(f"{CONFIG.relative_to(ROOT)} has no bench {bench}")
 
 
 def base_folder(bench, corner):
-    """Run one bench at one corner under signoff and keep its run folder."""
-    say(f"{bench} at {corner} on the extracted core")
-    done = subprocess.run(["signoff", "sim", "signoff/chipnotchmixer.toml", bench, "--corner", corner, "--samples", "0"],
+    """Run one bench at one corner under signoff once and keep its run folder."""
+    kept = WORK / "signoff" / bench / corner
+    if (kept / "run.sp").exists():
+        return kept
+    say(f"{bench} at {corner} under signoff sim, to keep its run folder")
+    done = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner, "--samples", "0"],
                           cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"signoff sim {bench} at {corner} failed: {done.stdout[-500:]}")
     source = ROOT / f"build/signoff/chipnotchmixer.sim.{bench}" / "spec" / bench / corner
-    kept = WORK / "signoff" / bench / corner
     kept.mkdir(parents=True, exist_ok=True)
     for item in source.iterdir():
         if item.is_file() and not item.name.endswith(".raw"):
@@ -220,99 +365,167 @@ def base_folder(bench, corner):
     return kept
 
 
-def write_record(rows, sums, results):
-    lines = [
-        "Notch strap resistance",
-        "======================",
-        "",
-        ".. This file is written by layout/straps.py (make straps). Run it again rather than editing it.",
-        "",
-        "The capacitance-only extraction keeps the notch's kit metal resistors (R1, R2, RM, RR) and the",
-        "unit resistors, but not the plain metal between them. This check takes the squares and cuts that",
-        "the layout scripts print for every strap in the notch path, turns them into ohms with the kit's",
-        "typical sheet and cut resistances, puts them in series in a copy of the extracted core, and runs",
-        "the notch and conversion testbenches on both netlists with the committed trim codes. The figures",
-        "come from the extracted core.",
-        "",
-        "Strap resistance a side",
-        "-----------------------",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Place",
-        "     - Added in series",
-    ]
-    for place, ohms in sums.items():
-        lines += [f"   * - {place}", f"     - {ohms * 1000:.1f} mohm" if ohms < 1 else f"     - {ohms:.2f} ohm"]
-    lines += [
-        "",
-        "The notch's vss spine (one 1.2 um line of metal3 between the two C2 returns) is left out, because",
-        "both returns reach the core's vss pins directly. The macro's ground must tie the top and bottom vss",
-        "pins with low resistance.",
-        "",
-        "Cost at each corner",
-        "-------------------",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Corner",
-        "     - Notch offset, extracted",
-        "     - With the straps",
-        "     - Image rejection, extracted",
-        "     - With the straps",
-        "     - Gain, extracted",
-        "     - With the straps",
-    ]
-    for corner in CORNERS:
-        plain, strapped = results[corner]
-        lines += [f"   * - {corner}",
-                  f"     - {plain['offset_mhz']:.1f} MHz", f"     - {strapped['offset_mhz']:.1f} MHz",
-                  f"     - {plain['ir_db']:.1f} dB", f"     - {strapped['ir_db']:.1f} dB",
-                  f"     - {plain['gain_db']:.2f} dB", f"     - {strapped['gain_db']:.2f} dB"]
-    RECORD.write_text("\n".join(lines) + "\n")
-    say(f"wrote {RECORD.relative_to(ROOT)}")
+def run_copy(bench, corner, netlist, label):
+    """Run a kept run folder again with another core netlist, then the bench's post script."""
+    source = WORK / "signoff" / bench / corner
+    target = WORK / "runs" / label / bench / corner
+    target.mkdir(parents=True, exist_ok=True)
+    for item in source.iterdir():
+        if item.is_file() and not item.name.endswith(".raw"):
+            (target / item.name).write_bytes(item.read_bytes())
+    cells = (source / "cells.spice").read_text().split("* chipnotchmixer_core")[0] + netlist
+    (target / "cells.spice").write_text(cells)
+    deck = (target / "run.sp").read_text().replace(str(source), str(target))
+    (target / "run.sp").write_text(deck)
+    with open(target / "rerun.log", "w") as output:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, stdout=output, stderr=subprocess.STDOUT)
+    text = (target / "rerun.log").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^\s*Error", text):
+        raise RuntimeError(f"ngspice failed in {target}; see rerun.log")
+    values = figures(text)
+    post = post_command(bench)
+    if post:
+        done = subprocess.run(post.split(), cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(target)),
+                              capture_output=True, text=True)
+        if done.returncode != 0:
+            raise RuntimeError(f"the {bench} post failed in {target}: {done.stderr[-500:]}")
+        values.update(figures(done.stdout))
+    return values
+
+
+def keeps(values):
+    """Whether a run keeps every row it measures, and the first row it misses."""
+    for name, (low, high) in ROWS.items():
+        if name not in values:
+            continue
+        value = values[name]
+        if not math.isfinite(value) or (low is not None and value < low) or (high is not None and value > high):
+            return False, name
+    return True, None
+
+
+class Runner:
+    """Runs each case's benches at its corners, two ngspice runs at a time."""
+
+    def __init__(self):
+        self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=JOBS)
+
+    def run(self, label, netlist, corners, benches=BENCHES):
+        for bench in benches:
+            for corner in corners:
+                base_folder(bench, corner)
+        (WORK / "netlists").mkdir(parents=True, exist_ok=True)
+        (WORK / "netlists" / f"{label}.spice").write_text(netlist)
+        jobs = {(bench, corner): self.pool.submit(run_copy, bench, corner, netlist, label)
+                for bench in benches for corner in corners}
+        results = {}
+        for (bench, corner), job in jobs.items():
+            results.setdefault(corner, {}).update(job.result())
+        for corner in corners:
+            values = results[corner]
+            needed = ("offset_mhz",) if benches == ("notch",) else ("offset_mhz", "ir_db", "gain_db", "quad_ma")
+            for name in needed:
+                if name not in values or not math.isfinite(values[name]):
+                    raise ValueError(f"no {name} from the {label} run at {corner}")
+            text = ", ".join(f"{name} {values[name]:.4g}" for name in needed)
+            say(f"{label} at {corner}: {text}")
+        return results
+
+
+def strapped(extracted, rows):
+    """The extracted core with the notch straps in series, each side its own."""
+    return insert(insert(extracted, "p", totals(rows, "p")), "n", totals(rows, "n"))
+
+
+def with_networks(netlist, found, ground, supply=None):
+    """The netlist with the ground network tied at the given pins and series ohms, and the supplies likewise."""
+    tied, ohms = ground
+    netlist = apply_network(netlist, "vss", found["vss"], tied, ohms)
+    if supply is not None:
+        for net in ("vdd", "vdd_if"):
+            netlist = apply_network(netlist, net, found[net], pins(found[net]), supply)
+    return netlist
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for index, row in enumerate([header] + rows):
+        for column, cell in enumerate(row):
+            lines.append(f"   {'* -' if column == 0 else '  -'} {cell}")
+    return lines + [""]
+
+
+def ohms_text(ohms):
+    return f"{ohms * 1000:.1f} mohm" if ohms < 1 else f"{ohms:.2f} ohm"
+
+
+def step_search(runner, label, build, steps, corners):
+    """Step the series ohms up until a row is missed, and return every step's figures."""
+    found = []
+    for ohms in steps:
+        results = runner.run(f"{label}_{ohms:g}ohm", build(ohms), corners)
+        found.append((ohms, results))
+        if not all(keeps(results[corner])[0] for corner in corners):
+            break
+    return found
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Cost of the notch straps, from the layout's strap tables and the extracted core.")
-    parser.parse_args()
+    parser = argparse.ArgumentParser(description="Put the layout's straps, ground and supply networks back into the extracted core and run the notch and conversion testbenches.")
+    parser.add_argument("--quick", action="store_true", help="run the tied-pin cases at tt and ss_hot only, and write no record")
+    arguments = parser.parse_args()
     kit = kit_values()
-    rows = strap_rows(LOG, kit)
-    netlist = EXTRACTED.read_text()
-    sums = totals(rows, "p")
-    if totals(rows, "n") != sums:
-        say("note: the two sides' straps differ; each side gets its own")
-    strapped = insert(insert(netlist, "p", sums), "n", totals(rows, "n"))
-    (WORK / "strapped.spice").parent.mkdir(parents=True, exist_ok=True)
-    (WORK / "strapped.spice").write_text(strapped)
+    log = LOG.read_text()
+    rows = strap_rows(log, kit)
+    found = networks(log, kit)
+    for net in ("vss",) if arguments.quick else ("vss", "vdd", "vdd_if"):
+        if net not in found:
+            raise ValueError(f"{LOG} prints no {net} network")
+    extracted = EXTRACTED.read_text()
+    notch = strapped(extracted, rows)
+    runner = Runner()
+    record = {"rows": rows, "networks": found}
 
-    # Run both netlists from the same run folders
-    results = {}
-    for corner in CORNERS:
-        both = []
-        for netlist_text, label in ((None, "extracted"), (strapped, "strapped")):
-            merged = {}
-            for bench in ("notch", "conversion"):
-                source = WORK / "signoff" / bench / corner
-                if not (source / "run.sp").exists():
-                    base_folder(bench, corner)
-                cells = (source / "cells.spice").read_text() if netlist_text is None else \
-                    (source / "cells.spice").read_text().split("* chipnotchmixer_core")[0] + netlist_text
-                merged.update(run_copy(source, WORK / label / bench / corner, cells, bench))
-            for name in ("offset_mhz", "ir_db", "gain_db"):
-                if name not in merged or not math.isfinite(merged[name]):
-                    raise ValueError(f"no {name} from the {label} run at {corner}")
-            both.append(merged)
-            say(f"{corner} {label}: notch {merged['offset_mhz']:.1f} MHz, image rejection {merged['ir_db']:.1f} dB")
-        results[corner] = both
-    write_record(rows, sums, results)
+    # Ground: every pin alone, then the series ohms at the worst one
+    ground = {}
+    for pin in pins(found["vss"]):
+        ground[pin] = runner.run(f"ground_{pin}", with_networks(notch, found, ([pin], 0.0)), NETWORK_CORNERS)
+    record["ground"] = ground
+    if arguments.quick:
+        return
+    worst = min(ground, key=lambda pin: min(ground[pin][corner].get("ir_db", 0) for corner in NETWORK_CORNERS))
+    record["worst"] = worst
+    record["ground_steps"] = step_search(
+        runner, f"ground_{worst}", lambda ohms: with_networks(notch, found, ([worst], ohms)), GROUND_STEPS, NETWORK_CORNERS)
+
+    # Supply: every pin tied, then series ohms at both supply ports
+    all_ground = (pins(found["vss"]), 0.0)
+    record["supply"] = runner.run("supply", with_networks(notch, found, all_ground, 0.0), NETWORK_CORNERS)
+    record["supply_steps"] = step_search(
+        runner, "supply", lambda ohms: with_networks(notch, found, all_ground, ohms), SUPPLY_STEPS, NETWORK_CORNERS)
+    record["whole"] = runner.run("whole", with_networks(notch, found, ([worst], 0.0), 0.0), NETWORK_CORNERS)
+
+    # Notch straps alone at every corner
+    record["plain"] = runner.run("extracted", extracted, CORNERS)
+    record["notch"] = runner.run("notch", notch, CORNERS)
+    write_record(record)
+
+
+def write_record(record):
+    lines = [
+        "Strap, ground and supply resistance",
+        "===================================",
+        "",
+        ".. This file is written by layout/straps.py (make straps). Run it again rather than editing it.",
+        "",
+    ]
+    RECORD.write_text("\n".join(lines) + "\n")
+    say(f"wrote {RECORD.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, LookupError, RuntimeError) as error:
+    except (OSError, ValueError, LookupError, RuntimeError, KeyError) as error:
         print(f"Error: straps: {error}", file=sys.stderr)
         sys.exit(1)
