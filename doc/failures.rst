@@ -328,3 +328,103 @@ transistors within 1.3 dB of image rejection and 0.4 dB of gain at every
 corner (``make model`` at each corner, runs/model.csv). A fit of the bank
 that drifted to 19% error at ff_hot was mended on the way by starting the fit
 from the bank's own code-0 and unit steps.
+
+Image current closing through the integrator's ground
+------------------------------------------------------
+
+With the ground network of the drawn core put back into the extracted core
+(the straps record's method: the squares and cuts of every ground segment
+between the blocks' ties and the pins, each device's vss terminal on its
+block's tie) and only the top vss pin tied, the notch bench read 1440.5 MHz at
+tt (34.5 MHz off) and 1452 MHz at ss_hot, and the conversion bench read 21.1 dB
+of image rejection and 16.7 dB of gain at tt, 21.1 dB and 17.3 dB at ss_hot.
+Tying only the bottom pin gave the same.
+
+Cause: C2P sat at the top edge and C2N at the bottom edge, and their returns
+met only through the notch's 1.2 um metal3 spine (252 squares) and a single
+via2 on its tap, about 12 ohm from one return to the other. The image current
+is differential, so it closed through that spine unless the integrator's
+ground joined both pins.
+
+Fix: C2P and C2N sit back to back on the centre line, their bottom plates
+joined by RRP and RRN (res_generic_m3, 23.2 um wide, 2 mohm each) across a vss
+strip between them, so the image current closes within 5 um. Each M strap runs
+from its top plate to the coil pin at the edge as res_generic_m5 (10 by 91 um,
+0.26 ohm), which raises the balance resistance that the null needs; R1 grew
+from 17 to 50 um (0.4 to 1.2 ohm) as it crosses the M channel, which holds the
+null 45 dB deep at tt on code 5. The M strap's capacitance moved the notch up
+about 18 MHz at tt with C2 at 23.1 um, so C2 is 23.2 um, which puts every twin
+back on its code (notch bench AC on the extracted core: tt code 5 at
+1479.5 MHz, ss_cold and ss_hot code 11 at 1479.5 and 1474 MHz, ff_cold and
+ff_hot code 2 at 1470 and 1469.5 MHz). The core has a ground ring of metal1
+and metal2 with vss pins on all four edges. The straps record gives the
+figures with each pin tied alone.
+
+Quad current lifted by the core's ground
+----------------------------------------
+
+In the same run on the landed layout the quad current read 2.50 mA at tt and
+2.53 mA at ss_hot, against the 2.3 mA ceiling, and the power 14.5 mW.
+
+Cause: the bias returned its 0.4 mA to the one tied pin through the notch
+spine and 1 um runners, about 10 mV, and the vg replica's source sat on that
+ground while the transconductor's sources return through Ls to the bench
+ground. The transconductor's 40 mS turns each mV of offset into about 40 uA a
+side, all of which the quad carries.
+
+Fix: the vg replica (MR, RN) is drawn beside the transconductor with MR's
+source on the vss pin between the s pins, where Ls returns, and the bias ties
+to a spoke of the ground ring. With any one pin tied the quad current stays
+within 0.03 mA of its value on the ideal ground (straps record). A resistance
+in series with the tied pin still lifts the whole core's ground above the Ls
+return, so the datasheet's largest ground resistance is set by this current.
+
+Antenna ratio of 603 on trim0
+-----------------------------
+
+``make antenna`` on the landed core found one violation: the unit-0 switch gate
+of the n bank on metal3, ratio 603 against 400, the long trim0 riser counted
+against a 3 by 0.15 um gate. After the redraw it found MR's gate on metal3,
+ratio 533, once the vg line looped round the transconductor on metal3.
+
+Fix: each bank unit reaches its trim rail over a metal4 jumper beside its
+gate, and MR reaches the vg line over a metal4 hop beside its gate, so no long
+metal3 or metal2 line meets a gate before metal4 is drawn. ``make antenna``
+now finds no violation.
+
+M strap capacitance missing from the extraction
+-----------------------------------------------
+
+The extracted core carries about 1 fF at m_p where the drawn M strap has
+about 14 fF.
+
+Cause: Magic's sky130 technology extracts the body of a kit metal resistor
+onto a floating net, so the capacitance of the 91 um res_generic_m5 body
+(12.8 fF a side, from the kit's area and edge values) reaches neither M nor the
+top plate, and nor do R1's 4.5 fF. The capacitance-only extraction keeps the
+resistance, which the null depth needs, at the cost of this capacitance, which
+the notch position needs.
+
+Fix: none in the layout, because a plain-metal strap would lose the
+resistance instead. The straps record puts the bodies' capacitance back, half
+at each terminal, and gives the notch and image rejection with it beside the
+extracted figures; C2 is sized so that the twins keep their codes in both
+views.
+
+Unequal p and n capacitance of lo, gate and b
+---------------------------------------------
+
+On the landed core lo_p and lo_n had 21.9 and 28.4 fF to vss and gate_p and
+gate_n 45.8 and 41.0 fF. After the bias and the LO coupling moved to the
+centre line, b_p and b_n still differed by 2.2% to vss, because the bias has
+vdd along its top edge and vss along its bottom edge, so each B lead saw a
+different supply.
+
+Fix: the LO coupling stacks each side's caps above and below the centre line
+with both pins side by side on the right edge, the gate lines of the quad are
+mirror images with p and n exchanged and join on metal5, and the B leads pass
+a vss line beside the bias on the p side and a vdd line on the n side. On the
+extracted core lo, gate, b, if and g agree within 2% or 1 fF, to vss and in
+total (lo 0.0 fF, gate 0.2 fF, b 0.9 fF to vss, if 0.7 fF, g 0.1 fF). a and s
+differ by 2.7 and 2.2 fF in total, 3%, from the coupling between the drains,
+sources and gates inside the transconductor cell.

@@ -452,7 +452,9 @@ namespace eval core {
     }
 
     # Block chip fill over the whole core, so that no unextracted metal lands
-    # on the notch, the bank or the RF devices
+    # on the notch, the bank or the RF devices. Magic locks the fill-block
+    # type, and paints nothing until it is unlocked.
+    tech unlock fillblock
     layout::rect fillblock 0 [expr {-$top}] $edge_x $top
 
     # Save the core beside its leaves, then write the GDS and the LEF from a

@@ -24,8 +24,8 @@ BENCHES = ("notch", "conversion")
 JOBS = 2
 
 # Series resistance stepped at the tied pins, in ohms
-GROUND_STEPS = (1, 3, 10, 30, 100)
-SUPPLY_STEPS = (1, 3, 10, 30)
+GROUND_STEPS = (1, 2, 4, 6, 8, 10, 15, 20)
+SUPPLY_STEPS = (3, 10, 30, 100, 300)
 
 # Rows that the networks must keep (the specification's and the quad current's)
 ROWS = {
@@ -38,6 +38,9 @@ ROWS = {
 # Kit parameter of each layer's sheet resistance and each cut's resistance
 SHEETS = {"li": "rl1", "m1": "rm1", "m2": "rm2", "m3": "rm3", "m4": "rm4", "m5": "rm5"}
 CUTS = {"mcon": "rcl1", "via1": "rcvia", "via2": "rcvia2", "via3": "rcvia3", "mimcc": "rcvia3", "via4": "rcvia4"}
+# Magic's capacitance of each metal to the substrate (sky130A tech), area aF/um2 and edge aF/um.
+# It extracts the body of a kit metal resistor onto a floating net, so this check puts it back.
+BODY_CAP = {"m3": (12.37, 40.99), "m4": (8.42, 36.68), "m5": (6.32, 38.85)}
 ROW = re.compile(r"^strap  (.{22}) (.{9}) +([0-9.]+) +([0-9.]+) +(\S+)  (.{24}) (.*)$")
 PATH = re.compile(r"^path (\S+) +(\S+) +(\S+) +(\S+) +([0-9.]+) +([0-9.]+) +(\S+) *(.*)$")
 TIE = re.compile(r"^tie (\S+) (\S+) (.+)$")
@@ -128,6 +131,59 @@ def group_ohms(cuts, kit):
             raise ValueError(f"an unreadable cut group {group!r}")
         total += kit[CUTS[found.group(1)]] / int(found.group(2))
     return total
+
+
+def body_rows(log):
+    """The kit metal resistors that the notch tables print, with the capacitance of each body to the substrate."""
+    rows = []
+    cell = None
+    for line in log.splitlines():
+        header = re.match(r"^(\w+): notch path resistors and straps", line)
+        if header:
+            cell = header.group(1)
+            continue
+        match = ROW.match(line) if line.startswith("strap  ") and not line.startswith("strap  name ") else None
+        if not match:
+            continue
+        name, layer, width, length = (part.strip() for part in match.groups()[:4])
+        found = re.fullmatch(r"(m[345]) \(res\)", layer)
+        if not found:
+            continue
+        width, length = float(width), float(length)
+        area, edge = BODY_CAP[found.group(1)]
+        farads = (width * length * area + 2 * length * edge) * 1e-18
+        rows.append({"cell": cell, "name": name, "layer": found.group(1), "width": width, "length": length, "farads": farads})
+    return rows
+
+
+def body_nodes(row):
+    """The two terminals of a printed kit resistor in the extracted core, for each side it stands on."""
+    name = row["name"]
+    if row["cell"] == "notch":
+        side = name[-1].lower()
+        if name.startswith("RM"):
+            return [(f"m_{side}", f"xnotch_t{side}")]
+        if name.startswith("RR"):
+            return [(f"xnotch_r{side}", "vss")]
+    if row["cell"] == "c1_bank":
+        if name == "R1":
+            return [("a_p", "xbankp_x"), ("a_n", "xbankn_x")]
+        if name == "R2":
+            return [("xbankp_y", "b_p"), ("xbankn_y", "b_n")]
+    raise ValueError(f"no terminals known for the kit resistor {name} of {row['cell']}")
+
+
+def with_bodies(netlist, bodies):
+    """The netlist with each resistor body's capacitance to vss put back, half at each terminal."""
+    lines = netlist.splitlines()
+    end = max(index for index, line in enumerate(lines) if line.startswith(".ends"))
+    added = ["* kit metal resistor bodies, half of each to vss at each terminal"]
+    for number, row in enumerate(bodies):
+        for pair, (first, second) in enumerate(body_nodes(row)):
+            for node in (first, second):
+                if node != "vss":
+                    added.append(f"Cbody_{number}_{pair}_{node} {node} vss {row['farads'] / 2:.6g}")
+    return "\n".join(lines[:end] + added + lines[end:]) + "\n"
 
 
 def networks(log, kit):
@@ -477,6 +533,7 @@ def main():
     kit = kit_values()
     log = LOG.read_text()
     rows = strap_rows(log, kit)
+    bodies = body_rows(log)
     found = networks(log, kit)
     for net in ("vss",) if arguments.quick else ("vss", "vdd", "vdd_if"):
         if net not in found:
@@ -484,7 +541,7 @@ def main():
     extracted = EXTRACTED.read_text()
     notch = strapped(extracted, rows)
     runner = Runner()
-    record = {"rows": rows, "networks": found}
+    record = {"rows": rows, "bodies": bodies, "networks": found}
 
     # Ground: every pin alone, then the series ohms at the worst one
     ground = {}
@@ -493,7 +550,7 @@ def main():
     record["ground"] = ground
     if arguments.quick:
         return
-    worst = min(ground, key=lambda pin: min(ground[pin][corner].get("ir_db", 0) for corner in NETWORK_CORNERS))
+    worst = min(ground, key=lambda pin: min(ground[pin][corner]["ir_db"] for corner in NETWORK_CORNERS))
     record["worst"] = worst
     record["ground_steps"] = step_search(
         runner, f"ground_{worst}", lambda ohms: with_networks(notch, found, ([worst], ohms)), GROUND_STEPS, NETWORK_CORNERS)
@@ -503,24 +560,128 @@ def main():
     record["supply"] = runner.run("supply", with_networks(notch, found, all_ground, 0.0), NETWORK_CORNERS)
     record["supply_steps"] = step_search(
         runner, "supply", lambda ohms: with_networks(notch, found, all_ground, ohms), SUPPLY_STEPS, NETWORK_CORNERS)
-    record["whole"] = runner.run("whole", with_networks(notch, found, ([worst], 0.0), 0.0), NETWORK_CORNERS)
+    record["whole"] = runner.run("whole", with_bodies(with_networks(notch, found, ([worst], 0.0), 0.0), bodies),
+                                 NETWORK_CORNERS)
 
-    # Notch straps alone at every corner
+    # Notch straps, then resistor bodies, at every corner
     record["plain"] = runner.run("extracted", extracted, CORNERS)
     record["notch"] = runner.run("notch", notch, CORNERS)
+    record["bodies_run"] = runner.run("bodies", with_bodies(notch, bodies), CORNERS)
     write_record(record)
 
 
+def figure_cells(values, names):
+    formats = {"offset_mhz": "{:.1f} MHz", "ir_db": "{:.1f} dB", "gain_db": "{:.2f} dB", "quad_ma": "{:.3f} mA"}
+    return [formats[name].format(values[name]) for name in names]
+
+
 def write_record(record):
+    names = ("offset_mhz", "ir_db", "gain_db", "quad_ma")
+    header = ["Notch offset", "Image rejection", "Gain", "Quad current"]
+    rows, found = record["rows"], record["networks"]
     lines = [
         "Strap, ground and supply resistance",
         "===================================",
         "",
         ".. This file is written by layout/straps.py (make straps). Run it again rather than editing it.",
         "",
+        "The capacitance-only extraction keeps the notch's kit metal resistors (R1, R2, the M straps RM",
+        "and the C2 returns RR) and the unit resistors, but not the plain metal between them, and it",
+        "joins every piece labelled vss, vdd or vdd_if into one ideal node. This check takes the squares",
+        "and cuts that the layout scripts print for every strap in the notch path and for every segment",
+        "of the ground and supply networks, turns them into ohms with the kit's typical sheet and cut",
+        "resistances, puts them back into a copy of the extracted core, and runs the notch and",
+        "conversion testbenches with the committed trim codes. Each device's ground or supply terminal",
+        "is moved to the point where its block ties to the network, and only the pins named are tied to",
+        "the bench, so a pin left open reaches the others only through the core. The Ls coils return to",
+        "the bench ground, as they do in the macro. Every figure comes from the extracted core.",
+        "",
+        "Notch straps a side",
+        "-------------------",
+        "",
     ]
-    RECORD.write_text("\n".join(lines) + "\n")
+    sums = totals(rows, "p")
+    lines += table(["Place", "Added in series"], [[place, ohms_text(ohms)] for place, ohms in sums.items()])
+    lines += [
+        "Magic extracts the body of a kit metal resistor onto a floating net, so its capacitance to the",
+        "substrate is missing at its terminals. The table gives it, and the last section puts it back.",
+        "",
+    ]
+    lines += table(["Resistor", "Layer", "Width", "Length", "Body to substrate"],
+                   [[f"{row['name']} ({row['cell']})", row["layer"], f"{row['width']:g} um", f"{row['length']:g} um",
+                     f"{row['farads'] * 1e15:.1f} fF"] for row in record["bodies"]])
+    for net, title in (("vss", "Ground network"), ("vdd", "vdd network"), ("vdd_if", "vdd_if network")):
+        lines += [title, "-" * len(title), ""]
+        lines += table(["From", "To", "Segment", "Resistance"],
+                       [[path["from"], path["to"], path["name"], ohms_text(path["ohms"])] for path in found[net]["paths"]])
+    lines += [
+        "One ground pin alone",
+        "--------------------",
+        "",
+        "Each vss pin is tied alone, the supplies are ideal, and the rest of the ground reaches it only",
+        "through the drawn network.",
+        "",
+    ]
+    table_rows = []
+    for pin, results in record["ground"].items():
+        for corner in NETWORK_CORNERS:
+            table_rows.append([pin, corner] + figure_cells(results[corner], names))
+    lines += table(["Tied pin", "Corner"] + header, table_rows)
+    worst = record["worst"]
+    lines += [
+        "Series resistance at the tied pin",
+        "---------------------------------",
+        "",
+        f"The pin with the least image rejection, {worst}, is tied through a resistor stepped up until a row",
+        "is missed. The core's own DC ground current (the bias, about 0.4 mA) then lifts the core's ground",
+        "above the Ls return, and the vg replica lifts the transconductor's bias with it, so the quad",
+        "current sets the limit.",
+        "",
+    ]
+    lines += step_table(record["ground_steps"], names, header)
+    lines += [
+        "Supplies put back",
+        "-----------------",
+        "",
+        "Every vss pin is tied, and the vdd and vdd_if networks are put back with both pins of each tied,",
+        "first directly and then through a series resistor at each port, stepped until a row is missed.",
+        "",
+    ]
+    lines += table(["Corner"] + header, [[corner] + figure_cells(record["supply"][corner], names) for corner in NETWORK_CORNERS])
+    lines += step_table(record["supply_steps"], names, header)
+    lines += [
+        "Everything put back",
+        "-------------------",
+        "",
+        f"The notch straps, the resistor bodies, the supplies, and the ground with {worst} alone tied:",
+        "",
+    ]
+    lines += table(["Corner"] + header, [[corner] + figure_cells(record["whole"][corner], names) for corner in NETWORK_CORNERS])
+    lines += [
+        "Notch straps and resistor bodies at every corner",
+        "------------------------------------------------",
+        "",
+    ]
+    table_rows = []
+    for corner in CORNERS:
+        for label, key in (("extracted", "plain"), ("with the straps", "notch"), ("and the bodies", "bodies_run")):
+            table_rows.append([corner, label] + figure_cells(record[key][corner], names))
+    lines += table(["Corner", "Netlist"] + header, table_rows)
+    RECORD.write_text("\n".join(lines).rstrip() + "\n")
     say(f"wrote {RECORD.relative_to(ROOT)}")
+
+
+def step_table(steps, names, header):
+    table_rows = []
+    for ohms, results in steps:
+        for corner in NETWORK_CORNERS:
+            kept, missed = keeps(results[corner])
+            table_rows.append([f"{ohms:g} ohm", corner] + figure_cells(results[corner], names) + ["kept" if kept else f"misses {missed}"])
+    last_kept = [ohms for ohms, results in steps if all(keeps(results[corner])[0] for corner in NETWORK_CORNERS)]
+    text = (f"The rows hold up to {last_kept[-1]:g} ohm." if last_kept else "The rows are missed at the first step.")
+    if len(last_kept) == len(steps):
+        text = f"The rows hold at every step, up to {steps[-1][0]:g} ohm."
+    return table(["Series", "Corner"] + header + ["Rows"], table_rows) + [text, ""]
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 # chipnotchmixer
 
-chipnotchmixer is a hard macro for the 2 GHz heterodyne receiver of a radio chip. It is a double-balanced Gilbert down-conversion mixer on SKY130 that converts RF at 1.95 to 2.1 GHz to an IF of 200 to 350 MHz with a 1.75 GHz LO. A bridged-T LC notch on each side, between the transconductor and the switching quad, shunts the image band (1.4 to 1.55 GHz) to ground before it is commutated. The bridging capacitor C1 is trimmed by a 4-bit code, so the notch can be put back on 1.475 GHz at every process corner. Each bank unit carries a resistor with the same RC as every other unit, so the branch resistance rises with the code and cancels the coil loss at every code, which keeps the notch a true null. The macro is a drawn core of five leaf cells plus eight lumped coils.
+chipnotchmixer is a hard macro for the 2 GHz heterodyne receiver of a radio chip. It is a double-balanced Gilbert down-conversion mixer on SKY130 that converts RF at 1.95 to 2.1 GHz to an IF of 200 to 350 MHz with a 1.75 GHz LO. A bridged-T LC notch on each side, between the transconductor and the switching quad, shunts the image band (1.4 to 1.55 GHz) to ground before it is commutated. The bridging capacitor C1 is trimmed by a 4-bit code, so the notch can be put back on 1.475 GHz at every process corner. Each bank unit carries a resistor with the same RC as every other unit, so the branch resistance rises with the code and cancels the coil loss at every code, which keeps the notch a true null. The macro is a drawn core of six leaf cells plus eight lumped coils.
 
 ```
             Lg          A     L1    M     L2    B
@@ -39,11 +39,11 @@ The largest S11 lies at 10 GHz, where the input is nearly a pure reactance (the 
 
 The notch steps are about 50 MHz at the fast end of the bank, where C1 is close to C2, so the fast twin keeps 16.5 to 19 MHz of offset on the extracted core and 14.5 to 17.5 MHz on the schematic without Magic's MIM capacitance (`make sweeps`, sweeps/notch_codes.csv and doc/plots/notch_codes.png).
 
-The drawn core is 322.6 by 303.4 um (97,890 um2) with 3.0 pF of wiring capacitance. A tt conversion run on the extracted core takes 76 s of CPU for its two 52 ns transients, 38 s each.
+The drawn core is 449.7 by 250.1 um (112,452 um2) with 3.9 pF of wiring capacitance, the decoupling MIMs' bottom plates included. A tt conversion run on the extracted core takes 76 s of CPU for its two 52 ns transients, 38 s each.
 
 The trim yield (`make yield`, runs/yield.md) trims 30 fixed-seed mismatch samples of the extracted core at each trim twin with the model. Every sample keeps its twin's committed code and meets 20 dB and 25 MHz: 36.8 to 38.0 dB at tt, 40.3 to 41.4 dB at the slow twin and 38.9 to 43.0 dB at the fast twin, all from the model.
 
-The crossings of the specification's ranges (slow transistors with typical passives, cold and hot, fast transistors hot at 1.62 V, and each transistor corner with the opposite passives) are run once by `make crossings`, each with its own trim, and recorded in crossings/record.md. The plain-metal straps of the notch path, left out by the capacitance-only extraction, are put back once by `make straps` and recorded in layout/straps.rst.
+The crossings of the specification's ranges (slow transistors with typical passives, cold and hot, fast transistors hot at 1.62 V, and each transistor corner with the opposite passives) are run once by `make crossings`, each with its own trim, and recorded in crossings/record.md. The plain-metal straps of the notch path and the whole ground and supply networks, left out by the capacitance-only extraction, are put back once by `make straps` and recorded in layout/straps.rst, with each vss pin tied alone and with series resistance stepped at the pins.
 
 ## Ports
 
@@ -56,23 +56,56 @@ The crossings of the specification's ranges (slow transistors with typical passi
 | iref | 100 uA reference current sunk into the macro |
 | vdd | 1.62 to 1.98 V supply of the transconductor, the bleeders and the bias |
 | vdd_if | supply of the two load resistors, at the vdd level. Its current is the quad current of both sides. |
-| vss | ground. The core has vss pins at its top and bottom edges beside each C2 return, and the macro's ground must tie both with low resistance. |
+| vss | ground. The core has vss pins on all four edges, one of them on the left edge between the s pins for the Ls return, all joined inside the core by a ground ring, so any one of them may be tied alone. |
 
-The core (chipnotchmixer_core) has the macro's ports but rf_p and rf_n, plus the coil pins (g, s, a, m and b of each side) and the quad gates gate_p and gate_n, so that a block simulation can hold a switch pair on. The coil pins are on metal5, except m_p and m_n, which are on metal4 at the end of the M strap.
+The core (chipnotchmixer_core) has the macro's ports but rf_p and rf_n, plus the coil pins (g, s, a, m and b of each side) and the quad gates gate_p and gate_n, so that a block simulation can hold a switch pair on. gate_p and gate_n are test pins inside the core, on the gate joins beside the switches, and the macro leaves them unconnected. The pins are listed under Layout.
 
 ## Blocks
 
 | Block | Source | Contents |
 |---|---|---|
 | transconductor | xschem/transconductor.sch, layout/transconductor.tcl | two 168 um nfet_01v8 at L = 0.18 um, 3.5 mA a side, interdigitated ABBA; DC-blocking MIMs; res_high_po gate bias from vg; Cex of 0.18 pF for the match |
-| notch | xschem/notch.sch, layout/notch.tcl | C2 of 1.10 pF a side, with its M strap (res_generic_m4) and return (res_generic_m3) |
-| c1_bank | xschem/c1_bank.sch, layout/c1_bank.tcl | R1 and R2 (res_generic_m4, 0.5 ohm together), a fixed 22.62 um MIM, and four units of 1, 2, 4 and 8 MIM plates of 7.7 um a side, each with a res_high_po and an nfet_01v8 switch between its plates, the switch held at vss |
-| quad | xschem/quad.sch, layout/quad.tcl | four 200 um nfet_01v8 switches as one common-centroid array, 1.4 mA PMOS bleeders into B, res_high_po loads near 192 ohm on vdd_if with dummies, IF shunt MIMs |
-| bias | xschem/bias.sch, layout/bias.tcl | iref mirrors, replica legs for vg, vbleed and vlo, LO coupling MIMs and gate resistors |
-| core | spice/core.spice, layout/core.tcl | the five cells, mirrored about the centre line, with the C2 of each side beside its bank on one 10 um MIM grid |
+| notch | xschem/notch.sch, layout/notch.tcl | C2 of 23.2 um a side, the two plates back to back on the centre line with their returns (res_generic_m3) joined across a vss strip between them, and each M strap (res_generic_m5, 91 um) from its top plate to the core's edge |
+| c1_bank | xschem/c1_bank.sch, layout/c1_bank.tcl | R1 and R2 (res_generic_m4, 1.3 ohm together, R1 crossing the M channel), a fixed 22.62 um MIM, and four units of 1, 2, 4 and 8 MIM plates of 7.7 um a side, each with a res_high_po and an nfet_01v8 switch between its plates, the switch held at vss |
+| quad | xschem/quad.sch, layout/quad.tcl | four 200 um nfet_01v8 switches as one common-centroid array with end dummies, 1.4 mA PMOS bleeders into B as a common-centroid quad with the bleeder replica, the LO replica, res_high_po loads near 192 ohm on vdd_if in halves (dummy, A, B, B, A, dummy), IF shunt MIMs |
+| bias | xschem/bias.sch, layout/bias.tcl | iref mirrors, replica legs for vg, vbleed and vlo, LO coupling MIMs and gate resistors. The layout draws the mirrors, the LO coupling and the vg replica as three cells, and the bleeder and LO replicas in the quad. |
+| decap | xschem/decap.sch, layout/decap.tcl | four 30 um MIMs from vdd to vss and four from vdd_if to vss, 7.2 pF each |
+| core | spice/core.spice, layout/core.tcl | the six cells, mirrored about the centre line |
 | macro | spice/chipnotchmixer.spice | the core and eight coils (spice/coil.spice, Q = 10 at 1.5 GHz): Lg 14 nH, Ls 0.39 nH, L1 = L2 = 14 nH a side |
 
 There is no logic in the macro. The trim bits are pins, so there is no logic testbench and no OpenROAD flow.
+
+## Layout
+
+layout/core.tcl draws the core in Magic from the leaf scripts, each of which uses the kit's device generators. The core is mirrored about its horizontal centre line, p above and n below. From the left edge it holds the vg replica and the transconductor, the A sheets, the notch's M channel with C2P and C2N back to back on the centre line, the two C1 banks with the trim and vss rails crossing the gap between them, the B sheets, a channel for the trim lines and a ground spoke, the bias mirrors on the centre line, the quad, the vdd_if straps and the LO coupling at the right edge. R1 crosses the M channel under the M strap. The decoupling MIMs sit above and below the bias and the quad.
+
+The image current of the two notches closes between C2P and C2N through RRP, RRN and the vss strip between them, inside the core. A ground ring of metal1 and metal2 runs round the edge with vss pins on all four sides, a trunk on the centre line joins the transconductor, the C2 strip and the banks' vss rail to a spoke, and a second spoke beside the quad takes the quad and the decaps. The vg replica's source sits on the vss pin between the s pins, where the Ls coils return, so the transconductor's bias follows that ground. vdd reaches each bleeder row from its own pin at the top or bottom edge over a 10 um strap, and the bleeder replica (MPR) takes its source from the upper row's strap. A link joins the two rows and feeds the bias. vdd_if reaches the loads from a pin on each edge over a 10 um strap. Each supply has 7.2 pF of MIM decoupling, which holds the 3.5 GHz ripple of a tt conversion run (0.19 mA peak on vdd, 0.34 mA peak on vdd_if) to about 1 and 2 mV peak on the rail.
+
+Pins are on metal4 and metal5 and reach at least 3 um into the core. Positions are from the core's lower left corner, along the edge named.
+
+| Pin | Layer | Edge | Position (um) | Width (um) |
+|---|---|---|---|---|
+| g_p, s_p, s_n, g_n | metal5 | left | 152.44, 130.94, 119.14, 97.64 | 2.4 |
+| vss | metal5 | left | 125.04 | 5.0 |
+| a_p, m_p, b_p | metal5 | top | 90.90, 118.16, 205.03 | 20, 10, 20 |
+| a_n, m_n, b_n | metal5 | bottom | 90.90, 118.16, 205.03 | 20, 10, 20 |
+| iref | metal4 | top | 227.03 | 1.2 |
+| trim0, trim1, trim2, trim3 | metal4 | bottom | 220.03, 222.03, 224.03, 226.03 | 1.2 |
+| vdd | metal5 | top and bottom | 313.96 | 10 |
+| if_p, if_n | metal4 | top, bottom | 394.27 | 2.0 |
+| vdd_if | metal5 | top and bottom | 409.20 | 10 |
+| vss | metal5 | top and bottom | 36.48 | 10 |
+| vss | metal5 | right | 110.04 and 140.04 | 10 |
+| lo_p, lo_n | metal5 | right | 128.14, 121.94 | 2.84 |
+| gate_p, gate_n | metal5 | inside, test pins | (365.14, 150.44), (368.34, 99.65) | 1.6 |
+
+The coils are outside the core: L1 and L2 of the p side above the top edge between a_p, m_p and b_p, those of the n side mirrored below the bottom edge, Lg and Ls left of the left edge. The lead from each m pin to its coil's tap adds to C2, and each fF there moves the notch about 1 MHz down at tt (a trial on the extracted netlist: 15 fF moved code 5 by 16 MHz), so keep each M lead under 3 fF and the two alike, which is about 20 um of a 10 um metal5 lead. Resistance in the M lead spoils the null (0.36 ohm cost 3.8 dB of depth in the same trial), so keep it under 0.05 ohm. The a and b leads add to the coils' loss (13.2 ohm at 14 nH) and to the shunt capacitance at A and B, which does not move the zero, and each should stay under 0.2 ohm. Keep chip metal off the core, which the LEF covers with obstructions on every layer.
+
+`make layout` writes build/layout/chipnotchmixer_core.lef with Magic's `lef write -hide` from the GDS that it has just written, and signoff/chipnotchmixer_core.toml lists it, so signoff's lef check judges its size, pins and cover. The core carries the kit's fill-block layers (Magic's fillblock, written as the metal1 to metal5 fill-block layers) over its whole outline, so chip fill cannot land unextracted over the notch, the bank or the RF devices. The chip's fill must reach the density rules in the windows around the core; the core's own metal is as drawn.
+
+`make antenna` runs Magic's antennacheck with the kit's rules on the core's GDS and fails on any violation or on a log that it cannot read. The trim rails reach each bank switch over a metal4 jumper, and the vg line reaches MR over a metal4 hop, so that no long line meets a small gate before metal4 is drawn. signoff runs no antenna rules on a drawn block, which signoff/pending records under antenna.
+
+Magic's sky130 technology extracts the body of a kit metal resistor onto a floating net, so the extracted core lacks the capacitance of the M straps' bodies (12.8 fF a side) and of R1 (4.5 fF). `make straps` puts it back and records the difference.
 
 ## Model
 
@@ -133,11 +166,12 @@ Run one trim twin at a time, because every `signoff sim` run empties its own bui
 | `make corners` | every row at every corner with the committed codes (`signoff run` on the macro, then on the core alone), keeping each run's spec/values.csv with a header as runs/signoff_chipnotchmixer.csv and runs/signoff_chipnotchmixer_core.csv, and the model bench's figures as runs/model.csv |
 | `make model CORNER=c` | the model bench at one corner, with the model's gain, image rejection, notch offset and noise figure beside the transistors' |
 | `make yield` | the model's trim of 30 mismatch samples at each trim twin (runs/yield.csv, runs/yield.md) |
-| `make layout` | draws the core in Magic (build/layout/chipnotchmixer_core.gds) and its picture (doc/plots/layout.png) |
+| `make layout` | draws the core in Magic (build/layout/chipnotchmixer_core.gds), its LEF abstract (build/layout/chipnotchmixer_core.lef) and its picture (doc/plots/layout.png) |
 | `make pex` | writes the extracted core, build/extracted/chipnotchmixer_core.spice |
 | `make sweeps` | the notch bench at all 16 codes and five corners, on the extracted core and on the schematic (sweeps/notch_codes.csv) |
 | `make crossings` | trims each crossing and runs the notch and conversion benches there (crossings/record.md) |
-| `make straps` | the cost of the notch path's plain-metal straps (layout/straps.rst) |
+| `make straps` | the notch path's plain-metal straps, the ground and supply networks and the resistor bodies put back into the extracted core (layout/straps.rst); about an hour of CPU on two cores |
+| `make antenna` | Magic's antennacheck with the kit's rules on the core's GDS, failing on any violation; `make test` runs it |
 | `make band` | conversion gain and image rejection at 1.95, 2.025 and 2.1 GHz, each tone at -30 dBm against its image at 3.5 GHz less the RF, on the extracted core at every corner (runs/band.csv). It takes about 18 minutes of CPU, 11 minutes on two cores, and runs outside CI. |
 | `make iip3-lines` | the two-tone testbench at seven levels from -40 to -25 dBm a tone, at tt and at ss_hot, the corner with the least intercept (runs/iip3_lines.csv). It runs outside CI. |
 | `make datasheet` | writes doc/datasheet.rst and its plots in doc/plots from the records in runs/ and sweeps/notch_codes.csv. It simulates nothing, and it stops with an error on a record that is missing or cannot be read. |
