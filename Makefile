@@ -13,7 +13,7 @@ TWIN_ff := ff_cold
 
 CORE_SCHEMATIC := build/core/chipnotchmixer_core.spice
 
-.PHONY: all netlist typ trim corners model yield sweeps crossings pex straps band iip3-lines datasheet test pytest signoff clean
+.PHONY: all netlist typ trim corners model yield sweeps crossings pex straps pairs band iip3-lines datasheet test pytest signoff clean
 
 all: netlist
 
@@ -117,6 +117,10 @@ sweeps: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 # extracted core netlist
 pex: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 	signoff extract signoff/chipnotchmixer_core.toml chipnotchmixer_core
+
+# p and n capacitance of each differential pair, from the extracted core
+pairs: pex
+	$(PYTHON) layout/pairs.py
 
 # cost of the plain-metal straps in the notch path, run once outside CI
 straps: pex
