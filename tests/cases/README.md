@@ -11,6 +11,8 @@ The raw files that the tests read are written by the small ngspice decks in this
 | sparam_rc.cir | sparam_rc.raw, sparam_narrow.raw | the sparam post (series RC, and a sweep that stops short) |
 | sparam_divider.cir | sparam_divider.raw | the sparam post at an EMF of 0.5 V |
 
+pairs_core.spice is a small netlist in the form of Magic's extraction, read by layout/pairs.py in tests/test_pairs.py. Its opening comment gives the capacitance of each pair, so each agreement and each miss is known.
+
 raw_probe_truncated.raw is a garbled copy that conftest.py cuts from the first 1000 bytes of raw_probe_binary.raw, so it ends inside the first data block. Other garbled files are made by the tests themselves.
 
 The folder datasheet/ holds records in the forms that doc/datasheet.py reads, with invented figures chosen so that each worst value, miss and share is known (tests/test_datasheet.py). The datasheet tests damage copies of them to check that a missing or garbled record stops the generator. They take the notch sweep from the committed sweeps/notch_codes.csv.
