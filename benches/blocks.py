@@ -13,24 +13,22 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from chipnotchmixer import model  # noqa: E402
+from chipnotchmixer.codes import code_text, read_codes  # noqa: E402
 
 PORTS = ("g", "s", "a", "m", "b", "if")
 PHASES = 24
 FINE = 3 * PHASES
 HARMONICS = (1, 3, 5, 7)
 CODES_FILE = ROOT / "trim" / "codes.spice"
-TWIN_NAMES = {0: "code_tt", 1: "code_ss", 2: "code_ff"}
+TWINS = ("tt", "ss", "ff")
 SHIFT = 0.02
 
 HEAD = """* model blocks: {title}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/coil.spice"
-.param code = {code}
-vtrim0 trim0 0 {{vdd*(code - 2*floor(code/2))}}
-vtrim1 trim1 0 {{vdd*(floor(code/2) - 2*floor(code/4))}}
-vtrim2 trim2 0 {{vdd*(floor(code/4) - 2*floor(code/8))}}
-vtrim3 trim3 0 {{vdd*(floor(code/8) - 2*floor(code/16))}}
+.param code = {bits}
+.include "{root}/benches/trim_pins.spice"
 vdd vdd 0 {{vdd}}
 vddif vdd_if 0 {{vdd}}
 iref vdd iref 100u
@@ -110,8 +108,8 @@ def block_steps(codes):
         steps += excite(port) + ["reset", "ac lin 37 1.3e9 2.2e9", f"wrdata held_{port}.txt {CURRENTS}"]
     steps += excite("a")
     for code in codes:
-        steps += [f"alterparam code = {code}", "reset", "ac lin 37 1.3e9 2.2e9", f"wrdata bank_{code}.txt i(vb_p) i(va_p)"]
-    steps.append(f"alterparam code = {codes[0]}")
+        steps += [f"alterparam code = {code_text(code)}", "reset", "ac lin 37 1.3e9 2.2e9", f"wrdata bank_{code}.txt i(vb_p) i(va_p)"]
+    steps.append(f"alterparam code = {code_text(codes[0])}")
     return steps
 
 
@@ -249,26 +247,22 @@ def simulate(folder, name, text):
     return body
 
 
-def corner_code(header):
+def corner_code(header, codes_file=CODES_FILE):
     """The committed trim code of the corner's trim twin, from the corner's trim_set."""
     match = re.search(r"^\.param\s+trim_set\s*=\s*(\d+)", Path(header).read_text(), re.MULTILINE)
-    if not match:
-        raise ValueError(f"{header} sets no trim_set")
-    name = TWIN_NAMES[int(match.group(1))]
-    codes = re.search(rf"^\.param\s+{name}\s*=\s*(\d+)", CODES_FILE.read_text(), re.MULTILINE)
-    if not codes:
-        raise ValueError(f"{CODES_FILE} has no {name}")
-    return int(codes.group(1))
+    if not match or int(match.group(1)) >= len(TWINS):
+        raise ValueError(f"{header} sets no trim_set of 0, 1 or 2")
+    return read_codes(codes_file, TWINS)[TWINS[int(match.group(1))]]
 
 
 def characterize(folder, header, netlist, code, noise=True):
     """Simulate the blocks of the core through its pins and fit the model to them."""
     coils = model.macro_coils(ROOT / "spice" / "chipnotchmixer.spice")
-    common = dict(header=header, netlist=netlist, root=ROOT, code=code,
+    common = dict(header=header, netlist=netlist, root=ROOT, bits=code_text(code),
                   **{name: f"{value * 1e9:.6g}n" for name, value in coils.items()})
 
     # Gate drive: LO coupling at its harmonics, then the gate levels across the cycle
-    say(f"LO coupling, code {code:04b}")
+    say(f"LO coupling, code {code_text(code)}")
     log = simulate(folder, "blocks_lo", LO_DECK.format(title="LO coupling", sweeps="\n".join(lo_steps(HARMONICS)), **common))
     mean = model.log_values(log, r"^block lo_mean_v = (\S+)", 1, "gate mean")[0][0]
     transfer = {harmonic: model.read_block(folder, f"lo_{harmonic}.txt", 2)[1][0, 0] / 0.5 for harmonic in HARMONICS}

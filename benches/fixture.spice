@@ -2,13 +2,35 @@
 * The deck sets vdd, trim_set, the RF sources and the LO sources.
 
 * trim code of the corner's trim twin
+* Each twin starts at -1, so the check below also stops a run whose
+* trim/codes.spice lacks a twin.
+.param code_tt = -1 code_ss = -1 code_ff = -1
 .include ../trim/codes.spice
 .param trim_set = 0
 .param code = {trim_set == 0 ? code_tt : (trim_set == 1 ? code_ss : code_ff)}
-vtrim0 trim0 0 {vdd*(code - 2*floor(code/2))}
-vtrim1 trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vtrim2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vtrim3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+
+* stop on a committed code that is not four binary digits
+.csparam code_tt_bad = {not_trim_code(code_tt)}
+.csparam code_ss_bad = {not_trim_code(code_ss)}
+.csparam code_ff_bad = {not_trim_code(code_ff)}
+.csparam code_tt_read = {code_tt}
+.csparam code_ss_read = {code_ss}
+.csparam code_ff_read = {code_ff}
+.control
+if code_tt_bad
+  echo "Error: trim/codes.spice gives code_tt as $&code_tt_read, which is not a 4-bit code of four binary digits (0000 to 1111); -1 means that it gives none"
+  quit 1
+end
+if code_ss_bad
+  echo "Error: trim/codes.spice gives code_ss as $&code_ss_read, which is not a 4-bit code of four binary digits (0000 to 1111); -1 means that it gives none"
+  quit 1
+end
+if code_ff_bad
+  echo "Error: trim/codes.spice gives code_ff as $&code_ff_read, which is not a 4-bit code of four binary digits (0000 to 1111); -1 means that it gives none"
+  quit 1
+end
+.endc
+.include trim_pins.spice
 
 * supplies and reference
 vdd vdd 0 {vdd}

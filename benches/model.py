@@ -10,9 +10,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from blocks import characterize, corner_code, say, simulate  # noqa: E402
+from chipnotchmixer.codes import code_text  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 RECORD = ROOT / "runs" / "model.csv"
@@ -111,7 +113,7 @@ def read_log(path):
 def show(path):
     """The model's figures beside the transistors' for one corner."""
     values = read_log(path)
-    print(f"code {int(values['code']):04b}, extracted core")
+    print(f"code {code_text(int(values['code']))}, extracted core")
     print(f"{'':28s} {'model':>10s} {'transistors':>12s}")
     print(f"{'conversion gain (dB)':28s} {values['model_gain_db']:10.2f} {values['transistor_gain_db']:12.2f}")
     print(f"{'image rejection (dB)':28s} {values['model_ir_db']:10.2f} {values['transistor_ir_db']:12.2f}")
@@ -126,7 +128,7 @@ def collect(folder, record=RECORD):
     rows = []
     for corner in CORNERS:
         values = read_log(Path(folder) / corner / "command.log")
-        rows.append({"corner": corner, "code": f"{int(values['code']):04b}", "model_nf_db": f"{values['nf_db']:.2f}",
+        rows.append({"corner": corner, "code": code_text(int(values["code"])), "model_nf_db": f"{values['nf_db']:.2f}",
                      **{name: f"{values[name]:.2f}" for name in FIELDS if name in values and name != "code"}})
     record = Path(record)
     record.parent.mkdir(parents=True, exist_ok=True)

@@ -13,6 +13,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from chipnotchmixer.codes import code_text, parse_code  # noqa: E402
+
 IMAGE = 1.475e9
 BAND = (1.95e9, 2.025e9, 2.1e9)
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -27,7 +31,7 @@ DECK = """* notch sweep over the 16 codes
 .include "{netlist}"
 .include "{root}/spice/chipnotchmixer.spice"
 .include "{root}/benches/fixture.spice"
-.param code = 0
+.param code = 0000
 vlop losrc_p 0 dc 0
 vlon losrc_n 0 dc 0
 vrfp rfsrc_p 0 dc 0 ac 1
@@ -68,10 +72,10 @@ def read_table(path):
 
 def figures(folder, code):
     """Null, its depth below the RF band, and the B response, from one code's AC runs."""
-    frequency, magnitude = read_table(folder / f"notch_{code}")
-    band_frequency, band = read_table(folder / f"band_{code}")
+    frequency, magnitude = read_table(folder / f"notch_{code_text(code)}")
+    band_frequency, band = read_table(folder / f"band_{code_text(code)}")
     if len(band) != 3 or not np.allclose(band_frequency, BAND, rtol=1e-6):
-        raise ValueError(f"band_{code} does not hold 1.95, 2.025 and 2.1 GHz")
+        raise ValueError(f"band_{code_text(code)} does not hold 1.95, 2.025 and 2.1 GHz")
     if np.any(magnitude <= 0) or np.any(band <= 0):
         raise ValueError(f"code {code} gave a zero response")
     lowest = int(np.argmin(magnitude))
@@ -103,7 +107,7 @@ def sweep():
     # Run all codes in one deck
     deck = folder / f"sweep_{case}.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT,
-                                codes=" ".join(str(code) for code in range(16))))
+                                codes=" ".join(code_text(code) for code in range(16))))
     log = folder / f"sweep_{case}.log"
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
@@ -115,7 +119,7 @@ def sweep():
     # Print one row a code, then the code whose image response is least
     rows = [figures(folder, code) for code in range(16)]
     for code, row in enumerate(rows):
-        print(f"sweep {case} {corner} code {code:2d} " + " ".join(f"{name}={value:.2f}" for name, value in row.items()))
+        print(f"sweep {case} {corner} code {code_text(code)} " + " ".join(f"{name}={value:.2f}" for name, value in row.items()))
     best = max(range(16), key=lambda code: rows[code]["image_db"])
     print(f"least_image_code = {best}")
     print(f"least_image_offset_mhz = {rows[best]['offset_mhz']:.2f}")
@@ -125,7 +129,7 @@ def sweep():
 def collect(logs):
     """Write the record and the plot from the logs of the sweep runs."""
     rows = []
-    pattern = re.compile(r"^sweep (\w+) (\w+) code +(\d+) (.*)$")
+    pattern = re.compile(r"^sweep (\w+) (\w+) code (\S+) (.*)$")
     for log in logs:
         found = 0
         for line in Path(log).read_text().splitlines():
@@ -134,7 +138,7 @@ def collect(logs):
                 continue
             case, corner, code, rest = match.groups()
             values = dict(item.split("=") for item in rest.split())
-            rows.append({"case": case, "corner": corner, "code": int(code), **{k: float(v) for k, v in values.items()}})
+            rows.append({"case": case, "corner": corner, "code": parse_code(code, f"{log}: {line}"), **{k: float(v) for k, v in values.items()}})
             found += 1
         if found != 16:
             raise ValueError(f"{log} holds {found} code rows, not 16")
@@ -151,7 +155,8 @@ def collect(logs):
         writer = csv.DictWriter(output, fieldnames=FIELDS, lineterminator="\n")
         writer.writeheader()
         for row in sorted(rows, key=lambda row: (CASES.index(row["case"]), CORNERS.index(row["corner"]), row["code"])):
-            writer.writerow({key: (f"{row[key]:.2f}" if isinstance(row[key], float) else row[key]) for key in FIELDS})
+            writer.writerow({key: (f"{row[key]:.2f}" if isinstance(row[key], float) else row[key]) for key in FIELDS}
+                            | {"code": code_text(row["code"])})
     say(f"wrote {RECORD.relative_to(ROOT)}")
 
     # Plot the null against the code

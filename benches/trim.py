@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from chipnotchmixer.codes import CODES, EDGES, code_text, least_code, parse_code, read_codes, write_codes  # noqa: E402
 from chipnotchmixer.raw import load  # noqa: E402
 from chipnotchmixer.tones import Window  # noqa: E402
 
@@ -20,17 +21,16 @@ IMAGE = 1.475e9
 IF = 275e6
 LEVEL_DBM = -30
 START, LENGTH = 12e-9, 40e-9
-CODES = range(16)
 TWINS = ("tt", "ss", "ff")
 CODES_FILE = ROOT / "trim" / "codes.spice"
 
-DECK = """* trim search, code {code:04b}
+DECK = """* trim search, code {bits}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/chipnotchmixer.spice"
 .include "{root}/benches/fixture.spice"
 .include "{root}/benches/lo.spice"
-.param code = {code}
+.param code = {bits}
 .param arf = {{sqrt(200*1e-3*pow(10, {level}/10))}}
 vrfp rfsrc_p 0 dc 0 sin(0 {{arf}} {image})
 vrfn rfsrc_n 0 dc 0 sin(0 {{-arf}} {image})
@@ -51,7 +51,7 @@ def say(text):
 def simulate(folder, code):
     """Run one code and return the image's IF over its level at the pins, in dB."""
     deck = folder / f"trim_{code:02d}.sp"
-    deck.write_text(DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+    deck.write_text(DECK.format(code=code, bits=code_text(code), header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 root=ROOT, level=LEVEL_DBM, image=IMAGE, stop=START + LENGTH))
     log = folder / f"trim_{code:02d}.log"
     with open(log, "w") as output:
@@ -59,7 +59,7 @@ def simulate(folder, code):
     text = log.read_text(errors="replace")
     trouble = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|\s*error:", line) or "Timestep too small" in line]
     if done.returncode != 0 or trouble:
-        raise RuntimeError(f"ngspice failed on code {code:04b}: {trouble[:1] or ['exit code %d' % done.returncode]}; see {log}")
+        raise RuntimeError(f"ngspice failed on code {code_text(code)}: {trouble[:1] or ['exit code %d' % done.returncode]}; see {log}")
 
     # Measure the image at the pins and at the IF
     plot = load(folder / f"trim_{code:02d}.raw", "time", "v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)")
@@ -71,11 +71,9 @@ def simulate(folder, code):
 
 def least(residual):
     """The code with the least image at the IF. An edge code means the bank ran out of range."""
-    if sorted(residual) != list(CODES):
-        raise ValueError(f"a search needs all 16 codes, not {sorted(residual)}")
-    best = min(residual, key=residual.get)
-    if best in (CODES[0], CODES[-1]):
-        raise RuntimeError(f"the least IF lies on the edge code {best:04b}, so the bank ran out of range")
+    best = least_code(residual)
+    if best in EDGES:
+        raise RuntimeError(f"the least IF lies on the edge code {code_text(best)}, so the bank ran out of range")
     return best
 
 
@@ -91,27 +89,25 @@ def search():
 
     # Keep the code with the least IF
     for code, value in residual.items():
-        print(f"code {code:04b} residual {value:.2f} dB")
+        print(f"code {code_text(code)} residual {value:.2f} dB")
     best = least(residual)
     print(f"code = {best}")
     print(f"residual_db = {residual[best]:.2f}")
-    print(f"{process} code={best:04b} residual={residual[best]:.1f} dB")
+    print(f"{process} code={code_text(best)} residual={residual[best]:.1f} dB")
 
 
-def record(twin, log):
+def record(twin, log, codes_file=CODES_FILE):
     """Write the code that a trim run found into trim/codes.spice, with the run's log."""
     text = Path(log).read_text()
-    found = re.findall(rf"(?m)^{twin} code=([01]{{4}}) residual=(\S+) dB$", text)
+    found = re.findall(rf"(?m)^{twin} code=(\S+) residual=(\S+) dB$", text)
     if len(found) != 1:
         raise RuntimeError(f"{log} holds {len(found)} result lines for {twin}, not one")
     bits, residual = found[0]
-    codes = dict(re.findall(r"(?m)^\.param code_(\w+) = (\d+)$", CODES_FILE.read_text()))
-    codes[twin] = str(int(bits, 2))
-    lines = ["* Trim codes of the three trim twins", "* Written by make trim (benches/trim.py); edit by running it again."]
-    lines += [f".param code_{name} = {codes[name]}" for name in TWINS]
-    CODES_FILE.write_text("\n".join(lines) + "\n")
+    codes = read_codes(codes_file, TWINS)
+    codes[twin] = parse_code(bits, f"{log}, the result line of {twin},")
+    write_codes(codes_file, "Trim codes of the three trim twins", "make trim (benches/trim.py)", codes, TWINS)
     header = f"Run log of make trim CORNER={twin}, written by benches/trim.py from the signoff trim bench\n"
-    (ROOT / "trim" / f"{twin}.log").write_text(header + text)
+    (Path(codes_file).parent / f"{twin}.log").write_text(header + text)
     print(f"{twin} code={bits} residual={residual} dB")
 
 

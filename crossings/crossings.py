@@ -13,6 +13,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from chipnotchmixer.codes import EDGES, code_text, read_codes, write_codes  # noqa: E402
+
 CONFIG = "crossings/chipnotchmixer.toml"
 HERE = ROOT / "crossings"
 LOGS = ROOT / "build" / "crossings"
@@ -175,27 +179,19 @@ def trim(name, corner):
     header = f"Run log of the trim of crossing {corner} at 27 C, written by {GENERATOR} from the crossings trim bench\n"
     (HERE / "trim").mkdir(exist_ok=True)
     (HERE / "trim" / f"{corner}.log").write_text(header + lines)
-    say(f"{corner}: code {int(code):04b}, residual {residual:.2f} dB")
+    say(f"{corner}: code {code_text(int(code))}, residual {residual:.2f} dB")
     return int(code), residual
 
 
-def write_codes(codes, order):
-    lines = ["* Trim codes of the crossings", f"* Written by make crossings ({GENERATOR}); edit by running it again."]
-    lines += [f".param code_{corner} = {codes[corner]}" for corner in order if corner in codes]
-    (HERE / "codes.spice").write_text("\n".join(lines) + "\n")
-
-
-def read_codes():
-    text = (HERE / "codes.spice").read_text()
-    return {corner: int(code) for corner, code in re.findall(r"(?m)^\.param code_(\w+) = (\d+)$", text)}
+def save_codes(codes, order):
+    write_codes(HERE / "codes.spice", "Trim codes of the crossings", f"make crossings ({GENERATOR})",
+                codes, [corner for corner in order if corner in codes])
 
 
 def run():
     name, crossings, rows = load_config()
     order = [corner["name"] for corner in crossings]
-    if not (HERE / "codes.spice").is_file():
-        raise RunError("crossings/codes.spice is missing; the configuration includes it")
-    codes = read_codes()
+    codes = read_codes(HERE / "codes.spice", order)
     shutil.rmtree(LOGS, ignore_errors=True)
     LOGS.mkdir(parents=True)
     say(f"{len(order)} crossings: {', '.join(order)}")
@@ -205,9 +201,9 @@ def run():
         # Trim, then keep the code where the fixture finds it
         code, residual = trim(name, corner)
         codes[corner] = code
-        write_codes(codes, order)
-        if read_codes().get(corner) != code:
-            raise RunError(f"crossings/codes.spice does not hold code {code} for {corner}")
+        save_codes(codes, order)
+        if read_codes(HERE / "codes.spice", order)[corner] != code:
+            raise RunError(f"crossings/codes.spice does not hold code {code_text(code)} for {corner}")
         results[corner] = {"trim": ({"code": code, "residual_db": residual}, {})}
 
         # Run the benches and check which code they took
@@ -284,9 +280,9 @@ def write_record(crossings, rows, results, judged, cpu):
     for corner in crossings:
         figures = results[corner["name"]]["trim"][0]
         code = figures["code"]
-        edge = " (edge of the bank)" if code in (0, 15) else ""
+        edge = " (edge of the bank)" if code in EDGES else ""
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C | "
-                     f"{corner.get('res', 'typ')} | {code:04b}{edge} | {figures['residual_db']:.2f} dB |")
+                     f"{corner.get('res', 'typ')} | {code_text(code)}{edge} | {figures['residual_db']:.2f} dB |")
 
     lines += ["", "## Rows", "", "| Row | Limit | " + " | ".join(order) + " |", "|---|---|" + "---|" * len(order)]
     misses, skipped = [], []

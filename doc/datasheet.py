@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # Import the project's package from a plain clone
 sys.path.insert(0, str(ROOT))
 
+from chipnotchmixer.codes import code_text, parse_code, read_codes  # noqa: E402
 from chipnotchmixer.intercept import PRODUCT_SLOPE_TOLERANCE, third_order_intercept  # noqa: E402
 
 LIMITS = "signoff/chipnotchmixer.limits.toml"
@@ -97,15 +98,15 @@ def convert(kind, text, where, corners):
         if math.isinf(value) or (math.isnan(value) and kind == "number"):
             raise RecordError(f"{where} reads '{text}', which is not a finite number")
         return value
-    if kind == "code" and re.fullmatch(r"[01]{4}", text):
-        return int(text, 2)
-    if kind in ("count", "code"):
+    if kind == "code":
+        try:
+            return parse_code(text, where)
+        except ValueError as error:
+            raise RecordError(str(error)) from None
+    if kind == "count":
         if not re.fullmatch(r"\d+", text):
             raise RecordError(f"{where} reads '{text}', which is not a whole number")
-        value = int(text)
-        if kind == "code" and value > 15:
-            raise RecordError(f"{where} reads {value}, which is not a 4-bit code")
-        return value
+        return int(text)
     choices = corners if kind == "corner" else kind
     value = int(text) if all(isinstance(choice, int) for choice in choices) and re.fullmatch(r"\d+", text) else text
     if value not in choices:
@@ -153,17 +154,17 @@ def load_rows(*paths):
 
 def corner_table(path):
     """Every corner with its conditions and the committed code of the trim twin that its trim_set names."""
-    text = (ROOT / CODES).read_text()
-    codes = {twin: int(code) for twin, code in re.findall(r"(?m)^\.param code_(tt|ss|ff) = (\d+)\s*$", text)}
-    if sorted(codes) != sorted(TWINS):
-        raise RecordError(f"{CODES} gives codes for {sorted(codes)}, not for tt, ss and ff")
+    try:
+        codes = read_codes(ROOT / CODES, TWINS)
+    except ValueError as error:
+        raise RecordError(str(error)) from None
     rows, corner_codes = [], {}
     for corner in tomllib.loads((ROOT / path).read_text())["corner"]:
         twin = TWINS[corner["params"]["trim_set"]]
         corner_codes[corner["name"]] = codes[twin]
         rows.append([corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
                      {"typ": "typical"}.get(corner.get("res", "typ"), corner.get("res")),
-                     twin, f"{codes[twin]:04b}"])
+                     twin, code_text(codes[twin])])
     return rows, corner_codes
 
 
@@ -590,7 +591,7 @@ def write_datasheet(out, records, pictures):
         code = codes[corner]
         row = next(row for row in notch.rows if row["case"] == "extracted" and row["corner"] == corner
                    and row["code"] == code)
-        committed.append([corner, f"{code:04b}", number(row["fnull_mhz"]), number(row["offset_mhz"]),
+        committed.append([corner, code_text(code), number(row["fnull_mhz"]), number(row["offset_mhz"]),
                           number(row["depth_db"])])
     text += [
         "Notch and trim code",
@@ -686,7 +687,7 @@ def write_datasheet(out, records, pictures):
         ]
 
     # Model and noise
-    model_rows = [[row["corner"], f"{row['code']:04b}", number(row["model_gain_db"]), number(row["transistor_gain_db"]),
+    model_rows = [[row["corner"], code_text(row["code"]), number(row["model_gain_db"]), number(row["transistor_gain_db"]),
                    number(row["model_ir_db"]), number(row["transistor_ir_db"]), number(row["ir_error_db"]),
                    number(row["model_fnull_mhz"]), number(row["model_offset_mhz"]), number(row["model_nf_db"])]
                   for corner in corners for row in model.rows if row["corner"] == corner]
@@ -727,7 +728,7 @@ def write_datasheet(out, records, pictures):
     if misses:
         text += ["The samples below miss.", ""]
         text += table(["Twin", "Sample", "Seed", "Code", "Rejection (dB)", "Offset (MHz)"],
-                      [[row["twin"], str(row["sample"]), str(row["seed"]), f"{row['code']:04b}", number(row["ir_db"]),
+                      [[row["twin"], str(row["sample"]), str(row["seed"]), code_text(row["code"]), number(row["ir_db"]),
                         number(row["offset_mhz"])] for row in misses])
     else:
         text += ["Every sample meets both limits.", ""]

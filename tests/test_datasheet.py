@@ -14,10 +14,13 @@ from datasheet import RecordError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "datasheet"
 RECORDS = [name for name, _, _ in datasheet.RECORDS.values()]
+NOTCH = CASES / "notch_codes.csv"
 
 
 def generate(runs, out, *extra):
     print(f"datasheet from {runs} into {out}", flush=True)
+    if "--notch" not in extra:
+        extra = ("--notch", str(NOTCH), *extra)
     datasheet.main(["--runs", str(runs), "--out", str(out), *extra])
 
 
@@ -98,10 +101,12 @@ GARBLED = [
     ("iip3_lines.csv", "tt,-25.00,-5.00,-6.00,-40.00,-42.00,-7.50", "tt,-25.00,-5.00,-6.00,-40.00,-42.00,-6.50",
      "2 intercepts at tt"),
     ("iip3_lines.csv", ",-7.50\n", ",-6.50\n", "intercept at tt disagrees"),
-    ("model.csv", "ss_cold,11,", "tt,11,", "2 rows for tt"),
-    ("model.csv", "ff_hot,2,", "ff_hot,16,", "not a 4-bit code"),
-    ("yield.csv", "ss,3,103,12,18.50,12.00,no", "ss,3,103,12,18.50,12.00,yes", "says meets yes"),
-    ("yield.csv", "ff,3,103,3,30.00,27.00,no", "ff,3,103,3,30.00,27.00,maybe", "not one of yes, no"),
+    ("model.csv", "ss_cold,1011,", "tt,1011,", "2 rows for tt"),
+    ("model.csv", "ff_hot,0010,", "ff_hot,2,", "reads '2', which is not a 4-bit trim code"),
+    ("model.csv", "ff_hot,0010,", "ff_hot,10000,", "not a 4-bit trim code"),
+    ("yield.csv", "ss,3,103,1100,18.50,12.00,no", "ss,3,103,1100,18.50,12.00,yes", "says meets yes"),
+    ("yield.csv", "ff,3,103,0011,30.00,27.00,no", "ff,3,103,0011,30.00,27.00,maybe", "not one of yes, no"),
+    ("notch_codes.csv", "extracted,ff_hot,0010,", "extracted,ff_hot,2,", "not a 4-bit trim code"),
     ("yield.csv", "tt,2,", "tt,1,", "twice"),
 ]
 
@@ -112,7 +117,7 @@ def test_garbled_record_fails(runs, tmp_path, name, old, new, words):
     out = tmp_path / "out"
 
     with pytest.raises(RecordError, match=words):
-        generate(runs, out)
+        generate(runs, out, "--notch", str(runs / "notch_codes.csv"))
     assert not out.exists()
 
 

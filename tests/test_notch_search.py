@@ -55,8 +55,8 @@ def write_code(folder, code, null, floor=1e-4, peak=(0.5, 0.8, 1.0)):
     """A V-shaped null at null Hz on the grid of the sweep deck, and three band points."""
     frequency = np.linspace(1.25e9, 1.75e9, 1001)
     magnitude = floor + np.abs(frequency - null) / 1e9
-    np.savetxt(folder / f"notch_{code}", np.column_stack([frequency, magnitude]))
-    np.savetxt(folder / f"band_{code}", np.column_stack([sweeps.BAND, peak]))
+    np.savetxt(folder / f"notch_{code:04b}", np.column_stack([frequency, magnitude]))
+    np.savetxt(folder / f"band_{code:04b}", np.column_stack([sweeps.BAND, peak]))
 
 
 def test_figures_of_a_known_null(tmp_path):
@@ -84,21 +84,21 @@ def test_figures_without_a_null_in_the_window(tmp_path):
 
 def test_figures_fail_on_a_garbled_table(tmp_path):
     write_code(tmp_path, 2, 1.47e9)
-    (tmp_path / "notch_2").write_text("1.25e9 0.1\n1.2505e9 garbage\n")
+    (tmp_path / "notch_0010").write_text("1.25e9 0.1\n1.2505e9 garbage\n")
     with pytest.raises(ValueError):
         sweeps.figures(tmp_path, 2)
 
 
 def test_figures_fail_on_a_missing_table(tmp_path):
     write_code(tmp_path, 2, 1.47e9)
-    (tmp_path / "band_2").unlink()
+    (tmp_path / "band_0010").unlink()
     with pytest.raises(OSError):
         sweeps.figures(tmp_path, 2)
 
 
 def test_figures_fail_on_wrong_band_points(tmp_path):
     write_code(tmp_path, 4, 1.47e9)
-    np.savetxt(tmp_path / "band_4", np.column_stack([[1.9e9, 2.0e9, 2.1e9], [1, 1, 1]]))
+    np.savetxt(tmp_path / "band_0100", np.column_stack([[1.9e9, 2.0e9, 2.1e9], [1, 1, 1]]))
     with pytest.raises(ValueError, match="2.025"):
         sweeps.figures(tmp_path, 4)
 

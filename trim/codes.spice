@@ -1,5 +1,6 @@
 * Trim codes of the three trim twins
-* Written by make trim (benches/trim.py); edit by running it again.
-.param code_tt = 5
-.param code_ss = 11
-.param code_ff = 2
+* Written by make trim (benches/trim.py); run it again rather than editing this file.
+* Each code is four binary digits, trim3 first.
+.param code_tt = 0101
+.param code_ss = 1011
+.param code_ff = 0010
