@@ -47,8 +47,11 @@ rslon losrc_n lo_n 50
 * macro
 xdut rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 iref vdd vdd_if 0 chipnotchmixer
 
-* IF buffer, one source follower a side on its own supply
-xbufp vddbuf if_p ifb_p 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-xbufn vddbuf if_n ifb_n 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-ibufp ifb_p 0 500u
-ibufn ifb_n 0 500u
+* IF buffer, one nfet_01v8 source follower a side on its own supply
+* The tails mirror a 100 uA bench reference at five times its width.
+ibufref vddbuf bufref 100u
+xbufref bufref bufref 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=36 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 nrd=0.00806 nrs=0.00806
+xbufp vddbuf if_p ifb_p 0 sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.00362 nrs=0.00362
+xbufn vddbuf if_n ifb_n 0 sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.00362 nrs=0.00362
+xtailp ifb_p bufref 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=180 nf=40 ad=26.1 as=27.4 pd=191.6 ps=201.2 nrd=0.00161 nrs=0.00161
+xtailn ifb_n bufref 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=180 nf=40 ad=26.1 as=27.4 pd=191.6 ps=201.2 nrd=0.00161 nrs=0.00161
