@@ -41,14 +41,15 @@ def post(start, length):
     say(f"window {start * 1e9:g} to {(start + length) * 1e9:g} ns")
 
     # Measure each RF tone against its image
-    results = {}
+    results, drifts = {}, []
     for rf_mhz in BAND_MHZ:
         intermediate = rf_mhz * 1e6 - LO
-        rf_in, rf_out, _, _ = measure(folder / f"tone_{rf_mhz}.raw", rf_mhz * 1e6, start, length,
-                                      intermediate=intermediate)
+        rf_in, rf_out, rf_drift, _ = measure(folder / f"tone_{rf_mhz}.raw", rf_mhz * 1e6, start, length,
+                                             intermediate=intermediate)
         image = image_mhz(rf_mhz)
-        image_in, image_out, _, _ = measure(folder / f"tone_{image}.raw", image * 1e6, start, length,
-                                            intermediate=intermediate)
+        image_in, image_out, image_drift, _ = measure(folder / f"tone_{image}.raw", image * 1e6, start, length,
+                                                      intermediate=intermediate)
+        drifts += [rf_drift, image_drift]
         results[rf_mhz] = gains(rf_in, rf_out, image_in, image_out)
         say(f"{rf_mhz} MHz against {image} MHz: gain {results[rf_mhz]['gain_db']:.2f} dB, "
             f"image rejection {results[rf_mhz]['ir_db']:.2f} dB")
@@ -57,6 +58,8 @@ def post(start, length):
     for rf_mhz, values in results.items():
         print(f"gain_{rf_mhz}_db = {values['gain_db']:.4f}")
         print(f"ir_{rf_mhz}_db = {values['ir_db']:.4f}")
+    print(f"settle_gate_mv = {1e3 * max(drift[0] for drift in drifts):.3f}")
+    print(f"settle_b_mv = {1e3 * max(drift[1] for drift in drifts):.3f}")
 
 
 def collect():

@@ -47,7 +47,7 @@ def measure(path, start, length):
     """IF power of the two fundamentals and the two products, in dBm."""
     plot = load(path, "time", "v(if_p)", "v(if_n)", *GATES, *QUAD_INPUTS)
     time = plot["time"]
-    drifts = settled(plot, start, length, path.name)
+    drifts = settled(plot, start, length)
     say(f"{path.name} holds {len(time)} points from {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
     window = Window(time, plot["v(if_p)"] - plot["v(if_n)"], start, length, f"v(if_p) - v(if_n) of {path.name}")
     fundamentals = [power_dbm(window.tone(frequency), REFERENCE) for frequency in FUNDAMENTALS]

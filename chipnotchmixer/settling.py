@@ -37,19 +37,17 @@ def drift(time, values, start, length, span):
     return abs(opening - closing)
 
 
-# Nodes whose settling every transient bench checks, and the limit
+# Nodes whose settling every transient bench prints
 GATES = ("v(xdut.gate_p)", "v(xdut.gate_n)")
 QUAD_INPUTS = ("v(xdut.b_p)", "v(xdut.b_n)")
-LIMIT = 10e-3
 SPAN = 8e-9
 
 
-def settled(plot, start, length, label):
-    """Largest drift of the gate means and of B, in volts. Fails past 10 mV."""
+def settled(plot, start, length):
+    """Largest drift of the gate means and of B across the window, in volts.
+
+    The figures are printed for the settling rows to judge, so an unsettled run keeps its other figures."""
     time = plot["time"]
     gate = max(drift(time, plot[name], start, length, SPAN) for name in GATES)
     quad = max(drift(time, plot[name], start, length, SPAN) for name in QUAD_INPUTS)
-    if max(gate, quad) > LIMIT:
-        raise ToneError(f"{label} has not settled when its window opens: the gate means drift "
-                        f"{gate * 1e3:.1f} mV and B {quad * 1e3:.1f} mV, against {LIMIT * 1e3:g} mV")
     return gate, quad

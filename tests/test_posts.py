@@ -11,6 +11,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import conversion as conversion_bench  # noqa: E402
+
 # raw files written by conftest.py from the decks in tests/cases
 CASES = ROOT / "build" / "cases"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
@@ -47,20 +51,52 @@ CONVERSION = {"rf.raw": "conversion_rf.raw", "image.raw": "conversion_image.raw"
 WINDOW = ["--start", "2n", "--length", "40n"]
 
 
+def hold_node(start, stop):
+    """Mean from start to stop of the decaying bank terminal of conversion_tones.cir, 30 mV + 200 mV exp(-t / 20 ns)."""
+    tau = 20e-9
+    return 30e-3 + 0.2 * tau / (stop - start) * (np.exp(-start / tau) - np.exp(-stop / tau))
+
+
 def test_conversion_figures(tmp_path):
     done = post("conversion.py", WINDOW, CONVERSION, tmp_path)
 
     assert done.returncode == 0
     settling = {name: done.figures.pop(name) for name in ("settle_gate_mv", "settle_b_mv")}
-    assert done.figures == pytest.approx({"gain_db": 14, "image_gain_db": -11, "ir_db": 25, "bank_switch_v": 0.03}, abs=0.01)
+    bank = {name: done.figures.pop(name) for name in ("bank_switch_v", "bank_switch_drift_mv")}
+    assert done.figures == pytest.approx({"gain_db": 14, "image_gain_db": -11, "ir_db": 25}, abs=0.01)
     assert all(0 <= value < 1 for value in settling.values())
 
+    # The window closes at 42 ns, so the level is the decaying terminal's over 38 to 42 ns, not its window mean
+    assert bank["bank_switch_v"] == pytest.approx(hold_node(38e-9, 42e-9), abs=2e-4)
+    assert bank["bank_switch_v"] < 0.6 * hold_node(2e-9, 42e-9)
+    assert bank["bank_switch_drift_mv"] == pytest.approx(1e3 * (hold_node(34e-9, 38e-9) - hold_node(38e-9, 42e-9)), abs=0.1)
 
-def test_conversion_unsettled_gate_fails(tmp_path):
-    done = post("conversion.py", WINDOW, {"rf.raw": "conversion_rf.raw", "image.raw": "conversion_unsettled.raw"}, tmp_path)
 
-    assert failed(done, "not settled", "image.raw")
-    assert "gate means drift 12.5 mV" in done.stderr
+def test_conversion_unsettled_gate_is_printed_for_its_row(tmp_path):
+    files = {"rf.raw": "conversion_rf.raw", "image.raw": "conversion_unsettled.raw"}
+
+    done = post("conversion.py", WINDOW, files, tmp_path)
+
+    # A gate that ramps 20 mV over 52 ns moves 32 ns of that between the means of the window's ends
+    assert done.returncode == 0
+    assert done.figures["settle_gate_mv"] == pytest.approx(20 * 32 / 52, abs=0.3)
+    assert done.figures["gain_db"] == pytest.approx(14, abs=0.01)
+
+
+@pytest.mark.parametrize("levels, closing, drift", [
+    ([(0.005, 0.006), (0.057, 0.063), (-0.02, -0.021)], 0.057, 6.0),
+    ([(0.005, 0.006), (-0.08, -0.07), (0.03, 0.03)], 0.08, 10.0),
+])
+def test_bank_level_is_the_terminal_farthest_from_vss(levels, closing, drift):
+    for order in (levels, levels[::-1]):
+        figures = conversion_bench.bank_levels(order)
+        assert figures["bank_switch_v"] == pytest.approx(closing)
+        assert figures["bank_switch_drift_mv"] == pytest.approx(drift)
+
+
+def test_bank_level_without_terminals_fails():
+    with pytest.raises(ValueError, match="no bank switch terminal"):
+        conversion_bench.bank_levels([])
 
 
 def test_conversion_without_image_run_fails(tmp_path):

@@ -38,6 +38,7 @@ def test_band_figures(tmp_path):
     done = post("band.py", BAND_WINDOW, BAND, tmp_path)
 
     assert done.returncode == 0
+    assert done.figures.pop("settle_gate_mv") < 1 and done.figures.pop("settle_b_mv") < 1
     assert done.figures == pytest.approx({
         "gain_1950_db": 14, "ir_1950_db": 25,
         "gain_2025_db": 13, "ir_2025_db": 29,

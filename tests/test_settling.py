@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from chipnotchmixer.settling import drift, level
+from chipnotchmixer.settling import drift, level, settled
 from chipnotchmixer.tones import ToneError
 
 
@@ -48,3 +48,20 @@ def test_span_outside_the_data_fails():
         level(time, np.ones_like(time), 25e-9, 10e-9)
     with pytest.raises(ToneError):
         drift(time, np.ones_like(time), 12e-9, 10e-9, 20e-9)
+
+
+class Plot(dict):
+    pass
+
+
+def test_unsettled_gate_is_measured_not_refused():
+    time = uneven_time(52e-9, 20000)
+    ramp = 1.3 + 20e-3 * time / 52e-9
+    plot = Plot({"time": time, "v(xdut.gate_p)": ramp, "v(xdut.gate_n)": np.full_like(time, 1.3),
+                 "v(xdut.b_p)": np.full_like(time, 0.75), "v(xdut.b_n)": np.full_like(time, 0.75)})
+
+    gate, quad = settled(plot, 12e-9, 40e-9)
+
+    # The means of 12 to 20 ns and of 44 to 52 ns lie 32 ns apart on the ramp
+    assert gate == pytest.approx(20e-3 * 32 / 52, rel=1e-3)
+    assert quad == pytest.approx(0, abs=1e-9)

@@ -1,6 +1,8 @@
 * Conversion post probe: synthetic RF and IF tones of known gain
 * The RF run converts 2.025 GHz at 14 dB and the image run 1.475 GHz at -11 dB,
-* so the post must print gain_db 14, image_gain_db -11, ir_db 25 and bank_switch_v 0.03.
+* so the post must print gain_db 14, image_gain_db -11 and ir_db 25. One bank switch terminal
+* decays from 230 mV to 30 mV with a 20 ns time constant, the rest hold still, and
+* bank_switch_v must be the closed-form mean of that terminal over the last 4 ns of the window.
 .param frf=2.025g gif=14
 .param arf=10m aif={arf*10**(gif/20)}
 
@@ -27,7 +29,7 @@ vgn xdut.gate_n 0 sin(1.3 -0.5 1.75g)
 vbp xdut.b_p 0 sin(0.8 20m 2.025g)
 vbn xdut.b_n 0 sin(0.8 -20m 2.025g)
 
-* Bank switch terminals near vss, the highest at 30 mV
+* Bank switch terminals near vss, one of them still settling
 vsa0 xdut.xcore.xbankp_sa0 0 dc 5m
 vsa1 xdut.xcore.xbankp_sa1 0 dc 10m
 vsa2 xdut.xcore.xbankp_sa2 0 dc 15m
@@ -35,7 +37,7 @@ vsa3 xdut.xcore.xbankp_sa3 0 dc 30m
 vsb0 xdut.xcore.xbankp_sb0 0 dc 0
 vsb1 xdut.xcore.xbankp_sb1 0 dc -5m
 vsb2 xdut.xcore.xbankp_sb2 0 dc 20m
-vsb3 xdut.xcore.xbankp_sb3 0 dc 25m
+vsb3 xdut.xcore.xbankp_sb3 0 exp(230m 30m 0 20n 1 1)
 
 * Edges on a spare RC node, so that the time steps are uneven as in a bench
 vclk clk 0 pulse(0 1 0.3n 50p 50p 3n 7n)
