@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +20,9 @@ TONES = (2.000e9, 2.050e9)
 FUNDAMENTALS = tuple(tone - LO for tone in TONES)
 PRODUCTS = (2 * TONES[0] - TONES[1] - LO, 2 * TONES[1] - TONES[0] - LO)
 
+SIDES = ("lower", "upper")
+LEVEL = re.compile(r"tone_(lower|upper)_dbm_(\d+) = (\S+)")
+
 # The differential IF voltage is read as dBm across 100 ohm. The reference
 # cancels in the slopes and in the input-referred intercept.
 REFERENCE = 100.0
@@ -28,19 +32,38 @@ def say(text):
     print(f"iip3: {text}", file=sys.stderr, flush=True)
 
 
-def bind_levels(words):
-    """Join --levels to its value, since argparse takes a leading minus (-30,-20) for an option."""
-    bound = []
-    iterator = iter(words)
-    for word in iterator:
-        if word == "--levels":
-            word = f"--levels={next(iterator, '')}"
-        bound.append(word)
-    return bound
+def run_levels(folder):
+    """Available power of each tone in every run, as the deck echoed it into run.log, with each run's raw file.
 
+    The deck numbers its runs from 1 and writes iip3_N.raw for run N, so every file must have its levels
+    and every level its file."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise FileNotFoundError(f"{log}: no deck log, so the levels of the runs are not known")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = LEVEL.fullmatch(line.strip())
+        if not match:
+            continue
+        key = (int(match[2]), match[1])
+        if key in found:
+            raise ValueError(f"{log} gives tone_{match[1]}_dbm_{match[2]} twice")
+        found[key] = spice_number(match[3])
 
-def levels(text):
-    return [spice_number(word) for word in text.split(",")]
+    # Check that the levels and the raw files pair up
+    count = max((run for run, _ in found), default=0)
+    expected = {(run, side) for run in range(1, count + 1) for side in SIDES}
+    if set(found) != expected:
+        missing = sorted(expected - set(found))
+        raise ValueError(f"{log} gives no tone_{missing[0][1]}_dbm_{missing[0][0]}" if missing else f"{log} gives no level")
+    if count < 2:
+        raise ValueError(f"{log} gives the levels of {count} run, and an intercept needs two or more")
+    files = [folder / f"iip3_{run}.raw" for run in range(1, count + 1)]
+    stray = sorted(path.name for path in folder.glob("iip3_*.raw") if path not in files)
+    if stray:
+        raise ValueError(f"{folder} holds {', '.join(stray)}, for which {log.name} gives no level")
+    levels = [[found[run, side] for side in SIDES] for run in range(1, count + 1)]
+    return levels, files
 
 
 def measure(path, start, length):
@@ -60,19 +83,17 @@ def measure(path, start, length):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="IIP3 from iip3_1.raw, iip3_2.raw and so on in $SIGNOFF_DIR.")
+    parser = argparse.ArgumentParser(description="IIP3 from iip3_1.raw, iip3_2.raw and so on in $SIGNOFF_DIR, "
+                                     "at the levels that the deck echoed into run.log.")
     parser.add_argument("--start", type=spice_number, required=True, help="window start, such as 12n")
     parser.add_argument("--length", type=spice_number, required=True, help="window length, such as 20n")
-    parser.add_argument("--levels", type=levels, required=True, help="available power per tone in dBm, one per file")
-    arguments = parser.parse_args(bind_levels(sys.argv[1:]))
-    if len(arguments.levels) < 2:
-        raise ValueError(f"--levels needs two or more powers, not {len(arguments.levels)}")
+    arguments = parser.parse_args()
 
-    # Find the run folder
+    # Find the run folder and the levels of its runs
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise ValueError("SIGNOFF_DIR is not set, so there is no run folder to read")
-    folder = Path(folder)
+    levels, files = run_levels(Path(folder))
 
     # Check the window against every tone of the bench
     for frequency in (LO, *TONES, *FUNDAMENTALS, *PRODUCTS):
@@ -81,16 +102,16 @@ def main():
 
     # Measure every level
     fundamentals, products, drifts = [], [], []
-    for index, level in enumerate(arguments.levels, start=1):
-        say(f"level {index} at {level:g} dBm a tone")
-        fundamental, product, drift = measure(folder / f"iip3_{index}.raw", arguments.start, arguments.length)
+    for (lower, upper), path in zip(levels, files):
+        say(f"{path.name} at {lower:g} and {upper:g} dBm a tone")
+        fundamental, product, drift = measure(path, arguments.start, arguments.length)
         drifts.append(drift)
         fundamentals.append(fundamental)
         products.append(product)
 
     # Take the intercept of the worse side
-    result = third_order_intercept(arguments.levels, fundamentals, products)
-    side = ("lower", "upper")[result.side]
+    result = third_order_intercept(levels, fundamentals, products)
+    side = SIDES[result.side]
     say(f"intercepts {result.iip3_by_side[0]:.2f} dBm (lower side) and {result.iip3_by_side[1]:.2f} dBm (upper side)")
     say(f"the {side} side sets the intercept")
     for warning in result.warnings:

@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -13,10 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from chipnotchmixer.intercept import third_order_intercept  # noqa: E402
 from chipnotchmixer.raw import spice_number  # noqa: E402
 from chipnotchmixer.tones import cycles  # noqa: E402
-from iip3 import FUNDAMENTALS, LO, PRODUCTS, TONES, measure  # noqa: E402
+from iip3 import FUNDAMENTALS, LO, PRODUCTS, TONES, measure, run_levels  # noqa: E402
 from records import CONFIG, ROOT, RecordError, configuration, figures, run_folder, write  # noqa: E402
 
-FILE = re.compile(r"^iip3_(-?\d+(?:\.\d+)?)\.raw$")
 RECORD = ROOT / "runs" / "iip3_lines.csv"
 FIELDS = ("pin_dbm", "fund_lower_dbm", "fund_upper_dbm", "im3_lower_dbm", "im3_upper_dbm")
 LEAST_LEVELS = 3
@@ -26,48 +24,45 @@ def say(text):
     print(f"iip3_lines: {text}", file=sys.stderr, flush=True)
 
 
-def levels_in(folder):
-    """Raw files of the run folder by the tone level in their names, lowest first."""
-    found = {}
-    for path in folder.glob("iip3_*.raw"):
-        match = FILE.match(path.name)
-        if not match:
-            raise ValueError(f"{path.name} does not name a level, as iip3_-32.5.raw does")
-        found[float(match[1])] = path
-    if len(found) < LEAST_LEVELS:
-        raise ValueError(f"{folder} holds {len(found)} iip3_LEVEL.raw files, fewer than {LEAST_LEVELS}")
-    return dict(sorted(found.items()))
-
-
 def post(start, length):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise ValueError("SIGNOFF_DIR is not set, so there is no run folder to read")
-    files = levels_in(Path(folder))
+    levels, files = run_levels(Path(folder))
+    if len(levels) < LEAST_LEVELS:
+        raise ValueError(f"{folder} holds {len(levels)} runs, fewer than {LEAST_LEVELS}")
+    unequal = [path.name for (lower, upper), path in zip(levels, files) if abs(lower - upper) > 1e-6]
+    if unequal:
+        raise ValueError(f"the tones of {', '.join(unequal)} differ in level, and the record holds one level a run")
 
     # Check the window against every tone of the bench
     for frequency in (LO, *TONES, *FUNDAMENTALS, *PRODUCTS):
         cycles(frequency, length)
     say(f"window {start * 1e9:g} to {(start + length) * 1e9:g} ns, {len(files)} levels")
 
-    # Measure every level, then take the intercept over all of them
-    fundamentals, products = [], []
-    for path in files.values():
-        fundamental, product, _ = measure(path, start, length)
+    # Measure every level, lowest first, then take the intercept over all of them
+    runs = sorted(zip(levels, files), key=lambda run: run[0][0])
+    fundamentals, products, drifts = [], [], []
+    for _, path in runs:
+        fundamental, product, drift = measure(path, start, length)
         fundamentals.append(fundamental)
         products.append(product)
-    result = third_order_intercept(list(files), fundamentals, products)
+        drifts.append(drift)
+    pins = [lower for (lower, _), _ in runs]
+    result = third_order_intercept(pins, fundamentals, products)
     say(f"intercepts {result.iip3_by_side[0]:.2f} dBm (lower side) and {result.iip3_by_side[1]:.2f} dBm (upper side)")
     for warning in result.warnings:
         say(f"warning: {warning}")
 
-    for index, level in enumerate(files, start=1):
-        values = (level, *fundamentals[index - 1], *products[index - 1])
+    for index, pin in enumerate(pins, start=1):
+        values = (pin, *fundamentals[index - 1], *products[index - 1])
         for name, value in zip(FIELDS, values):
             print(f"{name}_{index} = {value:.4f}")
     print(f"iip3_dbm = {result.iip3_dbm:.4f}")
     print(f"slope_fund = {result.slope_fund:.4f}")
     print(f"slope_im3 = {result.slope_im3:.4f}")
+    print(f"settle_gate_mv = {1e3 * max(drift[0] for drift in drifts):.3f}")
+    print(f"settle_b_mv = {1e3 * max(drift[1] for drift in drifts):.3f}")
 
 
 def collect(corners):

@@ -8,12 +8,20 @@
 .save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n)
 
 .control
-* run every level as iip3.sp runs its two, one raw file each
+* run every level as iip3.sp runs its two
+let run = 0
 foreach level -40 -37.5 -35 -32.5 -30 -27.5 -25
-alterparam ptone = $level
-reset
-tran 4p 32n 0 4p
-write iip3_{$level}.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n)
+  let run = run + 1
+  alterparam ptone = $level
+  reset
+  tran 4p 32n 0 4p
+  let lower = @vrfp[sin]
+  let upper = @vrfp2[sin]
+  let tone_lower_dbm = 10*log10(lower[1]^2/200/1e-3)
+  let tone_upper_dbm = 10*log10(upper[1]^2/200/1e-3)
+  echo "tone_lower_dbm_$&run = $&tone_lower_dbm"
+  echo "tone_upper_dbm_$&run = $&tone_upper_dbm"
+  write iip3_{$&run}.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.b_p) v(xdut.b_n) v(xdut.gate_p) v(xdut.gate_n)
 end
 .endc
 .end

@@ -144,8 +144,19 @@ IIP3 = {"iip3_1.raw": "iip3_level1.raw", "iip3_2.raw": "iip3_level2.raw"}
 IIP3_WINDOW = ["--start", "2n", "--length", "20n"]
 
 
+def deck_log(folder, *levels, extra=""):
+    """The run.log of a two-tone deck that ran each level in turn and echoed it for both tones."""
+    lines = ["Circuit: * iip3"]
+    for run, level in enumerate(levels, start=1):
+        lower, upper = level if isinstance(level, tuple) else (level, level)
+        lines += [f"tone_lower_dbm_{run} = {lower}", f"tone_upper_dbm_{run} = {upper}"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n" + extra)
+
+
 def test_iip3_figures(tmp_path):
-    done = post("iip3.py", [*IIP3_WINDOW, "--levels", "-30,-20"], IIP3, tmp_path)
+    deck_log(tmp_path, -30, -20)
+
+    done = post("iip3.py", IIP3_WINDOW, IIP3, tmp_path)
 
     assert done.returncode == 0
     assert done.figures.pop("settle_gate_mv") < 1 and done.figures.pop("settle_b_mv") < 1
@@ -153,47 +164,101 @@ def test_iip3_figures(tmp_path):
     assert "upper side sets" in done.stderr
 
 
-def test_iip3_levels_in_either_order(tmp_path):
-    files = {"iip3_1.raw": "iip3_level2.raw", "iip3_2.raw": "iip3_level1.raw"}
+def test_iip3_takes_the_levels_of_the_run(tmp_path):
+    # Raw files at -30, -25 and -20 dBm, none of them a level of the bench's deck
+    files = {"iip3_1.raw": "iip3_level2.raw", "iip3_2.raw": "iip3_level3.raw", "iip3_3.raw": "iip3_level1.raw"}
+    deck_log(tmp_path, -20, -25, -30)
 
-    done = post("iip3.py", [*IIP3_WINDOW, "--levels=-20,-30"], files, tmp_path)
+    done = post("iip3.py", IIP3_WINDOW, files, tmp_path)
 
-    assert done.figures.pop("settle_gate_mv") < 1 and done.figures.pop("settle_b_mv") < 1
-    assert done.figures == pytest.approx({"iip3_dbm": -11.5, "slope_fund": 1, "slope_im3": 3}, abs=0.01)
+    assert done.returncode == 0
+    assert done.figures["iip3_dbm"] == pytest.approx(-11.5, abs=0.01)
+    assert done.figures["slope_fund"] == pytest.approx(1, abs=0.01)
+    assert done.figures["slope_im3"] == pytest.approx(3, abs=0.01)
+    assert "warning" not in done.stderr
 
 
-def test_iip3_wrong_levels_are_reported(tmp_path):
-    done = post("iip3.py", [*IIP3_WINDOW, "--levels", "-30,-25"], IIP3, tmp_path)
+def test_iip3_wrong_levels_in_the_log_are_reported(tmp_path):
+    deck_log(tmp_path, -30, -25)
+
+    done = post("iip3.py", IIP3_WINDOW, IIP3, tmp_path)
 
     assert done.figures["slope_fund"] == pytest.approx(2, abs=0.01)
     assert done.figures["slope_im3"] == pytest.approx(6, abs=0.01)
     assert "warning: fundamental 0 rises 2.00" in done.stderr
 
 
-def test_iip3_without_second_level_fails(tmp_path):
-    done = post("iip3.py", [*IIP3_WINDOW, "--levels", "-30,-20"], {"iip3_1.raw": "iip3_level1.raw"}, tmp_path)
+def test_iip3_unequal_tones(tmp_path):
+    # Each side's intercept holds the mean of both tones' levels, so an upper tone logged 2 dB lower
+    # at every level, with the same outputs, takes 1 dB off the intercept
+    deck_log(tmp_path, (-30, -30), (-20, -20))
+    done = post("iip3.py", IIP3_WINDOW, IIP3, tmp_path)
+    deck_log(tmp_path, (-30, -32), (-20, -22))
+    lowered = post("iip3.py", IIP3_WINDOW, IIP3, tmp_path)
+
+    assert lowered.returncode == 0
+    assert lowered.figures["iip3_dbm"] == pytest.approx(done.figures["iip3_dbm"] - 1, abs=0.01)
+
+
+def test_iip3_without_run_log_fails(tmp_path):
+    done = post("iip3.py", IIP3_WINDOW, IIP3, tmp_path)
+
+    assert failed(done, "run.log", "levels")
+
+
+def test_iip3_without_second_raw_file_fails(tmp_path):
+    deck_log(tmp_path, -30, -20)
+
+    done = post("iip3.py", IIP3_WINDOW, {"iip3_1.raw": "iip3_level1.raw"}, tmp_path)
 
     assert failed(done, "iip3_2.raw")
 
 
+def test_iip3_raw_file_without_a_level_fails(tmp_path):
+    deck_log(tmp_path, -30, -20)
+
+    done = post("iip3.py", IIP3_WINDOW, dict(IIP3, **{"iip3_3.raw": "iip3_level3.raw"}), tmp_path)
+
+    assert failed(done, "iip3_3.raw", "no level")
+
+
 def test_iip3_one_level_fails(tmp_path):
-    done = post("iip3.py", [*IIP3_WINDOW, "--levels", "-30"], IIP3, tmp_path)
+    deck_log(tmp_path, -30)
+
+    done = post("iip3.py", IIP3_WINDOW, IIP3, tmp_path)
 
     assert failed(done, "two or more")
 
 
+@pytest.mark.parametrize("log, words", [
+    ("tone_lower_dbm_1 = -30\ntone_upper_dbm_1 = -30\ntone_lower_dbm_2 = -20\n", "tone_upper_dbm_2"),
+    ("tone_lower_dbm_1 = -30\ntone_upper_dbm_1 = -30\ntone_lower_dbm_2 = -20\ntone_upper_dbm_2 = -20\n"
+     "tone_lower_dbm_2 = -25\n", "twice"),
+    ("tone_lower_dbm_1 = -30\ntone_upper_dbm_1 = -30\ntone_lower_dbm_2 = minus20\ntone_upper_dbm_2 = -20\n",
+     "minus20"),
+])
+def test_iip3_garbled_levels_fail(tmp_path, log, words):
+    (tmp_path / "run.log").write_text(log)
+
+    done = post("iip3.py", IIP3_WINDOW, IIP3, tmp_path)
+
+    assert failed(done, words)
+
+
 def test_iip3_without_tones_fails(tmp_path):
     files = {"iip3_1.raw": "conversion_rf.raw", "iip3_2.raw": "conversion_image.raw"}
+    deck_log(tmp_path, -30, -20)
 
-    done = post("iip3.py", ["--start", "2n", "--length", "40n", "--levels", "-30,-20"], files, tmp_path)
+    done = post("iip3.py", ["--start", "2n", "--length", "40n"], files, tmp_path)
 
     assert failed(done, "no tone at 250 MHz", "iip3_1.raw")
 
 
 def test_iip3_without_if_vector_fails(tmp_path):
     files = {"iip3_1.raw": "raw_probe_binary.raw", "iip3_2.raw": "iip3_level2.raw"}
+    deck_log(tmp_path, -30, -20)
 
-    done = post("iip3.py", [*IIP3_WINDOW, "--levels", "-30,-20"], files, tmp_path)
+    done = post("iip3.py", IIP3_WINDOW, files, tmp_path)
 
     assert failed(done, "iip3_1.raw", "v(if_p)")
 

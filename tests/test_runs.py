@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from test_posts import failed, post
+from test_posts import deck_log, failed, post
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -17,7 +17,8 @@ import records  # noqa: E402
 
 BAND = {f"tone_{mhz}.raw": f"tone_{mhz}.raw" for mhz in (1950, 1550, 2025, 1475, 2100, 1400)}
 BAND_WINDOW = ["--start", "2n", "--length", "40n"]
-LINES = {"iip3_-30.raw": "iip3_level1.raw", "iip3_-25.raw": "iip3_level3.raw", "iip3_-20.raw": "iip3_level2.raw"}
+LINES = {"iip3_1.raw": "iip3_level1.raw", "iip3_2.raw": "iip3_level3.raw", "iip3_3.raw": "iip3_level2.raw"}
+LINE_LEVELS = (-30, -25, -20)
 LINES_WINDOW = ["--start", "2n", "--length", "20n"]
 
 
@@ -73,6 +74,8 @@ def test_band_garbled_raw_fails(tmp_path):
 # Two-tone lines post
 
 def test_lines_figures(tmp_path):
+    deck_log(tmp_path, *LINE_LEVELS)
+
     done = post("iip3_lines.py", LINES_WINDOW, LINES, tmp_path)
 
     assert done.returncode == 0
@@ -84,12 +87,25 @@ def test_lines_figures(tmp_path):
     assert done.figures["fund_upper_dbm_1"] == pytest.approx(-21, abs=0.01)
     assert done.figures["im3_lower_dbm_3"] == pytest.approx(-30, abs=0.01)
     assert done.figures["im3_upper_dbm_3"] == pytest.approx(-28, abs=0.01)
+    assert done.figures["settle_gate_mv"] < 1
 
 
-def test_lines_take_levels_from_the_names(tmp_path):
-    files = {"iip3_-30.raw": "iip3_level1.raw", "iip3_-20.raw": "iip3_level3.raw", "iip3_-25.raw": "iip3_level2.raw"}
+def test_lines_sort_the_runs_by_level(tmp_path):
+    files = {"iip3_1.raw": "iip3_level2.raw", "iip3_2.raw": "iip3_level1.raw", "iip3_3.raw": "iip3_level3.raw"}
+    deck_log(tmp_path, -20, -30, -25)
 
     done = post("iip3_lines.py", LINES_WINDOW, files, tmp_path)
+
+    assert done.returncode == 0
+    assert [done.figures[f"pin_dbm_{index}"] for index in (1, 2, 3)] == [-30, -25, -20]
+    assert done.figures["fund_lower_dbm_3"] == pytest.approx(-10, abs=0.01)
+    assert done.figures["iip3_dbm"] == pytest.approx(-11.5, abs=0.01)
+
+
+def test_lines_take_levels_from_the_run_log(tmp_path):
+    deck_log(tmp_path, -30, -20, -25)
+
+    done = post("iip3_lines.py", LINES_WINDOW, LINES, tmp_path)
 
     assert done.returncode == 0
     assert "warning: fundamental" in done.stderr
@@ -97,14 +113,24 @@ def test_lines_take_levels_from_the_names(tmp_path):
 
 
 def test_lines_need_three_levels(tmp_path):
-    files = {name: case for name, case in LINES.items() if name != "iip3_-25.raw"}
+    deck_log(tmp_path, -30, -25)
 
-    done = post("iip3_lines.py", LINES_WINDOW, files, tmp_path)
+    done = post("iip3_lines.py", LINES_WINDOW, {name: case for name, case in LINES.items() if name != "iip3_3.raw"}, tmp_path)
 
     assert failed(done, "fewer than 3")
 
 
+def test_lines_refuse_unequal_tones(tmp_path):
+    deck_log(tmp_path, -30, (-25, -26), -20)
+
+    done = post("iip3_lines.py", LINES_WINDOW, LINES, tmp_path)
+
+    assert failed(done, "iip3_2.raw", "differ in level")
+
+
 def test_lines_refuse_a_stray_file(tmp_path):
+    deck_log(tmp_path, *LINE_LEVELS)
+
     done = post("iip3_lines.py", LINES_WINDOW, dict(LINES, **{"iip3_low.raw": "iip3_level1.raw"}), tmp_path)
 
     assert failed(done, "iip3_low.raw")
