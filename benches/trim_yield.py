@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,13 +16,22 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from blocks import characterize, corner_code, say  # noqa: E402
 from chipnotchmixer import model  # noqa: E402
+from chipnotchmixer.codes import CODES, EDGES, code_text, least_code  # noqa: E402
 
 TWINS = {"tt": "tt", "ss_twin": "ss", "ff_twin": "ff"}
 RECORD = ROOT / "runs" / "yield.csv"
 SUMMARY = ROOT / "runs" / "yield.md"
 FIELDS = ("twin", "sample", "seed", "code", "ir_db", "offset_mhz", "meets")
-LEAST_IR_DB = 20
-MOST_OFFSET_MHZ = 25
+LIMITS = ROOT / "signoff" / "chipnotchmixer.limits.toml"
+
+
+def limits(path=LIMITS):
+    """Least image rejection and largest notch offset, from the rows image_rejection and notch of the locked limits."""
+    rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    try:
+        return float(rows["image_rejection"]["min"]), float(rows["notch"]["max"])
+    except KeyError as error:
+        raise ValueError(f"{path} has no row image_rejection with a min and notch with a max ({error} is missing)") from None
 
 
 def search():
@@ -32,11 +42,11 @@ def search():
 
     # Step the code with the image injected
     residual = {}
-    for code in range(16):
+    for code in CODES:
         image, pin = mixer.output(model.IMAGE, code)
         residual[code] = 20 * math.log10(abs(image) / abs(pin))
-        say(f"code {code:04b} residual {residual[code]:.2f} dB")
-    best = min(residual, key=residual.get)
+        say(f"code {code_text(code)} residual {residual[code]:.2f} dB")
+    best = least_code(residual)
 
     # Judge the kept code
     _, rejection = mixer.conversion(code=best)
@@ -45,11 +55,12 @@ def search():
     print(f"residual_db = {residual[best]:.4f}")
     print(f"ir_db = {rejection:.4f}")
     print(f"offset_mhz = {abs(offset) / 1e6:.4f}")
-    print(f"edge_code = {int(best in (0, 15))}")
+    print(f"edge_code = {int(best in EDGES)}")
 
 
-def collect(root, record=RECORD, summary=SUMMARY):
+def collect(root, record=RECORD, summary=SUMMARY, limits_file=LIMITS):
     """Write the record and its summary from the run folders of make yield."""
+    least_ir_db, most_offset_mhz = limits(limits_file)
     rows = []
     for log in sorted(Path(root).glob("*/command.log")):
         match = re.fullmatch(r"(\w+?)_sample_(\d+)", log.parent.name)
@@ -63,9 +74,9 @@ def collect(root, record=RECORD, summary=SUMMARY):
         if not seed:
             raise ValueError(f"{log.parent / 'header.spice'} names no seed")
         rejection, offset = float(values["ir_db"]), float(values["offset_mhz"])
-        meets = rejection >= LEAST_IR_DB and offset <= MOST_OFFSET_MHZ
+        meets = rejection >= least_ir_db and offset <= most_offset_mhz
         rows.append({"twin": TWINS[match.group(1)], "sample": int(match.group(2)), "seed": int(seed.group(1)),
-                     "code": f"{int(values['code']):04b}", "ir_db": f"{rejection:.2f}", "offset_mhz": f"{offset:.2f}",
+                     "code": code_text(int(values["code"])), "ir_db": f"{rejection:.2f}", "offset_mhz": f"{offset:.2f}",
                      "meets": "yes" if meets else "no", "edge": values["edge_code"] == "1"})
     order = list(TWINS.values())
     rows.sort(key=lambda row: (order.index(row["twin"]), row["sample"]))
@@ -89,7 +100,8 @@ def collect(root, record=RECORD, summary=SUMMARY):
              "its own fixed-seed mismatch at a trim twin at 27 C. The model is fitted to the sample's block simulations and",
              "steps the 16 codes with the image injected, keeping the code with the least image at the IF, as `make trim`",
              "does on the transistors. Image rejection and notch offset are the model's at that code. A sample meets when",
-             f"it has at least {LEAST_IR_DB} dB of image rejection and a notch within {MOST_OFFSET_MHZ} MHz. A search that keeps code 0000",
+             f"it has at least {least_ir_db:g} dB of image rejection and a notch within {most_offset_mhz:g} MHz, the limits of the",
+             "image_rejection and notch rows. A search that keeps code 0000",
              "or 1111 has run out of range, and such a sample is listed as a miss of the trim even where it meets.", "",
              "| Twin | Samples | Meet | Share | Image rejection (dB) | Notch offset (MHz) |", "|---|---|---|---|---|---|"]
     for twin in order:
@@ -104,8 +116,8 @@ def collect(root, record=RECORD, summary=SUMMARY):
     if misses:
         lines += ["| Twin | Sample | Seed | Code | Image rejection (dB) | Notch offset (MHz) | Miss |", "|---|---|---|---|---|---|---|"]
         for row in misses:
-            reasons = [text for test, text in ((float(row["ir_db"]) < LEAST_IR_DB, "image rejection"),
-                                               (float(row["offset_mhz"]) > MOST_OFFSET_MHZ, "notch offset"),
+            reasons = [text for test, text in ((float(row["ir_db"]) < least_ir_db, "image rejection"),
+                                               (float(row["offset_mhz"]) > most_offset_mhz, "notch offset"),
                                                (row["edge"], "code at the end of the range")) if test]
             lines.append(f"| {row['twin']} | {row['sample']} | {row['seed']} | {row['code']} | {row['ir_db']} | {row['offset_mhz']} "
                          f"| {', '.join(reasons)} |")

@@ -95,3 +95,25 @@ def test_yield_unfinished_search_fails(tmp_path):
     (tmp_path / "tt_sample_4" / "command.log").write_text("code = 5\n")
     with pytest.raises(ValueError, match="finished search"):
         YIELD.collect(tmp_path, tmp_path / "yield.csv", tmp_path / "yield.md")
+
+
+def test_yield_takes_its_limits_from_the_locked_rows(tmp_path):
+    print("yield record judged against a limits file with tighter rows")
+    for twin in YIELD.TWINS:
+        for sample in range(1, 31):
+            write_sample(tmp_path / "runs", twin, sample, 37.0, 4.0)
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "image_rejection"\nfigure = "conversion.ir_db"\nmin = 37.5\n'
+                      '[[spec]]\nname = "notch"\nfigure = "notch.offset_mhz"\nmax = 3.5\n')
+    YIELD.collect(tmp_path / "runs", tmp_path / "yield.csv", tmp_path / "yield.md", limits)
+    summary = (tmp_path / "yield.md").read_text()
+    assert "| tt | 30 | 0 | 0% |" in summary
+    assert "at least 37.5 dB of image rejection and a notch within 3.5 MHz" in summary
+    assert YIELD.limits() == (20, 25)
+
+
+def test_yield_without_the_rows_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "image_rejection"\nfigure = "conversion.ir_db"\nmin = 20\n')
+    with pytest.raises(ValueError, match="notch"):
+        YIELD.limits(limits)
