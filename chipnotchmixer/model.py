@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares, root
 
+from .raw import spice_number
+
 LO = 1.75e9
 RF = 2.025e9
 IMAGE = 1.475e9
@@ -45,11 +47,10 @@ def macro_coils(path):
     for line in Path(path).read_text().splitlines():
         words = line.split()
         if words and words[0].lower() in names:
-            match = re.search(r"\bl\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)", line)
+            match = re.search(r"\bl\s*=\s*(\S+)", line)
             if not match:
                 raise BlockError(f"{path}: no inductance on {words[0]}")
-            scale = {"": 1, "n": 1e-9, "p": 1e-12, "u": 1e-6}[match.group(2).lower()]
-            values[names[words[0].lower()]] = float(match.group(1)) * scale
+            values[names[words[0].lower()]] = spice_value(match.group(1))
     if set(values) != set(names.values()):
         raise BlockError(f"{path}: coils {sorted(set(names.values()) - set(values))} not found")
     return values
@@ -296,11 +297,11 @@ def source_harmonics(path, harmonics):
 
 
 def spice_value(word):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk]?)", word.strip().lower())
-    if not match:
-        raise BlockError(f"cannot read the number {word!r}")
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}[match.group(2)]
-    return float(match.group(1)) * scale
+    """A SPICE number of a netlist or source, as a block error when it cannot be read."""
+    try:
+        return spice_number(word)
+    except ValueError:
+        raise BlockError(f"cannot read the number {word!r}") from None
 
 
 def gate_levels(mean, transfer, source, phases):

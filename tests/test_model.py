@@ -154,3 +154,18 @@ def test_missing_noise_table_fails(tmp_path):
     write_noise(tmp_path, {"rf": {"onoise_rsrfp": 1e-9}, "image": {"onoise_rsrfp": 1e-9}})
     with pytest.raises(model.BlockError, match="missing"):
         model.noise_tables(tmp_path)
+
+
+def test_macro_coils_read_spice_numbers(tmp_path):
+    netlist = tmp_path / "macro.spice"
+    netlist.write_text("xlgp rf_p g_p coil l=14n\nxlsp s_p vss coil l=0.39nH\nxl1p a_p m_p coil l=1.4e-8\n"
+                       "xl2p m_p b_p coil l=0.014u\n")
+    coils = model.macro_coils(netlist)
+    assert coils == pytest.approx({"lg": 14e-9, "ls": 0.39e-9, "l1": 14e-9, "l2": 14e-9})
+
+
+def test_macro_coils_refuse_a_garbled_inductance(tmp_path):
+    netlist = tmp_path / "macro.spice"
+    netlist.write_text("xlgp rf_p g_p coil l=14n\nxlsp s_p vss coil l=abc\nxl1p a_p m_p coil l=14n\nxl2p m_p b_p coil l=14n\n")
+    with pytest.raises(model.BlockError, match="abc"):
+        model.macro_coils(netlist)
