@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from chipnotchmixer.codes import EDGES, code_text, read_codes, write_codes  # noqa: E402
+from chipnotchmixer.raw import spice_number  # noqa: E402
 
 CONFIG = "crossings/chipnotchmixer.toml"
 HERE = ROOT / "crossings"
@@ -31,11 +32,9 @@ FIGURES = {
                    "settle_gate_mv", "settle_b_mv", "bank_switch_v"),
 }
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SUMMARY = re.compile(r"^(\w+) (\w+)( temp=\S+)?: (.*)$")
-FIGURE = re.compile(rf"^(\w+)=({NUMBER})$")
-ROW = re.compile(r"^row (\w+), (met|missed)(?: on the schematic)?: (.*) at (\w+)$")
-CLOSING = re.compile(r"^Not a sign-off\. ")
+FIGURE = re.compile(r"(\w+) = (\S+)")
+VALUES = ["row", "where", "value", "unit", "netlist"]
+STATUSES = ("met", "missed", "met (stretch)", "missed (stretch)")
 
 
 class RunError(RuntimeError):
@@ -77,36 +76,111 @@ def load_config():
     return config.get("name", "crossings"), crossings, config["spec"]
 
 
-def parse(bench, corner, text, returncode):
-    """Figures and row verdicts of one signoff sim run. Every line must be understood."""
-    figures, verdicts, closed = {}, {}, False
-    for line in text.splitlines():
-        if not line.strip():
+def spec_folder(name, bench):
+    """Folder of signoff's values files for one bench of one signoff sim run."""
+    return ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec"
+
+
+def run_folder(name, bench, corner):
+    """Folder of the one run of a bench at a crossing; the trim runs at 27 C."""
+    place = f"{corner}_temp_27.0" if bench == "trim" else corner
+    return spec_folder(name, bench) / bench / place
+
+
+def read_values(folder, corner):
+    """Value of every row at the crossing, from signoff's spec/values.csv."""
+    path = folder / "values.csv"
+    if not path.is_file():
+        raise RunError(f"{path} is missing, so the run left no values")
+    table = list(csv.reader(path.read_text().splitlines()))
+    if not table or table[0] != VALUES:
+        raise RunError(f"{path} has the columns {table[0] if table else None}, not {VALUES}")
+    values = {}
+    for number, fields in enumerate(table[1:], start=2):
+        if len(fields) != len(VALUES):
+            raise RunError(f"{path}, line {number}: {len(fields)} fields, not {len(VALUES)}")
+        row, where, value = fields[:3]
+        if where != corner:
+            raise RunError(f"{path}, line {number}: a value at {where}, not at {corner}")
+        if row in values:
+            raise RunError(f"{path} gives row {row} twice")
+        try:
+            values[row] = float(value)
+        except ValueError:
+            raise RunError(f"{path}, line {number}: row {row} reads '{value}', which is not a number") from None
+        if not math.isfinite(values[row]):
+            raise RunError(f"{path}: row {row} is {value}")
+    return values
+
+
+def read_statuses(folder, rows):
+    """Status of every row, from signoff's spec/table.md, which names a row by its about text."""
+    path = folder / "table.md"
+    if not path.is_file():
+        raise RunError(f"{path} is missing, so the run left no verdicts")
+    names = {}
+    for row in rows:
+        if row["about"] in names:
+            raise RunError(f"rows {names[row['about']]} and {row['name']} of {CONFIG} share their about text")
+        names[row["about"]] = row["name"]
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or not lines[0].startswith("| Row |") or not set(lines[1]) <= set("|-"):
+        raise RunError(f"{path} does not open with the table's header")
+    statuses = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise RunError(f"{path}: cannot read the line {line}")
+        about, status = cells[0], cells[-1]
+        if about not in names:
+            raise RunError(f"{path} judges a row '{about}' that {CONFIG} does not hold")
+        if status not in STATUSES:
+            raise RunError(f"{path}: row {names[about]} is {status}")
+        statuses[names[about]] = status.split()[0]
+    return statuses
+
+
+def read_figures(path):
+    """Every "name = number" line that a deck, post or command printed into its log."""
+    if not path.is_file():
+        raise RunError(f"{path} is missing, so the run did not finish")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        found = FIGURE.fullmatch(line.strip())
+        if not found:
             continue
-        summary = SUMMARY.match(line)
-        row = ROW.match(line)
-        if summary and summary.group(1) == bench and summary.group(2) == corner and not figures:
-            for item in summary.group(4).split(", "):
-                found = FIGURE.match(item)
-                if not found:
-                    raise RunError(f"{bench} at {corner}: cannot read '{item}' in: {line}")
-                value = float(found.group(2))
-                if not math.isfinite(value):
-                    raise RunError(f"{bench} at {corner}: {found.group(1)} is {value}")
-                figures[found.group(1)] = value
-        elif row and row.group(4) == corner:
-            if row.group(1) in verdicts:
-                raise RunError(f"{bench} at {corner}: row {row.group(1)} is judged twice")
-            verdicts[row.group(1)] = row.group(2)
-        elif CLOSING.match(line) and not closed:
-            closed = True
-        else:
-            raise RunError(f"{bench} at {corner}: unexpected line: {line}")
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            try:
+                value = spice_number(found.group(2))
+            except ValueError:
+                continue
+        if found.group(1) in figures:
+            raise RunError(f"{path} prints {found.group(1)} twice")
+        if not math.isfinite(value):
+            raise RunError(f"{path} gives {found.group(1)} as {found.group(2)}")
+        figures[found.group(1)] = value
+    return figures
+
+
+def results(name, bench, corner, rows, returncode):
+    """Figures and row verdicts of one signoff sim run, from its values files and its run folder."""
+    folder = run_folder(name, bench, corner)
+    if bench == "trim":
+        figures, verdicts = read_figures(folder / "command.log"), {}
+    else:
+        figures = {**read_figures(folder / "run.log"), **read_figures(folder / "post.log")}
+        judged = [row for row in rows if row["figure"].split(".")[0] == bench]
+        values = read_values(spec_folder(name, bench), corner)
+        verdicts = read_statuses(spec_folder(name, bench), judged)
+        for row in judged:
+            if row["name"] not in values or row["name"] not in verdicts:
+                raise RunError(f"{bench} at {corner}: signoff gives no value for row {row['name']}")
+            figures[row["figure"].split(".")[1]] = values[row["name"]]
 
     # Check that the run is complete and its exit code agrees
-    if not closed:
-        raise RunError(f"{bench} at {corner}: the run has no closing line, so it did not finish")
-    missing = [name for name in FIGURES[bench] if name not in figures]
+    missing = [figure for figure in FIGURES[bench] if figure not in figures]
     if missing:
         raise RunError(f"{bench} at {corner}: no value for {', '.join(missing)}")
     missed = "missed" in verdicts.values()
@@ -161,26 +235,23 @@ def trim(name, corner):
     text, returncode = simulate("trim", corner, "--at", "temp=27")
     if returncode != 0:
         raise RunError(f"trim at {corner} failed (exit {returncode}):\n{text}")
-    if f"trim {corner} temp=27.0: " not in text:
-        raise RunError(f"trim at {corner} did not run at 27 C:\n{text}")
-    figures, _ = parse("trim", corner, text, returncode)
+    figures, _ = results(name, "trim", corner, [], returncode)
     code, residual = figures["code"], figures["residual_db"]
-    if code != int(code) or not 0 <= code <= 15:
-        raise RunError(f"trim at {corner} gave code {code}, not one of 0 to 15")
+    if code != int(code) or int(code) not in range(16):
+        raise RunError(f"trim at {corner} gave code {code:g}, not one of 0 to 15")
+    code = int(code)
 
     # Check the search log against the result
-    search = ROOT / "build" / "signoff" / f"{name}.sim.trim" / "spec" / "trim" / f"{corner}_temp_27.0" / "command.log"
-    if not search.is_file():
-        raise RunError(f"trim at {corner} left no search log at {search}")
+    search = run_folder(name, "trim", corner) / "command.log"
     lines = search.read_text()
-    steps = re.findall(rf"(?m)^code [01]{{4}} residual ({NUMBER}) dB$", lines)
-    if len(steps) != 16 or f"code = {int(code)}\n" not in lines:
-        raise RunError(f"{search} holds {len(steps)} of 16 codes or another result than code {int(code)}")
+    steps = re.findall(r"(?m)^code [01]{4} residual (\S+) dB$", lines)
+    if len(steps) != 16 or f"code = {code}\n" not in lines:
+        raise RunError(f"{search} holds {len(steps)} of 16 codes or another result than code {code_text(code)}")
     header = f"Run log of the trim of crossing {corner} at 27 C, written by {GENERATOR} from the crossings trim bench\n"
     (HERE / "trim").mkdir(exist_ok=True)
     (HERE / "trim" / f"{corner}.log").write_text(header + lines)
-    say(f"{corner}: code {code_text(int(code))}, residual {residual:.2f} dB")
-    return int(code), residual
+    say(f"{corner}: code {code_text(code)}, residual {residual:.2f} dB")
+    return code, residual
 
 
 def save_codes(codes, order):
@@ -196,7 +267,7 @@ def run():
     LOGS.mkdir(parents=True)
     say(f"{len(order)} crossings: {', '.join(order)}")
 
-    results = {}
+    results_by_corner = {}
     for corner in order:
         # Trim, then keep the code where the fixture finds it
         code, residual = trim(name, corner)
@@ -204,17 +275,17 @@ def run():
         save_codes(codes, order)
         if read_codes(HERE / "codes.spice", order)[corner] != code:
             raise RunError(f"crossings/codes.spice does not hold code {code_text(code)} for {corner}")
-        results[corner] = {"trim": ({"code": code, "residual_db": residual}, {})}
+        results_by_corner[corner] = {"trim": ({"code": code, "residual_db": residual}, {})}
 
         # Run the benches and check which code they took
         for bench in BENCHES:
             say(f"{corner}: {bench}")
-            text, returncode = simulate(bench, corner)
-            figures, verdicts = parse(bench, corner, text, returncode)
+            _, returncode = simulate(bench, corner)
+            figures, verdicts = results(name, bench, corner, rows, returncode)
             taken = applied_code(name, bench, corner)
             if taken != f"{{code_{corner}}}":
                 raise RunError(f"{bench} at {corner} took code {taken}, not code_{corner}")
-            results[corner][bench] = (figures, verdicts)
+            results_by_corner[corner][bench] = (figures, verdicts)
             shown = [f"{row['name']} {verdicts[row['name']]}" for row in rows if row["name"] in verdicts and held(row, corner)[0]]
             say(f"{corner}: {bench}: " + ", ".join(shown))
 
@@ -226,19 +297,24 @@ def run():
             if bench not in BENCHES:
                 continue
             holds = held(row, corner)[0]
-            verdict = results[corner][bench][1].get(row["name"])
+            verdict = results_by_corner[corner][bench][1].get(row["name"])
             if holds and verdict is None:
                 raise RunError(f"row {row['name']} has no verdict at {corner}")
             judged[corner, row["name"]] = verdict if holds else None
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
-    write_record(crossings, rows, results, judged, cpu)
+    write_record(crossings, rows, results_by_corner, judged, cpu)
     say(f"record written in crossings/record.md and crossings/record.csv, {cpu:.0f} s of CPU")
 
     # Name every miss, which the record keeps and the target does not stop on
     misses = [f"{name} at {corner}" for (corner, name), verdict in judged.items() if verdict == "missed"]
     say(f"missed rows: {', '.join(misses) if misses else 'none'}")
+
+
+def shown(bench, figure, value):
+    """A figure as the record writes it, the trim code in its written form."""
+    return code_text(int(value)) if (bench, figure) == ("trim", "code") else f"{value:g}"
 
 
 def write_record(crossings, rows, results, judged, cpu):
@@ -257,9 +333,10 @@ def write_record(crossings, rows, results, judged, cpu):
                 judges = [row for row in rows if row["figure"] == f"{bench}.{figure}" and judged.get((corner, row["name"]))]
                 for row in judges or [None]:
                     if row is None:
-                        table.writerow([corner, bench, figure, f"{value:g}", "", "", ""])
+                        table.writerow([corner, bench, figure, shown(bench, figure, value), "", "", ""])
                     else:
-                        table.writerow([corner, bench, figure, f"{value:g}", row["name"], limit(row), judged[corner, row["name"]]])
+                        table.writerow([corner, bench, figure, shown(bench, figure, value), row["name"], limit(row),
+                                        judged[corner, row["name"]]])
 
     # Lay out the readable record
     lines = [
@@ -317,7 +394,7 @@ def write_record(crossings, rows, results, judged, cpu):
             values = [results[corner][bench][0].get(figure) for corner in order]
             if any(value is None for value in values):
                 raise RunError(f"{bench}.{figure} is printed at some crossings only")
-            lines.append(f"| {bench} | {figure} | " + " | ".join(f"{value:g}" for value in values) + " |")
+            lines.append(f"| {bench} | {figure} | " + " | ".join(shown(bench, figure, value) for value in values) + " |")
 
     # Write both only once everything is known
     (HERE / "record.csv").write_text(handle.getvalue())

@@ -1,4 +1,4 @@
-# Crossings record parser tests
+# Crossings record reader tests
 
 import sys
 from pathlib import Path
@@ -7,56 +7,106 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "crossings"))
 
-from crossings import RunError, check_rows, held, limit, load_config, parse  # noqa: E402
+import crossings  # noqa: E402
+from crossings import RunError, check_rows, held, limit, load_config, results  # noqa: E402
 
-NOTCH = """notch ss_hot_lowrc: b_stopped_v=0.48881, fnull=1.514e+09, fnull_mhz=1514, offset_mhz=39
-row notch, missed on the schematic: 39 MHz (at most 25) at ss_hot_lowrc
-row notch_headroom, met on the schematic: 0.48881 V (at least 0.35) at ss_hot_lowrc
-Not a sign-off. Schematic of transconductor, notch, c1_bank, quad, bias; runs in build/signoff/x.sim.notch/spec
+NAME = "chipnotchmixer-crossings"
+CORNER = "ss_hot_lowrc"
+_, _, ROWS = load_config()
+ABOUT = {row["name"]: row["about"] for row in ROWS}
+
+VALUES = "row,where,value,unit,netlist\nnotch,ss_hot_lowrc,39.0,MHz,configured\nnotch_headroom,ss_hot_lowrc,0.48881,V,configured\n"
+TABLE = f"""| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| {ABOUT['notch']} | at most 25 | 39 | MHz | ss_hot_lowrc | 39 | 39 | missed |
+| {ABOUT['notch_headroom']} | at least 0.35 | 0.48881 | V | ss_hot_lowrc | 0.48881 | 0.48881 | met |
 """
-CRASH = """notch ss_hot_lowrc: ngspice: ERROR: fatal error in ngspice, exit(1); see build/run.log
-row notch, not measured: 1 of 1 runs gave no value: at ss_hot_lowrc, ngspice: ERROR: fatal error in ngspice, exit(1); see build/run.log
-Not a sign-off. Schematic of transconductor, notch, c1_bank, quad, bias; runs in build/signoff/x.sim.notch/spec
+RUN_LOG = """Circuit: * run at ss_hot_lowrc
+b_stopped_v = 0.48881
+fnull               =  1.514000e+09 at=  1.514000e+09
+fnull_mhz = 1514
+offset_mhz = 39
 """
 
 
-def test_reads_figures_and_verdicts():
-    figures, verdicts = parse("notch", "ss_hot_lowrc", NOTCH, 1)
-    assert figures == {"b_stopped_v": 0.48881, "fnull": 1.514e9, "fnull_mhz": 1514, "offset_mhz": 39}
+@pytest.fixture
+def root(tmp_path, monkeypatch):
+    """A project root holding the notch run of one crossing, as signoff sim leaves it."""
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    spec = crossings.spec_folder(NAME, "notch")
+    run = crossings.run_folder(NAME, "notch", CORNER)
+    run.mkdir(parents=True)
+    (spec / "values.csv").write_text(VALUES)
+    (spec / "table.md").write_text(TABLE)
+    (run / "run.log").write_text(RUN_LOG)
+    (run / "post.log").write_text("")
+    return tmp_path
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text, f"{old!r} is not in {path.name}"
+    path.write_text(text.replace(old, new))
+
+
+def test_reads_figures_and_verdicts(root):
+    figures, verdicts = results(NAME, "notch", CORNER, ROWS, 1)
+
+    assert figures == {"b_stopped_v": 0.48881, "fnull_mhz": 1514, "offset_mhz": 39}
     assert verdicts == {"notch": "missed", "notch_headroom": "met"}
 
 
-def test_reads_the_extracted_core_verdicts():
-    text = NOTCH.replace(" on the schematic", "").replace("Schematic of transconductor, notch, c1_bank, quad, bias", "Configured netlists")
-    figures, verdicts = parse("notch", "ss_hot_lowrc", text, 1)
-    assert figures["offset_mhz"] == 39
-    assert verdicts == {"notch": "missed", "notch_headroom": "met"}
+def test_row_values_come_from_the_values_file(root):
+    edit(crossings.spec_folder(NAME, "notch") / "values.csv", "notch,ss_hot_lowrc,39.0", "notch,ss_hot_lowrc,38.5")
+
+    figures, _ = results(NAME, "notch", CORNER, ROWS, 1)
+
+    assert figures["offset_mhz"] == 38.5
 
 
-def test_reads_the_trim_result():
-    text = "trim ff_hot_1v62 temp=27.0: code=2, residual_db=-24.7\nNot a sign-off. Schematic\n"
-    figures, verdicts = parse("trim", "ff_hot_1v62", text, 0)
+def test_reads_the_trim_result(root):
+    folder = crossings.run_folder(NAME, "trim", "ff_hot_1v62")
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("trim: ff_hot_1v62 at 27.0 C\ncode 0010 residual -24.70 dB\ncode = 2\nresidual_db = -24.7\n")
+
+    figures, verdicts = results(NAME, "trim", "ff_hot_1v62", ROWS, 0)
+
     assert figures == {"code": 2, "residual_db": -24.7}
     assert verdicts == {}
 
 
-@pytest.mark.parametrize("text, returncode, words", [
-    (NOTCH.replace("offset_mhz=39", "offset_mhz=nan"), 1, "cannot read"),
-    (NOTCH.replace(", offset_mhz=39", ""), 1, "no value for offset_mhz"),
-    (NOTCH.replace("fnull_mhz=1514", "fnull_mhz=1.5e+"), 1, "cannot read"),
-    (NOTCH, 0, "exited with 0"),
-    (NOTCH.replace("missed", "met"), 1, "exited with 1"),
-    (NOTCH, 2, "exited with 2"),
-    (NOTCH.replace("Not a sign-off.", "Stopped."), 1, "unexpected line"),
-    ("\n".join(NOTCH.splitlines()[:-1]), 1, "no closing line"),
-    (CRASH, 1, "cannot read"),
-    ("\n".join(CRASH.splitlines()[1:]), 1, "unexpected line"),
-    (NOTCH.replace("at ss_hot_lowrc\nrow notch_headroom", "at ss_cold_typrc\nrow notch_headroom"), 1, "unexpected line"),
-    (NOTCH + NOTCH.splitlines()[1] + "\n", 1, "judged twice"),
+@pytest.mark.parametrize("name, old, new, returncode, words", [
+    ("values.csv", "39.0,MHz", "nan,MHz", 1, "row notch is nan"),
+    ("values.csv", "39.0,MHz", "39 MHz,MHz", 1, "not a number"),
+    ("values.csv", "notch,ss_hot_lowrc,39.0", "notch,ss_cold_typrc,39.0", 1, "not at ss_hot_lowrc"),
+    ("values.csv", "row,where,value", "row,place,value", 1, "columns"),
+    ("values.csv", "notch_headroom,ss_hot_lowrc,0.48881,V,configured\n", "", 1, "no value for row notch_headroom"),
+    ("table.md", "| missed |", "| not measured |", 1, "row notch is not measured"),
+    ("table.md", ABOUT["notch"], "Notch offset", 1, "does not hold"),
+    ("table.md", "| Row |", "| Name |", 1, "header"),
+    ("run.log", "fnull_mhz = 1514\n", "", 1, "no value for fnull_mhz"),
+    ("run.log", "fnull_mhz = 1514\n", "fnull_mhz = 1514\nfnull_mhz = 1515\n", 1, "twice"),
+    ("run.log", "fnull_mhz = 1514", "fnull_mhz = inf", 1, "fnull_mhz as inf"),
+    ("run.log", "", "", 0, "exited with 0"),
+    ("table.md", "| missed |", "| met |", 1, "exited with 1"),
+    ("run.log", "", "", 2, "exited with 2"),
 ])
-def test_refuses_a_broken_run(text, returncode, words):
+def test_refuses_a_broken_run(root, name, old, new, returncode, words):
+    folder = crossings.run_folder(NAME, "notch", CORNER) if name.endswith(".log") else crossings.spec_folder(NAME, "notch")
+    if old:
+        edit(folder / name, old, new)
+
     with pytest.raises(RunError, match=words):
-        parse("notch", "ss_hot_lowrc", text, returncode)
+        results(NAME, "notch", CORNER, ROWS, returncode)
+
+
+@pytest.mark.parametrize("name", ["values.csv", "table.md", "run.log", "post.log"])
+def test_refuses_a_missing_file(root, name):
+    folder = crossings.run_folder(NAME, "notch", CORNER) if name.endswith(".log") else crossings.spec_folder(NAME, "notch")
+    (folder / name).unlink()
+
+    with pytest.raises(RunError, match="is missing"):
+        results(NAME, "notch", CORNER, ROWS, 1)
 
 
 def test_holds_rows_by_corner_and_samples():
@@ -71,10 +121,15 @@ def test_writes_limits():
     assert limit({"max": 25, "unit": "MHz"}) == "at most 25 MHz"
 
 
+def test_writes_the_trim_code_in_its_written_form():
+    assert crossings.shown("trim", "code", 11) == "1011"
+    assert crossings.shown("notch", "offset_mhz", 11) == "11"
+
+
 def test_rows_equal_the_macro_rows():
-    name, crossings, rows = load_config()
-    assert name == "chipnotchmixer-crossings"
-    assert [corner["name"] for corner in crossings] == [
+    name, corners, rows = load_config()
+    assert name == NAME
+    assert [corner["name"] for corner in corners] == [
         "ss_cold_typrc", "ss_hot_typrc", "ff_hot_1v62", "ss_hot_lowrc", "ff_hot_highrc"]
     changed = [dict(row, max=30) if row["name"] == "notch" else row for row in rows]
     with pytest.raises(RunError, match="row notch"):
