@@ -36,6 +36,8 @@ COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:cyan", "ff_cold": "t
 
 # Columns of each record, by kind of value
 VALUES = {"row": "text", "where": "text", "value": "number", "unit": "any", "netlist": NETLISTS}
+REPORT = {"row": "text", "status": ("met", "missed", "met (stretch)", "missed (stretch)", "not measured"),
+          "worst": "number or blank", "unit": "any", "where": "any", "margin": "number or blank"}
 BAND = {"corner": "corner", "rf_mhz": BAND_MHZ, "gain_db": "number", "ir_db": "number"}
 LINES = {"corner": "corner", "pin_dbm": "number", "fund_lower_dbm": "number", "fund_upper_dbm": "number",
          "im3_lower_dbm": "number", "im3_upper_dbm": "number", "iip3_dbm": "number"}
@@ -51,7 +53,9 @@ NOTCH = {"case": ("extracted", "schematic"), "corner": "corner", "code": "code",
 # Record files, their columns and the target that writes each
 RECORDS = {
     "signoff": ("signoff_chipnotchmixer.csv", VALUES, "make corners"),
+    "report": ("report_chipnotchmixer.csv", REPORT, "make corners"),
     "core": ("signoff_chipnotchmixer_core.csv", VALUES, "make corners"),
+    "core_report": ("report_chipnotchmixer_core.csv", REPORT, "make corners"),
     "band": ("band.csv", BAND, "make band"),
     "lines": ("iip3_lines.csv", LINES, "make iip3-lines"),
     "model": ("model.csv", MODEL, "the model target"),
@@ -90,7 +94,9 @@ def convert(kind, text, where, corners):
         if not text:
             raise RecordError(f"{where} is empty")
         return text
-    if kind in ("number", "number or nan"):
+    if kind == "number or blank" and not text:
+        return None
+    if kind in ("number", "number or nan", "number or blank"):
         try:
             value = float(text)
         except ValueError:
@@ -195,21 +201,6 @@ def limit_text(row):
     return f"at most {row['max']:g} {unit}".strip()
 
 
-def margin(row, value):
-    """Distance from the limit, positive when the row is met."""
-    distances = []
-    if "min" in row:
-        distances.append(value - row["min"])
-    if "max" in row:
-        distances.append(row["max"] - value)
-    return min(distances)
-
-
-def worst(row, entries):
-    """The entry with the least margin, the first of equals."""
-    return min(entries, key=lambda entry: margin(row, entry[1]))
-
-
 def table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for cells in [header, *rows]:
@@ -237,8 +228,9 @@ def where_of(text, corners, path):
     return corner, sample
 
 
-def judge(record, rows, corners, has_layout):
-    """Typical and worst value of every row, with its margin and source."""
+def judge(record, report, rows, corners, has_layout):
+    """Typical value of every row, with the worst value, its place, its margin and its status from signoff's report."""
+    verdicts = verdicts_of(report, rows, corners)
     entries = {}
     for value in record.rows:
         corner, sample = where_of(value["where"], corners, record.name)
@@ -282,7 +274,7 @@ def judge(record, rows, corners, has_layout):
         if len(netlists) != 1:
             raise RecordError(f"{record.name}: row {row['name']} mixes netlists {sorted(netlists)}")
 
-        # Take the typical and the worst value
+        # Take the typical value, then signoff's worst
         points = [(corner if sample is None else f"{corner} sample {sample}", value["value"])
                   for corner, sample, value in found]
         typical = [value for place, value in points if place == "tt"]
@@ -292,16 +284,44 @@ def judge(record, rows, corners, has_layout):
         else:
             mean = float(np.mean([value for _, value in points]))
             typical_text = f"{number(mean)} {unit} (mean of {len(points)} samples)".replace("  ", " ")
-        place, value = worst(row, points)
+        judged = verdicts[row["name"]]
         results.append({
             "row": row,
             "typical": typical_text,
-            "worst": value,
-            "place": place,
-            "margin": margin(row, value),
+            "worst": judged["worst"],
+            "place": judged["where"],
+            "margin": judged["margin"],
+            "missed": judged["status"].startswith("missed"),
             "source": source(row, netlists.pop(), has_layout),
         })
     return results
+
+
+def verdicts_of(report, rows, corners):
+    """Status, worst value, its place and margin of every row, from the record of signoff's report."""
+    verdicts = {}
+    for entry in report.rows:
+        if entry["row"] in verdicts:
+            raise RecordError(f"{report.name} gives row {entry['row']} twice")
+        verdicts[entry["row"]] = entry
+    names = [row["name"] for row in rows]
+    unknown = sorted(set(verdicts) - set(names))
+    missing = [name for name in names if name not in verdicts]
+    if unknown or missing:
+        raise RecordError(f"{report.name} " + (f"holds rows that its configuration does not: {', '.join(unknown)}"
+                                                 if unknown else f"has no verdict for row {missing[0]}"))
+    for row in rows:
+        entry = verdicts[row["name"]]
+        if entry["status"] == "not measured":
+            raise RecordError(f"{report.name}: row {row['name']} was not measured, so it has no worst value")
+        if entry["worst"] is None or entry["margin"] is None:
+            raise RecordError(f"{report.name}: row {row['name']} is {entry['status']} without a worst value and margin")
+        if entry["status"].endswith("(stretch)") != bool(row.get("stretch")):
+            raise RecordError(f"{report.name}: row {row['name']} is {entry['status']}, which does not fit its configuration")
+        if entry["unit"] != row.get("unit", ""):
+            raise RecordError(f"{report.name}: row {row['name']} is in {entry['unit'] or 'no unit'}, not {row.get('unit', 'no unit')}")
+        where_of(entry["where"], corners, report.name)
+    return verdicts
 
 
 def source(row, netlist, has_layout):
@@ -319,9 +339,8 @@ def rows_table(results):
         row = result["row"]
         unit = row.get("unit", "")
         name = f"``{row['name']}``" + (" (stretch)" if row.get("stretch") else "")
-        spare = result["margin"]
-        spare_text = f"{number(spare)} {'dB' if unit == 'dBm' else unit}".strip()
-        if spare < 0:
+        spare_text = f"{number(result['margin'])} {'dB' if unit == 'dBm' else unit}".strip()
+        if result["missed"]:
             spare_text += " (missed" + (", stretch row)" if row.get("stretch") else ")")
         body.append([name, row["about"], limit_text(row), result["typical"],
                      f"{number(result['worst'])} {unit} ({result['place']})".replace("  ", " "), spare_text,
@@ -500,16 +519,16 @@ CONDITIONS = [
 
 
 def write_datasheet(out, records, pictures):
-    signoff, core, band, lines_record, model, yields, notch = (
-        records[key] for key in ("signoff", "core", "band", "lines", "model", "yield", "notch"))
+    signoff, report, core, core_report, band, lines_record, model, yields, notch = (
+        records[key] for key in ("signoff", "report", "core", "core_report", "band", "lines", "model", "yield", "notch"))
     rows, corners = load_rows(LIMITS, CONFIG)
     core_rows, core_corners = load_rows(CORE_LIMITS, CORE_CONFIG)
     by_name = {row["name"]: row for row in rows}
     corner_rows, codes = corner_table(LIMITS)
 
     # Check every record before anything is written
-    results = judge(signoff, rows, corners, has_layout=True)
-    core_results = judge(core, core_rows, core_corners, has_layout=True)
+    results = judge(signoff, report, rows, corners, has_layout=True)
+    core_results = judge(core, core_report, core_rows, core_corners, has_layout=True)
     check_band(band, corners)
     lines = check_lines(lines_record)
     check_model(model, corners)
@@ -573,14 +592,17 @@ def write_datasheet(out, records, pictures):
         "",
         *table(["Corner", "Process", "Supply", "Temperature", "Resistors and capacitors", "Trim twin", "Code"],
                corner_rows),
-        "The table below gives every row that the macro is signed off against. The typical value is the one at tt, "
-        "and the worst value is the one with the least margin over the corners or mismatch samples. A stretch row "
-        "is printed but gates nothing. The figures come from signoff run on the macro's configuration, as make "
-        f"corners runs it, in {provenance(signoff)}",
+        "The table below gives every row that the macro is signed off against. The typical value is the one at tt. "
+        "The worst value, where it lies and whether the row is met are those that signoff reports for the row over "
+        "the corners or mismatch samples, and the margin is the distance of that worst value from the limit. A "
+        "stretch row is printed but gates nothing. The figures come from signoff run on the macro's configuration, "
+        f"as make corners runs it. The values are in {provenance(signoff)} The worst values are in "
+        f"{provenance(report)}",
         "",
         *rows_table(results),
         "The drawn core is also signed off on its own for DRC, LVS and extraction, with the row below on the "
-        f"extracted core and the lumped coils. The figure comes from {provenance(core)}",
+        f"extracted core and the lumped coils. The values are in {provenance(core)} The worst value is in "
+        f"{provenance(core_report)}",
         "",
         *rows_table(core_results),
     ]
@@ -749,7 +771,7 @@ def main(argv=None):
     _, corners = load_rows(LIMITS)
     records = {}
     for key, (name, columns, target) in RECORDS.items():
-        core = key == "core"
+        core = key.startswith("core")
         known = load_rows(CORE_LIMITS)[1] if core else corners
         records[key] = read_record(arguments.runs / name, columns, target, known)
         say(f"read {records[key].name}, {len(records[key].rows)} rows")

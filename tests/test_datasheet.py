@@ -107,6 +107,16 @@ GARBLED = [
     ("yield.csv", "ss,3,103,1100,18.50,12.00,no", "ss,3,103,1100,18.50,12.00,yes", "says meets yes"),
     ("yield.csv", "ff,3,103,0011,30.00,27.00,no", "ff,3,103,0011,30.00,27.00,maybe", "not one of yes, no"),
     ("notch_codes.csv", "extracted,ff_hot,0010,", "extracted,ff_hot,2,", "not a 4-bit trim code"),
+    ("report_chipnotchmixer.csv", "iip3,met,-9,", "iip3,passed,-9,", "not one of met, missed"),
+    ("report_chipnotchmixer.csv", "iip3,met,-9,dBm,ss_hot,3", "iip3,not measured,,dBm,,", "row iip3 was not measured"),
+    ("report_chipnotchmixer.csv", "iip3,met,-9,dBm,ss_hot,3", "iip3,met,,dBm,ss_hot,3", "without a worst value"),
+    ("report_chipnotchmixer.csv", "iip3,met,-9,dBm,ss_hot,3", "iip3,met,-9x,dBm,ss_hot,3", "not a number"),
+    ("report_chipnotchmixer.csv", "iip3,met,-9,dBm,ss_hot,3\n", "", "no verdict for row iip3"),
+    ("report_chipnotchmixer.csv", "iip3,met,-9,dBm,ss_hot,", "iip3,met,-9,dBm,ss_warm,", "ss_warm"),
+    ("report_chipnotchmixer.csv", "iip3,met,-9,dBm,", "iip3,met,-9,dB,", "row iip3 is in dB"),
+    ("report_chipnotchmixer.csv", "s11,missed (stretch),", "s11,missed,", "does not fit its configuration"),
+    ("report_chipnotchmixer.csv", "power,met,13,mW,tt,9\n", "power,met,13,mW,tt,9\npower,met,13,mW,tt,9\n", "row power twice"),
+    ("report_chipnotchmixer_core.csv", "notch,met,", "notches,met,", "does not: notches"),
     ("yield.csv", "tt,2,", "tt,1,", "twice"),
 ]
 
@@ -137,21 +147,17 @@ def test_yield_without_a_twin_fails(runs, tmp_path):
         generate(runs, tmp_path / "out")
 
 
-@pytest.mark.parametrize("row, entries, expected", [
-    ({"min": 20}, [("tt", 38.0), ("ss_cold", 36.5)], "ss_cold"),
-    ({"max": 25}, [("tt", 4.0), ("ff_hot", 20.0)], "ff_hot"),
-    ({"min": 1.7, "max": 2.3}, [("ss_cold", 1.75), ("ss_hot", 2.1)], "ss_cold"),
-    ({"min": 1.7, "max": 2.3}, [("ss_cold", 1.9), ("ss_hot", 2.28)], "ss_hot"),
-])
-def test_worst_in_either_order(row, entries, expected):
-    assert datasheet.worst(row, entries)[0] == expected
-    assert datasheet.worst(row, entries[::-1])[0] == expected
+def test_worst_and_margin_come_from_the_report(runs, tmp_path):
+    edit(runs / "report_chipnotchmixer.csv", "image_rejection,met,36.5,dB,ss_cold,16.5",
+         "image_rejection,met,36.6,dB,ff_hot,16.4")
+    edit(runs / "report_chipnotchmixer.csv", "conversion_gain,met,12.5,dB,ff_hot,4.5",
+         "conversion_gain,missed,12.5,dB,ff_hot,4.5")
 
+    generate(runs, tmp_path)
 
-def test_margin_sign():
-    assert datasheet.margin({"min": 20}, 18.5) == pytest.approx(-1.5)
-    assert datasheet.margin({"max": 25}, 20) == pytest.approx(5)
-    assert datasheet.margin({"min": 1.7, "max": 2.3}, 2.4) == pytest.approx(-0.1)
+    text = (tmp_path / "datasheet.rst").read_text()
+    assert "     - 36.6 dB (ff_hot)\n     - 16.4 dB\n" in text
+    assert "     - 12.5 dB (ff_hot)\n     - 4.50 dB (missed)\n" in text
 
 
 @pytest.mark.parametrize("text, expected", [
