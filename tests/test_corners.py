@@ -1,4 +1,4 @@
-# Records of make corners
+# Records of make corners and the figures of make typ
 
 import json
 import shutil
@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 import corners  # noqa: E402
 import datasheet  # noqa: E402
+import typ  # noqa: E402
 
 ROWS = [
     {"name": "gain", "figure": "conversion.gain_db", "min": 8, "unit": "dB"},
@@ -125,3 +126,46 @@ def test_collect_refuses_a_broken_run(tmp_path, damage, words):
     with pytest.raises(corners.RecordError, match=words):
         corners.collect("chipnotchmixer_core", build=build, runs=tmp_path / "runs")
     assert not (tmp_path / "runs").exists()
+
+
+# make typ
+
+VALUES = """row,where,value,unit,netlist
+function_typ,tt,17.8561,dB,configured
+image_rejection,tt,38.676,dB,configured
+conversion_gain,tt,17.8561,dB,configured
+power,tt,12.8805,mW,configured
+quad_current,tt,2.04248,mA,configured
+"""
+
+
+def typ_run(tmp_path, values=VALUES, cells="* The cells of bench conversion\n* chipnotchmixer_core, extracted by Magic\n"):
+    spec = tmp_path / "spec"
+    (spec / "conversion" / "tt").mkdir(parents=True)
+    (spec / "values.csv").write_text(values)
+    (spec / "conversion" / "tt" / "cells.spice").write_text(cells)
+    return spec
+
+
+def test_typ_prints_gain_rejection_and_power_in_order(tmp_path, capsys):
+    typ.show(typ_run(tmp_path), "signoff sim signoff/chipnotchmixer.toml conversion --corner tt --samples 0")
+
+    lines = capsys.readouterr().out.splitlines()
+    assert "extracted core" in lines[0] and "trim code 0101" in lines[0]
+    assert lines[1].startswith("Run: signoff sim signoff/chipnotchmixer.toml conversion --corner tt --samples 0, in ")
+    assert lines[1].endswith("spec/conversion/tt")
+    assert [line.split() for line in lines[2:]] == [
+        ["conversion", "gain", "17.86", "dB"], ["image", "rejection", "38.68", "dB"], ["power", "12.88", "mW"]]
+
+
+@pytest.mark.parametrize("values, cells, words", [
+    (VALUES.replace("power,tt,12.8805,mW,configured\n", ""), None, "gives no power at tt"),
+    (VALUES.replace("12.8805", "twelve"), None, "not a number"),
+    (VALUES.replace("row,where", "name,where"), None, "columns"),
+    (VALUES, "* The cells of bench conversion\n* chipnotchmixer_core\n", "not the extracted core"),
+])
+def test_typ_refuses_a_run_it_cannot_vouch_for(tmp_path, values, cells, words):
+    spec = typ_run(tmp_path, values, cells) if cells else typ_run(tmp_path, values)
+
+    with pytest.raises(typ.TypError, match=words):
+        typ.show(spec, "signoff sim")
