@@ -57,6 +57,10 @@ def say(text):
     print(f"sweeps: {text}", file=sys.stderr, flush=True)
 
 
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def case_of(netlist):
     """extracted for Magic's netlist of the drawn core, schematic for the leaf netlists."""
     head = Path(netlist).read_text()[:2000]
@@ -157,7 +161,7 @@ def collect(logs):
         for row in sorted(rows, key=lambda row: (CASES.index(row["case"]), CORNERS.index(row["corner"]), row["code"])):
             writer.writerow({key: (f"{row[key]:.2f}" if isinstance(row[key], float) else row[key]) for key in FIELDS}
                             | {"code": code_text(row["code"])})
-    say(f"wrote {RECORD.relative_to(ROOT)}")
+    say(f"wrote {shown(RECORD)}")
 
     # Plot the null against the code
     import matplotlib
@@ -182,7 +186,7 @@ def collect(logs):
     figure.tight_layout()
     PLOT.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(PLOT)
-    say(f"wrote {PLOT.relative_to(ROOT)}")
+    say(f"wrote {shown(PLOT)}")
 
 
 def main():

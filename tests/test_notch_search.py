@@ -115,3 +115,34 @@ def test_case_follows_the_netlist(tmp_path):
 def test_case_fails_on_a_missing_netlist(tmp_path):
     with pytest.raises(OSError):
         sweeps.case_of(tmp_path / "none.spice")
+
+
+def sweep_log(folder, case, corner, codes=range(16)):
+    lines = [f"sweep {case} {corner} code {code:04b} fnull_mhz={1400 + 10 * code:.2f} offset_mhz={10 * code - 75:.2f} "
+             f"depth_db=40.00 image_db=30.00 b_1950_db=-0.10 b_2025_db=1.00 b_2100_db=1.20" for code in codes]
+    path = folder / f"{case}.{corner}.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_collect_writes_the_codes_in_their_written_form(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "RECORD", tmp_path / "notch_codes.csv")
+    monkeypatch.setattr(sweeps, "PLOT", tmp_path / "notch_codes.png")
+    logs = [sweep_log(tmp_path, case, corner) for case in sweeps.CASES for corner in sweeps.CORNERS]
+
+    sweeps.collect(logs)
+
+    rows = [line.split(",") for line in (tmp_path / "notch_codes.csv").read_text().splitlines() if not line.startswith("#")]
+    assert rows[0][:3] == ["case", "corner", "code"]
+    assert [row[2] for row in rows[1:17]] == [f"{code:04b}" for code in range(16)]
+    assert rows[12][:5] == ["extracted", "tt", "1011", "1510.00", "35.00"]
+
+
+def test_collect_refuses_a_code_that_is_not_four_binary_digits(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "RECORD", tmp_path / "notch_codes.csv")
+    logs = [sweep_log(tmp_path, case, corner) for case in sweeps.CASES for corner in sweeps.CORNERS]
+    logs[0].write_text(logs[0].read_text().replace("code 0101 ", "code 5 "))
+
+    with pytest.raises(ValueError, match="'5'"):
+        sweeps.collect(logs)
+    assert not (tmp_path / "notch_codes.csv").exists()
