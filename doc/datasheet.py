@@ -498,7 +498,8 @@ PORTS = [
     ["lo_p, lo_n", "LO input. Drive each pin with a square of 1 V peak-to-peak and 50 ps edges through 50 ohm, "
                    "starting at its mean."],
     ["if_p, if_n", "IF output. Every figure here is taken with an nfet_01v8 source follower on each pin, "
-                   "fed from its own supply."],
+                   "fed from its own supply, whose tail is an nfet_01v8 mirror of a 100 uA reference carrying "
+                   "about 500 uA."],
     ["trim0 to trim3", "C1 code, trim3 the most significant bit. A 1 is vdd."],
     ["iref", "100 uA reference current, sunk into the macro"],
     ["vdd", "Supply of the transconductor, the bleeders and the bias"],
