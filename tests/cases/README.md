@@ -17,6 +17,6 @@ The folder datasheet/ holds records in the forms that doc/datasheet.py reads, wi
 
 The folder codes/ holds trim code files for tests/test_codes.py: the committed form (committed.spice), the decimal form of an earlier version (decimal.spice), a code of 21, a code with the letter O typed for a zero, and an empty file. fixture_pins.sp runs the bench fixture around a stand-in macro of resistors and prints the code on the trim pins, so a test can see that a good file sets the pins and that a bad one stops ngspice.
 
-The folder corners/ holds a report.json and a spec/values.csv in the forms that signoff run leaves for the core's configuration, for tests/test_corners.py.
+The folder corners/ holds a report.json and a values.csv in the forms that signoff run leaves for the core's configuration (values.csv goes to spec/ in its out folder), for tests/test_corners.py.
 
 The folder model/ holds inputs of tests/test_model.py: a block result with a garbled row, and an LO source whose Fourier coefficients have a closed form. The model's other test inputs (block tables, noise tables, drain-current grids) are written by the tests themselves from known element values.
