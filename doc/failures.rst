@@ -328,3 +328,69 @@ transistors within 1.3 dB of image rejection and 0.4 dB of gain at every
 corner (``make model`` at each corner, runs/model.csv). A fit of the bank
 that drifted to 19% error at ff_hot was mended on the way by starting the fit
 from the bank's own code-0 and unit steps.
+
+IF buffer tails at 0.12 V at ss_cold
+------------------------------------
+
+The bench's IF buffer had ideal 500 uA sinks under its source followers, and
+their outputs fell to 0.12 V at ss_cold, where no transistor tail would still
+be saturated. A next stage would never see such a load.
+
+Fix: each follower is fed by an nfet_01v8 tail (L = 0.5 um, W = 180 um) that
+mirrors a 100 uA bench reference at five times its width, and the followers
+were widened from 10 to 80 um for headroom. A first sizing (40 um followers,
+90 um tails) left the tail only 76 mV above saturation at ss_hot with the LO
+running. As built, the tails carry 472 to 517 uA a side and sit 191 mV above
+saturation at ss_cold and 161 mV at ss_hot with the LO running. Gain and
+image rejection moved by less than 0.03 dB at tt and ss_cold (conversion
+bench, ``signoff sim`` with ``--samples 0``, extracted core).
+
+Bank switch level read as the mean of a decaying transient
+----------------------------------------------------------
+
+The bank_switch_level figure was the mean of the switch terminals over the
+whole 40 ns window, while the off unit's hold nodes were still decaying (82 mV
+at 12 to 16 ns, 3 mV at 48 to 52 ns). The row says a DC level.
+
+Fix: the figure is the terminal farthest from vss over the last 4 ns of the
+window, and a second figure (bank_switch_drift_mv) gives how far the
+terminals still move. At tt it reads 3.3 mV against 27.7 mV before, and at
+ss_cold 8.2 mV against 40.5 mV.
+
+Settling post that raised on its own limit
+------------------------------------------
+
+The settling measurement held a 10 mV limit of its own and raised when a run
+passed it, so an unsettled run lost every figure of its bench instead of
+failing its settling row.
+
+Fix: the measurement prints the drift and leaves the judgement to the rows
+(settling and settling_b for the conversion bench, settling_iip3 and
+settling_iip3_b for the two-tone bench).
+
+IIP3 levels typed in three places
+---------------------------------
+
+The two-tone levels were written in the deck's alterparam lines, in the tone
+include and in the post's --levels option, and nothing compared them. Test
+raw files at -30 and -20 dBm read with --levels -30,-25 gave -14.0 dBm for a
+true -11.5 dBm, with exit 0.
+
+Fix: each two-tone deck reads every tone's amplitude back from its source
+after the reset and echoes the level with the raw file it writes, and the
+posts take the levels from the run's log. A raw file without a level, or a
+level without a file, is refused.
+
+Trim codes written as decimal and printed as binary
+---------------------------------------------------
+
+trim/codes.spice held decimal codes while ``make trim`` printed binary, and no
+reader checked the range. A code written as 1011 trimmed silently to 0011,
+and 21 to 0101.
+
+Fix: the file holds four binary digits, trim3 first, as ``make trim`` prints
+them. The SPICE fixture stops the run with an error that names the file on a
+code that is not four binary digits, and every Python reader checks the same
+and names the file (tests/test_codes.py). ngspice drops trailing letters and
+leading zeros, so a decimal 10 or 11 in the file passes the SPICE check; the
+Python readers, which the model bench runs at every corner, catch it.
