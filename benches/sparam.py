@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,10 +11,14 @@ import numpy as np
 import skrf
 
 # Import the project's package from a plain clone
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from chipnotchmixer.raw import load, spice_number  # noqa: E402
 
+DECK = ROOT / "benches" / "sparam.sp"
+MACRO = ROOT / "spice" / "chipnotchmixer.spice"
+COILS = ("xlgp", "xlgn", "xlsp", "xlsn", "xl1p", "xl2p", "xl1n", "xl2n")
 REFERENCE = 100.0
 RF_BAND = (1.95e9, 2.1e9)
 STABILITY_BAND = (0.1e9, 10e9)
@@ -27,6 +32,34 @@ FLOOR = 1e-12
 
 def say(text):
     print(f"sparam: {text}", file=sys.stderr, flush=True)
+
+
+def coils(path):
+    """Inductance of each of the eight coils in a netlist, by instance name."""
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in COILS:
+            match = re.search(r"\bl\s*=\s*(\S+)", line)
+            if not match:
+                raise ValueError(f"{path}: {words[0]} gives no inductance")
+            if words[0].lower() in values:
+                raise ValueError(f"{path}: {words[0]} is placed twice")
+            values[words[0].lower()] = spice_number(match.group(1))
+    missing = sorted(set(COILS) - set(values))
+    if missing:
+        raise ValueError(f"{path}: no coil {', '.join(missing)}")
+    return values
+
+
+def check_coils(deck, macro):
+    """Fail unless the deck's coils are the macro's."""
+    ours, theirs = coils(deck), coils(macro)
+    differ = [name for name in COILS if abs(ours[name] - theirs[name]) > 1e-6 * theirs[name]]
+    if differ:
+        listed = ", ".join(f"{name} {ours[name] * 1e9:g} nH against {theirs[name] * 1e9:g} nH" for name in differ)
+        raise ValueError(f"{deck.name} places other coils than {macro.name}: {listed}")
+    say(f"the deck's coils match {macro.name}")
 
 
 def worst_db(frequency, s11, band):
@@ -49,6 +82,8 @@ def main():
     arguments = parser.parse_args()
     if arguments.emf == 0:
         raise ValueError("--emf must not be 0")
+
+    check_coils(DECK, MACRO)
 
     # Find the run folder
     folder = os.environ.get("SIGNOFF_DIR")
