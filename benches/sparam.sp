@@ -7,10 +7,10 @@
 * compares them).
 xcore g_p g_n s_p s_n a_p a_n m_p m_n b_p b_n if_p if_n lo_p lo_n
 + gate_p gate_n trim0 trim1 trim2 trim3 iref vdd vdd_if 0 chipnotchmixer_core
-xlgp rf_p g_p coil l=14n
-xlgn rf_n g_n coil l=14n
-xlsp s_p 0 coil l=0.39n
-xlsn s_n 0 coil l=0.39n
+xlgp rf_p g_p coil l=10.6n
+xlgn rf_n g_n coil l=10.6n
+xlsp s_p 0 coil l=1.08n
+xlsn s_n 0 coil l=1.08n
 xl1p a_p m_p coil l=14n
 xl2p m_p b_p coil l=14n
 xl1n a_n m_n coil l=14n
@@ -54,7 +54,7 @@ vholdn holdn 0 dc 0
 .save v(b_p) v(b_n) v(gate_p) v(gate_n) v(rf_p) v(rf_n)
 
 .control
-* find B and the gate trough with the LO running; 8 ns holds 14 LO cycles
+* find B and the gate trough with the LO running, over 14 LO cycles
 tran 4p 20n 0 4p
 meas tran b_running avg v(b_p) from=12n to=20n
 meas tran gate_trough min v(gate_n) from=12n to=20n

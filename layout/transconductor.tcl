@@ -9,18 +9,26 @@ array set size {
     gm_nf   28
     dc_w    29.8
     dc_l    29.8
-    cex_w   9.4
-    cex_l   9.4
-    rb_w    1.41
-    rb_l    2.0
+    cex_w   15
+    cex_l   15
+    rb_w    0.35
+    rb_l    9.3
 }
 
 # Each device is split in two segments for the row A B B A, with A on the
-# p side. The p side is wired upward and the n side downward, so the cell is
-# mirrored about y = 0 but for the order of the segments.
+# p side, and the row ends in a shorted one-finger dummy on each side. The
+# p side is wired upward and the n side downward, so the cell is mirrored
+# about y = 0 but for the order of the segments.
 set order {p n n p}
 set gap 1.4
-set rb_y 5.5
+set dummy_nf 1
+set dummy_gap 0.6
+
+# The core is drawn around this outline and these pin spans (g_p from the
+# DC block's plate, s_p on the source bus)
+set edge_x 53.415
+set dc_bottom 12.3
+set s_pin {4.9 6.9}
 
 cellname create transconductor
 load transconductor
@@ -29,9 +37,11 @@ puts "transconductor: placing devices"
 # Learn the device geometry
 set finger [expr {double($size(gm_w)) / $size(gm_nf)}]
 set segment [list w $finger l $size(gm_l) nf [expr {$size(gm_nf) / 2}] viagt 100 viagb 100]
+set dummy [list w $finger l $size(gm_l) nf $dummy_nf viagt 100 viagb 100]
 set mos [layout::mos [layout::cell sky130_fd_pr__nfet_01v8 {*}$segment]]
 lassign [dict get $mos ring] ring_x1 ring_y1 ring_x2 ring_y2
 set half [dict get $mos half]
+lassign [dict get [layout::mos [layout::cell sky130_fd_pr__nfet_01v8 {*}$dummy]] ring] dummy_x1 - dummy_x2
 
 # Lay the buses outside the row, by distance from the centre line
 set source_bus [list [expr {$ring_y2 + 0.6}] [expr {$ring_y2 + 2.6}]]
@@ -39,19 +49,22 @@ set drain_bus [list [expr {$ring_y2 + 3.2}] [expr {$ring_y2 + 5.2}]]
 set gate_bus [list [expr {$ring_y2 + 5.8}] [expr {$ring_y2 + 7.0}]]
 set rb_gen sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $size(rb_w)]]
 set rb_def [layout::cell $rb_gen l $size(rb_l) guard 0]
-lassign [layout::bounds [layout::shapes $rb_def metal1]] h_x1 h_y1 h_x2 h_y2
-set h_in [lindex [layout::shapes $rb_def xpolycontact] 0 1]
+lassign [lindex [layout::shapes $rb_def xpolycontact] 0] - rb_inner - rb_outer
+lassign [layout::bounds [layout::shapes $rb_def metal1]] - - h_x2 -
 set cex_def [layout::cell sky130_fd_pr__cap_mim_m3_1 w $size(cex_w) l $size(cex_l)]
 lassign [layout::bounds [layout::shapes $cex_def metal3]] cm_x1 cm_y1 cm_x2 cm_y2
+lassign [layout::bounds [layout::shapes $cex_def mimcapcontact]] ct_x1 ct_y1 ct_x2 ct_y2
 set dc_def [layout::cell sky130_fd_pr__cap_mim_m3_1 w $size(dc_w) l $size(dc_l)]
 lassign [layout::bounds [layout::shapes $dc_def metal3]] dm_x1 dm_y1 dm_x2 dm_y2
 lassign [layout::bounds [layout::shapes $dc_def mimcapcontact]] dt_x1 dt_y1 dt_x2 dt_y2
 
-# Place the row, leaving room for the first gate stack beside the resistors.
-# The resistors' stacks keep 1.34 um from Cex (capm.11).
-set rb_x [expr {0.5 + 2 * $cm_x2 + 1.6}]
+# Place the row from the right edge: the dummy there carries the vss strap.
+# The first segment's gate stack sits in the gap left of its ring.
 set pitch [layout::snap [expr {$ring_x2 - $ring_x1 + $gap}]]
-set row_x [expr {$rb_x + $h_x2 + 0.5 + 0.28 + 0.7 - $ring_x1}]
+set right_dummy [expr {$edge_x - 0.3 - $dummy_x2}]
+set last_x [expr {$right_dummy + $dummy_x1 - $dummy_gap - $ring_x2}]
+set row_x [expr {$last_x - ([llength $order] - 1) * $pitch}]
+set left_dummy [expr {$row_x + $ring_x1 - $gap - $dummy_x2}]
 set centres {}
 set count {p 0 n 0}
 foreach side $order {
@@ -60,19 +73,24 @@ foreach side $order {
     layout::device gm_$side[dict get $count $side] sky130_fd_pr__nfet_01v8 $cx 0 0 {*}$segment
     lappend centres $cx
 }
-set edge_x [expr {[lindex $centres end] + $ring_x2 + 1.6}]
+foreach name {dummy_l dummy_r} cx [list $left_dummy $right_dummy] {
+    layout::device $name sky130_fd_pr__nfet_01v8 $cx 0 0 {*}$dummy
+}
 
-# Place Cex and the DC block with their bottom plate strips at the left edge,
-# and the gate resistors between them and the row
-set cex_x [expr {0.5 + $cm_x2}]
-set cex_y [expr {1.0 + $cm_y2}]
+# Place the DC block with its bottom plate strip at the left edge, the gate
+# resistor in the free strip left of the row, and Cex in the corner above
+# the row's right end. The resistor's vg head meets its twin at y = 0.
+set rb_x 6.0
+set rb_y [expr {0.4 + $rb_outer}]
 set dc_x [expr {0.5 + $dm_x2}]
-set dc_y [expr {$cex_y + $cm_y2 + 1.5 - $dm_y1}]
-foreach side {p n} sign {1 -1} orient {h 180} {
-    layout::device cex_$side sky130_fd_pr__cap_mim_m3_1 $cex_x [expr {$sign * $cex_y}] $orient \
-        w $size(cex_w) l $size(cex_l)
-    layout::device dc_$side sky130_fd_pr__cap_mim_m3_1 $dc_x [expr {$sign * $dc_y}] $orient \
+set dc_y [expr {$dc_bottom - $dm_y1}]
+set cex_x [expr {$edge_x - 0.5 - $cm_x2}]
+set cex_y [expr {$dc_bottom - $cm_y1}]
+foreach side {p n} sign {1 -1} dc_turn {h 180} cex_turn {0 v} {
+    layout::device dc_$side sky130_fd_pr__cap_mim_m3_1 $dc_x [expr {$sign * $dc_y}] $dc_turn \
         w $size(dc_w) l $size(dc_l)
+    layout::device cex_$side sky130_fd_pr__cap_mim_m3_1 $cex_x [expr {$sign * $cex_y}] $cex_turn \
+        w $size(cex_w) l $size(cex_l)
     layout::device rb_$side $rb_gen $rb_x [expr {$sign * $rb_y}] 0 l $size(rb_l) guard 0
 }
 
@@ -103,23 +121,38 @@ foreach side $order cx $centres {
     dict lappend reach $side [strap $cx [expr {$side eq "p" ? 1 : -1}]]
 }
 
-# Run substrate rails along the rings to the vss strap at the right end
+# Short each dummy under one m1 sheet, so that LVS drops it
 set rail [expr {$ring_y2 - 0.2}]
+foreach cx [list $left_dummy $right_dummy] {
+    layout::rect m1 [expr {$cx + $dummy_x1}] [expr {-$rail - 0.23}] [expr {$cx + $dummy_x2}] [expr {$rail + 0.23}]
+}
+
+# Run substrate rails along the rings to the vss strap over the right dummy
 foreach sign {1 -1} {
-    layout::rect m1 [expr {[lindex $centres 0] + $ring_x1 + 0.11}] [expr {$sign * $rail}] \
+    layout::rect m1 [expr {$left_dummy + $dummy_x1 + 0.11}] [expr {$sign * $rail}] \
         $edge_x [expr {$sign * ($rail + 0.23)}]
 }
-layout::rect m1 [expr {$edge_x - 1.2}] [expr {-$rail - 0.23}] $edge_x [expr {$rail + 0.23}]
+layout::rect m1 [expr {$right_dummy + $dummy_x1}] [expr {-$rail - 0.23}] $edge_x [expr {$rail + 0.23}]
 layout::pin vss m1 [expr {$edge_x - 1.2}] -0.5 $edge_x 0.5
 
 puts "transconductor: wiring the buses"
-set cex_edge [expr {$cex_x + $cm_x2}]
-foreach side {p n} sign {1 -1} {
-    lassign [dict get $reach $side] first last
 
-    # Run the source bus into Cex's bottom plate
-    layout::rect m3 [expr {$cex_edge - 0.5}] [expr {$sign * [lindex $source_bus 0]}] \
-        [lindex $last 1] [expr {$sign * [lindex $source_bus 1]}]
+# Cex's drop to the source bus runs on m2 under the drain and gate buses,
+# over a segment of the other side, whose half toward these buses has no m2.
+# Cex's riser from the gate bus stands left of the last p stack on both sides.
+set drop_segment {p 2 n 3}
+set last_stack [lindex [dict get $reach p] end 2]
+set cex_riser [list [expr {$last_stack - 4.0}] [expr {$last_stack + 0.255}]]
+foreach side {p n} sign {1 -1} {
+    lassign [dict get $reach $side] first
+    set last [lindex [dict get $reach $side] end]
+    set centre [lindex $centres [dict get $drop_segment $side]]
+    set drop [list [expr {$centre - 2.0}] [expr {$centre + 2.0}]]
+
+    # Run the source bus from the s pin past the last segment and the drop
+    layout::rect m3 0 [expr {$sign * [lindex $source_bus 0]}] \
+        [expr {max([lindex $last 1], [lindex $drop 1])}] [expr {$sign * [lindex $source_bus 1]}]
+    layout::pin s_$side m3 0 [expr {$sign * [lindex $s_pin 0]}] 1.0 [expr {$sign * [lindex $s_pin 1]}]
 
     # Run the drain bus out to the right edge
     layout::rect m3 [lindex $first 0] [expr {$sign * [lindex $drain_bus 0]}] \
@@ -127,24 +160,39 @@ foreach side {p n} sign {1 -1} {
     layout::pin a_$side m3 [expr {$edge_x - 1.0}] [expr {$sign * [lindex $drain_bus 0]}] \
         $edge_x [expr {$sign * [lindex $drain_bus 1]}]
 
-    # Run the gate bus from Cex's top plate past the last stack, and up into
-    # the DC block
-    layout::rect m4 [expr {$cex_edge - 1.5}] [expr {$sign * [lindex $gate_bus 0]}] \
-        [expr {[lindex $last 2] + 0.255}] [expr {$sign * [lindex $gate_bus 1]}]
+    # Run the gate bus from the gate resistor to Cex's riser, and up into
+    # the DC block and into Cex's top plate
+    layout::rect m4 [expr {$rb_x - 0.6}] [expr {$sign * [lindex $gate_bus 0]}] \
+        [lindex $cex_riser 1] [expr {$sign * [lindex $gate_bus 1]}]
     layout::rect m4 [expr {$rb_x - 0.6}] [expr {$sign * [lindex $gate_bus 1]}] \
         [expr {$rb_x + 4.4}] [expr {$sign * ($dc_y + $dt_y1 + 0.5)}]
+    layout::rect m4 [lindex $cex_riser 0] [expr {$sign * [lindex $gate_bus 1]}] \
+        [lindex $cex_riser 1] [expr {$sign * ($cex_y + $ct_y1 + 0.5)}]
 
-    # Tie the gate resistor's outer head to the gate bus and its inner head to vg
+    # Drop Cex's bottom plate onto the source bus
+    set plate_low [expr {$dc_bottom - 1.3}]
+    layout::rect m3 [lindex $drop 0] [expr {$sign * $plate_low}] [lindex $drop 1] [expr {$sign * ($dc_bottom + 0.1)}]
+    layout::via m2 m3 [expr {[lindex $drop 0] + 0.2}] [expr {$sign * ($plate_low + 0.2)}] \
+        [expr {[lindex $drop 1] - 0.2}] [expr {$sign * ($plate_low + 0.9)}]
+    layout::via m2 m3 [expr {[lindex $drop 0] + 0.2}] [expr {$sign * ([lindex $source_bus 0] + 0.3)}] \
+        [expr {[lindex $drop 1] - 0.2}] [expr {$sign * ([lindex $source_bus 1] - 0.3)}]
+    layout::rect m2 [expr {[lindex $drop 0] + 0.2}] [expr {$sign * ([lindex $source_bus 0] + 0.3)}] \
+        [expr {[lindex $drop 1] - 0.2}] [expr {$sign * ($plate_low + 0.9)}]
+
+    # Tie the gate resistor's far head to the gate bus
     set gate_y [expr {$sign * ([lindex $gate_bus 0] + 0.6)}]
-    layout::rect m1 [expr {$rb_x + $h_x1}] [expr {$sign * ($rb_y + $h_y2)}] [expr {$rb_x + $h_x2}] $gate_y
+    layout::rect m1 [expr {$rb_x - 0.25}] [expr {$gate_y - $sign * 0.25}] [expr {$rb_x + 0.25}] \
+        [expr {$sign * ($rb_y + $rb_inner + 0.3)}]
     layout::via m1 m4 [expr {$rb_x - 0.25}] [expr {$gate_y - 0.25}] [expr {$rb_x + 0.25}] [expr {$gate_y + 0.25}]
-    layout::rect m1 [expr {$rb_x + $h_x1}] 0 [expr {$rb_x + $h_x2}] [expr {$sign * ($rb_y - $h_in)}]
 
-    # Label the coil ports on the plates at the left edge
-    layout::pin s_$side m3 0 [expr {$sign * ($cex_y - 1.0)}] 1.0 [expr {$sign * ($cex_y + 1.0)}]
+    # Label the coil pin on the DC block's plate at the left edge
     layout::pin g_$side m3 0 [expr {$sign * ($dc_y - 1.0)}] 1.0 [expr {$sign * ($dc_y + 1.0)}]
 }
-layout::rect m1 0 -0.3 [expr {$rb_x + $h_x2}] 0.3
+
+# Join both resistors' vg heads to the vg pin
+layout::rect m1 0 -0.3 [expr {$rb_x + 0.3}] 0.3
+layout::rect m1 [expr {$rb_x - $h_x2}] [expr {$rb_outer - $rb_y - 0.3}] [expr {$rb_x + $h_x2}] \
+    [expr {$rb_y - $rb_outer + 0.3}]
 layout::pin vg m1 0 -0.3 1.0 0.3
 
 layout::write transconductor

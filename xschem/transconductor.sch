@@ -5,14 +5,18 @@ K {}
 V {}
 S {}
 E {}
-T {Gate time constant Rb (Cdc + Cex + Cgs) near 1.8 ns} -520 260 0 0 0.3 0.3 {}
-T {Match coils outside the core: Lg 14 nH, Ls 0.39 nH} -520 300 0 0 0.3 0.3 {}
+T {Match coils outside the core: Lg 10.6 nH, Ls 1.08 nH} -520 300 0 0 0.3 0.3 {}
 T {168 um, L 0.18, 3.5 mA a side. The longer channel
 holds the current when A moves with the LO swing} -170 60 0 0 0.25 0.25 {}
 T {DC block, 1.8 pF, small loss at 2 GHz} -520 -60 0 0 0.25 0.25 {}
-T {740 ohm from vg, sets the 2 ns gate time constant} -520 -150 0 0 0.25 0.25 {}
-T {Cex 0.18 pF, sets Q_in with the Cgs of the 168 um device
-and the 0.12 pF that the drawn gate wiring adds} -380 130 0 0 0.25 0.25 {}
+T {10 kohm from vg. It adds under 2 ohm to the input's real
+part at 2 GHz and still damps the input near 0.5 GHz, where
+20 kohm leaves too little margin. Gate time constant near
+25 ns, which the benches' operating point absorbs.} -520 -350 0 0 0.25 0.25 {}
+T {Cex 0.46 pF. With a large Rb, Cgd against the inductive
+load at A below the notch's resonance pulls the input
+resistance negative near 0.5 GHz, so Cex is large and Lg
+small enough to keep it positive. Sets Q_in with Lg.} -520 180 0 0 0.25 0.25 {}
 N -370 0 -340 0 {lab=gate_p}
 N -340 0 -300 0 {lab=gate_p}
 N -300 0 -260 0 {lab=gate_p}
@@ -67,12 +71,12 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 0 1 0 {name=CdcP model=cap_mim_m3_1 W=29.8 L=29.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -300 -90 0 0 {name=RbP
-W=1.41
-L=2.0
+W=0.35
+L=9.3
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -260 60 0 0 {name=CexP model=cap_mim_m3_1 W=9.4 L=9.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -260 60 0 0 {name=CexP model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -340 0 3 0 {name=lgp sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} -300 -150 1 0 {name=lvgp sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} -140 0 0 1 {name=lbmp sig_type=std_logic lab=vss}
@@ -93,12 +97,12 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 3 0 {name=CdcN model=cap_mim_m3_1 W=29.8 L=29.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 300 -90 0 1 {name=RbN
-W=1.41
-L=2.0
+W=0.35
+L=9.3
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 60 0 0 {name=CexN model=cap_mim_m3_1 W=9.4 L=9.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 60 0 0 {name=CexN model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 0 3 1 {name=lgn sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 300 -150 1 0 {name=lvgn sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 140 0 0 0 {name=lbmn sig_type=std_logic lab=vss}
