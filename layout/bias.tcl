@@ -27,6 +27,7 @@ array set size {
     rn_l    4.0
     r0_l    36
     rp_l    5.3
+    rg_w    0.35
     rg_l    2.9
     res_w   1.41
     cc_w    23
@@ -62,6 +63,7 @@ proc pfet {w nf l args} {
     return [list sky130_fd_pr__pfet_01v8 w [expr {double($w) / $nf}] l $l nf $nf viagt 100 {*}$args]
 }
 set res_gen sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $size(res_w)]]
+set rg_gen sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $size(rg_w)]]
 
 # List each row's devices from the left
 set rows [list \
@@ -220,8 +222,9 @@ puts "bias: wiring the replica legs"
 lassign $device(mr) mr_mos mr_x mr_y
 lassign $device(pr) pr_mos pr_x pr_y
 lassign $device(md) md_mos md_x md_y
-foreach {name length} [list rn $size(rn_l) rp $size(rp_l) r0 $size(r0_l) rg $size(rg_l)] {
-    set def [layout::cell $res_gen l $length guard 0]
+foreach {name generator length} [list rn $res_gen $size(rn_l) rp $res_gen $size(rp_l) \
+        r0 $res_gen $size(r0_l) rg $rg_gen $size(rg_l)] {
+    set def [layout::cell $generator l $length guard 0]
     lassign [lindex [layout::shapes $def xpolycontact] 0] h1 inner($name) h2 outer($name)
 }
 set rn_y [expr {$mr_y + [lindex [dict get $mr_mos ring] 3] + 0.5 + $outer(rn)}]
@@ -315,7 +318,7 @@ foreach side {p n} sign {1 -1} left_turn {h 180} right_turn {0 v} {
         w $size(cc_w) l $size(cc_l)
     layout::device cc_${side}2 sky130_fd_pr__cap_mim_m3_1 $cc_x2 [expr {$sign * $cc_y}] $right_turn \
         w $size(cc_w) l $size(cc_l)
-    layout::device rg_$side $res_gen $rg_x [expr {$sign * $rg_y}] 0 l $size(rg_l) guard 0
+    layout::device rg_$side $rg_gen $rg_x [expr {$sign * $rg_y}] 0 l $size(rg_l) guard 0
 
     # Join the bottom plates between the caps
     layout::rect m3 [expr {$cc_x1 + $cm_x2 - 0.2}] [expr {$sign * ($cc_y + $cm_y1)}] \

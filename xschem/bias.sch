@@ -188,14 +188,18 @@ T {Same as CCP1} 2640 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -300 0 0 {name=CCN2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 T {Same as CCP1} 3040 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 100 0 0 {name=RGP
-W=1.41
+W=0.35
 L=2.9
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {950 ohm, 2 ns with CCP1 and CCP2} 1840 30 0 0 0.25 0.25 {}
+T {3.8 kohm. Against the 50 ohm source, CCP1 and CCP2 it
+costs 0.06 dB of gate swing at 1.75 GHz (950 ohm cost 0.27),
+puts the high-pass corner near 15 MHz, far below the LO, and
+lowers the gate noise at the IF from 1.54 to 1.19 nV/rtHz.
+A longer one would not fit between the gate lines.} 1840 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 100 0 0 {name=RGN
-W=1.41
+W=0.35
 L=2.9
 model=res_high_po
 spiceprefix=X
