@@ -328,3 +328,170 @@ transistors within 1.3 dB of image rejection and 0.4 dB of gain at every
 corner (``make model`` at each corner, runs/model.csv). A fit of the bank
 that drifted to 19% error at ff_hot was mended on the way by starting the fit
 from the bank's own code-0 and unit steps.
+
+S11 read with the LO stopped
+----------------------------
+
+The sparam bench read S11 and the input stability row with the LO sources at
+their mean, so all four switches sat near threshold at vlo. A then ran at
+0.39 V against 0.66 V with the LO running, and the transconductor's gm was
+34 mS against 37 mS, so the row judged an operating point that the mixer
+never has.
+
+Fix: the bench places the core with its coils and holds one switch pair on
+through the test pins gate_p and gate_n. A 20 ns transient with the LO
+running first gives B's running level (b_running_v, the mean over 14 LO
+cycles) and the gate trough. Pair n is then held at the trough, and a DC
+sweep of pair p finds the gate level that puts B at its running level (1.60 V
+at tt, 1.49 to 1.70 V over the corners) before the AC sweep. The deck's coils
+must equal the macro's, and the post fails if they differ. On the design as it
+stood, ``signoff sim signoff/chipnotchmixer.toml sparam --samples 0`` on the
+extracted core read:
+
+========  ==========================  ==========================
+Corner    S11, LO stopped (dB)        S11, running bias (dB)
+========  ==========================  ==========================
+tt        -12.40                      -11.92
+ss_cold   -10.43                      -9.89
+ss_hot    -11.49                      -10.98
+ff_cold   -12.90                      -12.54
+ff_hot    -13.00                      -12.79
+========  ==========================  ==========================
+
+The running bias reads 0.4 to 0.5 dB worse and misses the S11 row at ss_cold.
+
+Gate bias resistor loading the RF input
+---------------------------------------
+
+The transconductor's gates were biased from vg through 740 ohm of res_high_po,
+sized for a 2 ns bench settling. In parallel with the gate that resistor took
+about 45 ohm of the differential input's real part, 2.4 dB of gain and 2 dB of
+noise figure. The held-pair .noise run at tt on the extracted core read a spot
+noise figure at B of 3.91 dB with it and 2.00 dB with 20 kohm.
+
+Raising the resistor alone made the input resistance negative between 0.25 and
+0.65 GHz at every corner. With 20 kohm and the match unchanged (Lg 14 nH, Ls
+0.39 nH, Cex 9.4 um), the sparam decks of the run above, rerun in ngspice with
+the resistor edited in the extracted netlist, read a largest S11 of +0.067 dB
+at tt and +0.134 dB at ff_cold, where the input was -76 - j984 ohm at
+0.55 GHz. The bench with the LO stopped read +0.077 and +0.127 dB. At
+ff_cold the largest S11 rose with the resistor as follows:
+
+==============  ====================
+Gate resistor   Largest S11 (dB)
+==============  ====================
+740 ohm         -0.058 (at 10 GHz)
+3.0 kohm        -0.027
+5.0 kohm        +0.049
+10 kohm         +0.105
+20 kohm         +0.134
+==============  ====================
+
+Cause: below the notch network's first resonance (near 0.8 GHz) the load at A
+is inductive, because L1 and L2 run into the low impedance of B. Cgd then gives
+the gate a negative conductance, which the 740 ohm resistor had hidden. A shunt
+at the gate damps as the square of the gate reactance, and that square is only
+about 8 times larger at 0.55 GHz than at 2.025 GHz, so no resistor size buys
+both the damping and a light load. The common-mode input (both sources in phase) shows
+the same negative resistance, so neutralizing Cgd with cross-coupled
+capacitors, which helps only the differential mode, was not kept.
+
+Fix: Rb is 10 kohm (0.35 by 9.3 um of res_high_po, drawn beside the row with
+its vg heads joined on the centre line). It adds under 2 ohm to the input's
+real part at 2.025 GHz and still lifts the least input resistance at ff_cold
+from -16 to +16 ohm, so 20 kohm would leave less margin. Cex went from 9.4 to
+15 um (0.46 pF, moved to the corner above the row's right end), which lowers
+the negative conductance's weight against the gate reactance, and the match
+was re-centred with Lg at 10.6 nH and Ls at 1.08 nH. The transconductor row
+also got a shorted one-finger dummy at each end. The cell keeps its outline
+and pin spans.
+
+The price is Q_in, and with it the noise figure goal of 3.2 dB at tt is not
+met. Copies of the tt model bench's block simulations, rerun with the sizes
+edited in the extracted netlist, and the sparam decks at the five corners
+(held pair, same method) gave:
+
+========  =======  =======  =======  ===============  ================  =============
+Rb        Cex      Lg       Ls       Worst S11 (dB)   Least input R     Model NF, tt
+========  =======  =======  =======  ===============  ================  =============
+20 kohm   9.4 um   14.3 nH  0.67 nH  -9.7             -82 ohm           2.56 dB
+2.6 kohm  9.4 um   14 nH    0.55 nH  -10.3            +42 ohm           3.00 dB
+10 kohm   14 um    11.1 nH  0.97 nH  -11.5            +4 ohm            3.37 dB
+10 kohm   15 um    10.6 nH  1.08 nH  -11.9            +16 ohm           3.63 dB
+10 kohm   16 um    10 nH    1.1 nH   -11.8            +20 ohm           3.83 dB
+========  =======  =======  =======  ===============  ================  =============
+
+The least input resistance is differential, over 0.1 to 10 GHz, at the worst
+corner (ff_cold). The last two rows are the drawn core as extracted. The design
+keeps 10 kohm with Cex 15 um. Only a resistor near 2.6 kohm reaches the noise
+goal with a positive input resistance, at the cost of the 10 kohm bias and of
+IIP3 (-10.5 dBm at ss_hot in the same kind of copy, against -12 dBm).
+
+LO gate resistors sized by a bench's settling
+---------------------------------------------
+
+RGP and RGN were 950 ohm (1.41 by 2.9 um), chosen for a 2 ns time constant
+with the 2.1 pF of LO coupling. An AC run of the LO path at tt on the
+extracted core (LO sources driven at 1 V differential EMF through 50 ohm, the
+gates at vlo) read:
+
+==============  ======================  ====================  =====================
+RG              Gate swing, 1.75 GHz    Transfer at 25 MHz    Gate noise, 275 MHz
+==============  ======================  ====================  =====================
+950 ohm         -2.45 dB                0.31                  1.54 nV/rtHz
+3.8 kohm        -2.24 dB                0.69                  1.19 nV/rtHz
+10 kohm         -2.19 dB                0.78                  1.10 nV/rtHz
+20 kohm         -2.18 dB                0.80                  1.07 nV/rtHz
+==============  ======================  ====================  =====================
+
+The swing against the coupling and the switches' gate capacitance is about
+-2.18 dB with no resistor. 950 ohm cost 0.27 dB of it and put the high-pass
+corner near 60 MHz.
+
+Fix: RG is 3.8 kohm, 0.35 by 2.9 um of res_high_po in the place of the old
+device, because a longer one does not fit between the gate lines. It costs
+0.06 dB of swing, puts the corner near 15 MHz and leaves the gate noise at the
+IF within 11% of its figure with 20 kohm. The gate time constant is now about
+8 ns, and the settling rows still hold (below).
+
+The input and LO changes at every corner
+----------------------------------------
+
+Every figure is from the extracted core with the committed trim codes.
+Before: the records of ``make corners`` (runs/signoff_chipnotchmixer.csv and
+runs/model.csv), of which the tt conversion, the ss_hot iip3 and every S11
+with the LO stopped were run again here and matched, and the running-bias S11
+of the first entry above. After: ``signoff sim signoff/chipnotchmixer.toml
+BENCH --samples 0`` for the conversion, iip3, notch, sparam and model benches,
+with the old sparam deck run once more for the S11 with the LO stopped.
+
+========  ==============  ==============  ===============  ================  ===============
+Corner    Gain (dB)       IIP3 (dBm)      S11, LO          S11, running      NF estimate
+                                          stopped (dB)     bias (dB)         (dB)
+========  ==============  ==============  ===============  ================  ===============
+tt        17.87 / 15.97   -7.22 / -5.00   -12.40 / -16.67  -11.92 / -17.24   4.28 / 3.63
+ss_cold   19.95 / 17.52   -8.35 / -4.96   -10.43 / -12.45  -9.89 / -12.78    4.04 / 3.59
+ss_hot    19.05 / 16.74   -9.57 / -6.26   -11.49 / -11.48  -10.98 / -11.94   4.42 / 4.29
+ff_cold   15.94 / 14.12   -7.86 / -6.58   -12.90 / -13.07  -12.54 / -12.35   4.38 / 3.47
+ff_hot    13.31 / 12.25   -5.68 / -4.87   -13.00 / -13.01  -12.79 / -12.77   5.05 / 4.51
+========  ==============  ==============  ===============  ================  ===============
+
+Each cell reads before / after. The noise figure is the model's estimate from
+.noise with each switch pair held on. The other rows after the change:
+
+========  =========  ========  ==========  ==========  ===========  ===========  ===========
+Corner    IR (dB)    Notch     Quad        Gate drift  B drift      B, LO        Model IR
+                     (MHz)     (mA)        (mV)        (mV)         stopped (V)  error (dB)
+========  =========  ========  ==========  ==========  ===========  ===========  ===========
+tt        38.43      3.5       2.02        4.45        0.87         0.475        1.69
+ss_cold   39.51      2.5       1.95        3.54        1.43         0.479        1.67
+ss_hot    39.00      8.5       2.11        3.93        1.02         0.530        0.11
+ff_cold   35.59      16.5      1.92        4.98        0.33         0.418        1.02
+ff_hot    37.39      19        2.06        5.29        0.25         0.473        0.96
+========  =========  ========  ==========  ==========  ===========  ===========  ===========
+
+Power at tt is 12.79 mW. The largest S11 from 0.1 to 10 GHz is -0.027 dB at
+ff_cold with the running bias and -0.019 dB with the LO stopped. The notch
+did not move, so the committed trim codes still hold. The drift rows are the
+conversion bench's settle_gate_mv and settle_b_mv, which were 3.4 to 5.3 mV
+and 1.3 to 3.6 mV before.
