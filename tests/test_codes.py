@@ -211,7 +211,7 @@ def fixture(tmp_path, case, trim_set=0):
     project(tmp_path, case)
     folder = tmp_path / "benches"
     folder.mkdir()
-    for name in ("fixture.spice", "trim_pins.spice"):
+    for name in ("fixture.spice", "harness.spice", "trim_pins.spice"):
         shutil.copy(ROOT / "benches" / name, folder / name)
     deck = (CASES / "fixture_pins.sp").read_text().replace(".control", f".param trim_set = {trim_set}\n.control", 1)
     (folder / "probe.sp").write_text(deck)

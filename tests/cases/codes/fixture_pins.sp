@@ -1,5 +1,5 @@
 * Fixture probe: the bench fixture around a stand-in macro of resistors
-* Copied beside benches/fixture.spice and benches/trim_pins.spice, with a codes file
+* Copied beside benches/fixture.spice, benches/harness.spice and benches/trim_pins.spice, with a codes file
 * at ../trim/codes.spice. A good file puts each trim pin at 0 or vdd as its digit of
 * the corner's code says; a bad one must stop the run.
 .param vdd = 1.8
