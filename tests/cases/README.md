@@ -13,6 +13,8 @@ The raw files that the tests read are written by the small ngspice decks in this
 
 pairs_core.spice is a small netlist in the form of Magic's extraction, read by layout/pairs.py in tests/test_pairs.py. Its opening comment gives the capacitance of each pair, so each agreement and each miss is known.
 
+pins_core.lef is a small LEF abstract in the form that Magic writes, read by layout/pins.py in tests/test_pins.py. Its pins meet the top, left, right and bottom edges at known places, and one lies inside.
+
 raw_probe_truncated.raw is a garbled copy that conftest.py cuts from the first 1000 bytes of raw_probe_binary.raw, so it ends inside the first data block. Other garbled files are made by the tests themselves.
 
 The folder datasheet/ holds records in the forms that doc/datasheet.py reads, with invented figures chosen so that each worst value, miss and share is known (tests/test_datasheet.py). The report records give for each row the worst value, place and status that signoff's report would give for those values. The datasheet tests damage copies of them to check that a missing or garbled record stops the generator. notch_codes.csv is an earlier sweep of the extracted core with its codes in the written form.
