@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # Import the project's package from a plain clone
 sys.path.insert(0, str(ROOT))
 
+from chipnotchmixer.codes import code_text, parse_code, read_codes  # noqa: E402
 from chipnotchmixer.intercept import PRODUCT_SLOPE_TOLERANCE, third_order_intercept  # noqa: E402
 
 LIMITS = "signoff/chipnotchmixer.limits.toml"
@@ -35,6 +36,8 @@ COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:cyan", "ff_cold": "t
 
 # Columns of each record, by kind of value
 VALUES = {"row": "text", "where": "text", "value": "number", "unit": "any", "netlist": NETLISTS}
+REPORT = {"row": "text", "status": ("met", "missed", "met (stretch)", "missed (stretch)", "not measured"),
+          "worst": "number or blank", "unit": "any", "where": "any", "margin": "number or blank"}
 BAND = {"corner": "corner", "rf_mhz": BAND_MHZ, "gain_db": "number", "ir_db": "number"}
 LINES = {"corner": "corner", "pin_dbm": "number", "fund_lower_dbm": "number", "fund_upper_dbm": "number",
          "im3_lower_dbm": "number", "im3_upper_dbm": "number", "iip3_dbm": "number"}
@@ -50,7 +53,9 @@ NOTCH = {"case": ("extracted", "schematic"), "corner": "corner", "code": "code",
 # Record files, their columns and the target that writes each
 RECORDS = {
     "signoff": ("signoff_chipnotchmixer.csv", VALUES, "make corners"),
+    "report": ("report_chipnotchmixer.csv", REPORT, "make corners"),
     "core": ("signoff_chipnotchmixer_core.csv", VALUES, "make corners"),
+    "core_report": ("report_chipnotchmixer_core.csv", REPORT, "make corners"),
     "band": ("band.csv", BAND, "make band"),
     "lines": ("iip3_lines.csv", LINES, "make iip3-lines"),
     "model": ("model.csv", MODEL, "the model target"),
@@ -89,7 +94,9 @@ def convert(kind, text, where, corners):
         if not text:
             raise RecordError(f"{where} is empty")
         return text
-    if kind in ("number", "number or nan"):
+    if kind == "number or blank" and not text:
+        return None
+    if kind in ("number", "number or nan", "number or blank"):
         try:
             value = float(text)
         except ValueError:
@@ -97,15 +104,15 @@ def convert(kind, text, where, corners):
         if math.isinf(value) or (math.isnan(value) and kind == "number"):
             raise RecordError(f"{where} reads '{text}', which is not a finite number")
         return value
-    if kind == "code" and re.fullmatch(r"[01]{4}", text):
-        return int(text, 2)
-    if kind in ("count", "code"):
+    if kind == "code":
+        try:
+            return parse_code(text, where)
+        except ValueError as error:
+            raise RecordError(str(error)) from None
+    if kind == "count":
         if not re.fullmatch(r"\d+", text):
             raise RecordError(f"{where} reads '{text}', which is not a whole number")
-        value = int(text)
-        if kind == "code" and value > 15:
-            raise RecordError(f"{where} reads {value}, which is not a 4-bit code")
-        return value
+        return int(text)
     choices = corners if kind == "corner" else kind
     value = int(text) if all(isinstance(choice, int) for choice in choices) and re.fullmatch(r"\d+", text) else text
     if value not in choices:
@@ -153,17 +160,17 @@ def load_rows(*paths):
 
 def corner_table(path):
     """Every corner with its conditions and the committed code of the trim twin that its trim_set names."""
-    text = (ROOT / CODES).read_text()
-    codes = {twin: int(code) for twin, code in re.findall(r"(?m)^\.param code_(tt|ss|ff) = (\d+)\s*$", text)}
-    if sorted(codes) != sorted(TWINS):
-        raise RecordError(f"{CODES} gives codes for {sorted(codes)}, not for tt, ss and ff")
+    try:
+        codes = read_codes(ROOT / CODES, TWINS)
+    except ValueError as error:
+        raise RecordError(str(error)) from None
     rows, corner_codes = [], {}
     for corner in tomllib.loads((ROOT / path).read_text())["corner"]:
         twin = TWINS[corner["params"]["trim_set"]]
         corner_codes[corner["name"]] = codes[twin]
         rows.append([corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
                      {"typ": "typical"}.get(corner.get("res", "typ"), corner.get("res")),
-                     twin, f"{codes[twin]:04b}"])
+                     twin, code_text(codes[twin])])
     return rows, corner_codes
 
 
@@ -194,21 +201,6 @@ def limit_text(row):
     return f"at most {row['max']:g} {unit}".strip()
 
 
-def margin(row, value):
-    """Distance from the limit, positive when the row is met."""
-    distances = []
-    if "min" in row:
-        distances.append(value - row["min"])
-    if "max" in row:
-        distances.append(row["max"] - value)
-    return min(distances)
-
-
-def worst(row, entries):
-    """The entry with the least margin, the first of equals."""
-    return min(entries, key=lambda entry: margin(row, entry[1]))
-
-
 def table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for cells in [header, *rows]:
@@ -236,8 +228,9 @@ def where_of(text, corners, path):
     return corner, sample
 
 
-def judge(record, rows, corners, has_layout):
-    """Typical and worst value of every row, with its margin and source."""
+def judge(record, report, rows, corners, has_layout):
+    """Typical value of every row, with the worst value, its place, its margin and its status from signoff's report."""
+    verdicts = verdicts_of(report, rows, corners)
     entries = {}
     for value in record.rows:
         corner, sample = where_of(value["where"], corners, record.name)
@@ -281,7 +274,7 @@ def judge(record, rows, corners, has_layout):
         if len(netlists) != 1:
             raise RecordError(f"{record.name}: row {row['name']} mixes netlists {sorted(netlists)}")
 
-        # Take the typical and the worst value
+        # Take the typical value, then signoff's worst
         points = [(corner if sample is None else f"{corner} sample {sample}", value["value"])
                   for corner, sample, value in found]
         typical = [value for place, value in points if place == "tt"]
@@ -291,16 +284,44 @@ def judge(record, rows, corners, has_layout):
         else:
             mean = float(np.mean([value for _, value in points]))
             typical_text = f"{number(mean)} {unit} (mean of {len(points)} samples)".replace("  ", " ")
-        place, value = worst(row, points)
+        judged = verdicts[row["name"]]
         results.append({
             "row": row,
             "typical": typical_text,
-            "worst": value,
-            "place": place,
-            "margin": margin(row, value),
+            "worst": judged["worst"],
+            "place": judged["where"],
+            "margin": judged["margin"],
+            "missed": judged["status"].startswith("missed"),
             "source": source(row, netlists.pop(), has_layout),
         })
     return results
+
+
+def verdicts_of(report, rows, corners):
+    """Status, worst value, its place and margin of every row, from the record of signoff's report."""
+    verdicts = {}
+    for entry in report.rows:
+        if entry["row"] in verdicts:
+            raise RecordError(f"{report.name} gives row {entry['row']} twice")
+        verdicts[entry["row"]] = entry
+    names = [row["name"] for row in rows]
+    unknown = sorted(set(verdicts) - set(names))
+    missing = [name for name in names if name not in verdicts]
+    if unknown or missing:
+        raise RecordError(f"{report.name} " + (f"holds rows that its configuration does not: {', '.join(unknown)}"
+                                                 if unknown else f"has no verdict for row {missing[0]}"))
+    for row in rows:
+        entry = verdicts[row["name"]]
+        if entry["status"] == "not measured":
+            raise RecordError(f"{report.name}: row {row['name']} was not measured, so it has no worst value")
+        if entry["worst"] is None or entry["margin"] is None:
+            raise RecordError(f"{report.name}: row {row['name']} is {entry['status']} without a worst value and margin")
+        if entry["status"].endswith("(stretch)") != bool(row.get("stretch")):
+            raise RecordError(f"{report.name}: row {row['name']} is {entry['status']}, which does not fit its configuration")
+        if entry["unit"] != row.get("unit", ""):
+            raise RecordError(f"{report.name}: row {row['name']} is in {entry['unit'] or 'no unit'}, not {row.get('unit', 'no unit')}")
+        where_of(entry["where"], corners, report.name)
+    return verdicts
 
 
 def source(row, netlist, has_layout):
@@ -318,9 +339,8 @@ def rows_table(results):
         row = result["row"]
         unit = row.get("unit", "")
         name = f"``{row['name']}``" + (" (stretch)" if row.get("stretch") else "")
-        spare = result["margin"]
-        spare_text = f"{number(spare)} {'dB' if unit == 'dBm' else unit}".strip()
-        if spare < 0:
+        spare_text = f"{number(result['margin'])} {'dB' if unit == 'dBm' else unit}".strip()
+        if result["missed"]:
             spare_text += " (missed" + (", stretch row)" if row.get("stretch") else ")")
         body.append([name, row["about"], limit_text(row), result["typical"],
                      f"{number(result['worst'])} {unit} ({result['place']})".replace("  ", " "), spare_text,
@@ -478,7 +498,8 @@ PORTS = [
     ["lo_p, lo_n", "LO input. Drive each pin with a square of 1 V peak-to-peak and 50 ps edges through 50 ohm, "
                    "starting at its mean."],
     ["if_p, if_n", "IF output. Every figure here is taken with an nfet_01v8 source follower on each pin, "
-                   "fed from its own supply."],
+                   "fed from its own supply, whose tail is an nfet_01v8 mirror of a 100 uA reference carrying "
+                   "about 500 uA."],
     ["trim0 to trim3", "C1 code, trim3 the most significant bit. A 1 is vdd."],
     ["iref", "100 uA reference current, sunk into the macro"],
     ["vdd", "Supply of the transconductor, the bleeders and the bias"],
@@ -499,16 +520,16 @@ CONDITIONS = [
 
 
 def write_datasheet(out, records, pictures):
-    signoff, core, band, lines_record, model, yields, notch = (
-        records[key] for key in ("signoff", "core", "band", "lines", "model", "yield", "notch"))
+    signoff, report, core, core_report, band, lines_record, model, yields, notch = (
+        records[key] for key in ("signoff", "report", "core", "core_report", "band", "lines", "model", "yield", "notch"))
     rows, corners = load_rows(LIMITS, CONFIG)
     core_rows, core_corners = load_rows(CORE_LIMITS, CORE_CONFIG)
     by_name = {row["name"]: row for row in rows}
     corner_rows, codes = corner_table(LIMITS)
 
     # Check every record before anything is written
-    results = judge(signoff, rows, corners, has_layout=True)
-    core_results = judge(core, core_rows, core_corners, has_layout=True)
+    results = judge(signoff, report, rows, corners, has_layout=True)
+    core_results = judge(core, core_report, core_rows, core_corners, has_layout=True)
     check_band(band, corners)
     lines = check_lines(lines_record)
     check_model(model, corners)
@@ -572,14 +593,17 @@ def write_datasheet(out, records, pictures):
         "",
         *table(["Corner", "Process", "Supply", "Temperature", "Resistors and capacitors", "Trim twin", "Code"],
                corner_rows),
-        "The table below gives every row that the macro is signed off against. The typical value is the one at tt, "
-        "and the worst value is the one with the least margin over the corners or mismatch samples. A stretch row "
-        "is printed but gates nothing. The figures come from signoff run on the macro's configuration, as make "
-        f"corners runs it, in {provenance(signoff)}",
+        "The table below gives every row that the macro is signed off against. The typical value is the one at tt. "
+        "The worst value, where it lies and whether the row is met are those that signoff reports for the row over "
+        "the corners or mismatch samples, and the margin is the distance of that worst value from the limit. A "
+        "stretch row is printed but gates nothing. The figures come from signoff run on the macro's configuration, "
+        f"as make corners runs it. The values are in {provenance(signoff)} The worst values are in "
+        f"{provenance(report)}",
         "",
         *rows_table(results),
         "The drawn core is also signed off on its own for DRC, LVS and extraction, with the row below on the "
-        f"extracted core and the lumped coils. The figure comes from {provenance(core)}",
+        f"extracted core and the lumped coils. The values are in {provenance(core)} The worst value is in "
+        f"{provenance(core_report)}",
         "",
         *rows_table(core_results),
     ]
@@ -590,7 +614,7 @@ def write_datasheet(out, records, pictures):
         code = codes[corner]
         row = next(row for row in notch.rows if row["case"] == "extracted" and row["corner"] == corner
                    and row["code"] == code)
-        committed.append([corner, f"{code:04b}", number(row["fnull_mhz"]), number(row["offset_mhz"]),
+        committed.append([corner, code_text(code), number(row["fnull_mhz"]), number(row["offset_mhz"]),
                           number(row["depth_db"])])
     text += [
         "Notch and trim code",
@@ -686,7 +710,7 @@ def write_datasheet(out, records, pictures):
         ]
 
     # Model and noise
-    model_rows = [[row["corner"], f"{row['code']:04b}", number(row["model_gain_db"]), number(row["transistor_gain_db"]),
+    model_rows = [[row["corner"], code_text(row["code"]), number(row["model_gain_db"]), number(row["transistor_gain_db"]),
                    number(row["model_ir_db"]), number(row["transistor_ir_db"]), number(row["ir_error_db"]),
                    number(row["model_fnull_mhz"]), number(row["model_offset_mhz"]), number(row["model_nf_db"])]
                   for corner in corners for row in model.rows if row["corner"] == corner]
@@ -727,7 +751,7 @@ def write_datasheet(out, records, pictures):
     if misses:
         text += ["The samples below miss.", ""]
         text += table(["Twin", "Sample", "Seed", "Code", "Rejection (dB)", "Offset (MHz)"],
-                      [[row["twin"], str(row["sample"]), str(row["seed"]), f"{row['code']:04b}", number(row["ir_db"]),
+                      [[row["twin"], str(row["sample"]), str(row["seed"]), code_text(row["code"]), number(row["ir_db"]),
                         number(row["offset_mhz"])] for row in misses])
     else:
         text += ["Every sample meets both limits.", ""]
@@ -748,7 +772,7 @@ def main(argv=None):
     _, corners = load_rows(LIMITS)
     records = {}
     for key, (name, columns, target) in RECORDS.items():
-        core = key == "core"
+        core = key.startswith("core")
         known = load_rows(CORE_LIMITS)[1] if core else corners
         records[key] = read_record(arguments.runs / name, columns, target, known)
         say(f"read {records[key].name}, {len(records[key].rows)} rows")

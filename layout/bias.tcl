@@ -24,7 +24,7 @@ array set size {
     rep_l   0.18
     rn_l    4.0
     rg_l    2.9
-    rg_w    1.41
+    rg_w    0.35
     res_w   1.41
     cc_w    23
     cc_l    23

@@ -55,6 +55,11 @@ namespace eval core {
     lassign [span c1_bank b] bb_x1 bb_y1 bb_x2 bb_y2
     variable m_box [span notch m_p]
 
+    # Round a leaf's place to the 10 nm grid of the device generators
+    proc grid {value} {
+        return [expr {round($value * 100) / 100.0}]
+    }
+
     # Edges: the ground ring, and pins deep enough for a via from above
     variable ring 6.0
     variable depth 3.0
@@ -63,14 +68,14 @@ namespace eval core {
     # the notch, the bank, the B sheet, the trim channel and ground spoke,
     # the bias, the quad, the vdd_if strap and the LO coupling
     variable rep_x [expr {$ring + 1.0}]
-    variable gm_x [expr {$rep_x + [dict get $replica width] + 1.6 - $gm_x1}]
+    variable gm_x [grid [expr {$rep_x + [dict get $replica width] + 1.6 - $gm_x1}]]
     variable gm_edge [expr {$gm_x + $gm_x2}]
     variable loop_x [expr {$gm_edge + 1.35}]
     variable sheet_w 20.0
-    variable a_x [expr {$gm_edge + 4.0}]
-    variable a_right [expr {$a_x + $sheet_w}]
-    variable column_x [expr {$a_right - $ba_x2}]
-    variable notch_x [expr {$a_right + ($column_x - $a_right - $notch_width) / 2.0}]
+    variable column_x [grid [expr {$gm_edge + 4.0 + $sheet_w - $ba_x2}]]
+    variable a_right [expr {$column_x + $ba_x2}]
+    variable a_x [expr {$a_right - $sheet_w}]
+    variable notch_x [grid [expr {$a_right + ($column_x - $a_right - $notch_width) / 2.0}]]
     variable b_x [expr {$column_x + $bb_x1}]
     variable b_right [expr {$b_x + $sheet_w}]
     variable trim_x {}
@@ -79,12 +84,12 @@ namespace eval core {
     }
     variable spoke_l [list [expr {$b_right + 13.0}] [expr {$b_right + 16.0}]]
     variable iref_x [expr {[lindex $spoke_l 0] - 1.0}]
-    variable bias_x [expr {[lindex $spoke_l 1] + 2.0}]
+    variable bias_x [grid [expr {[lindex $spoke_l 1] + 2.0}]]
     variable bias_right [expr {$bias_x + [dict get $bias width]}]
-    variable quad_x [expr {$bias_right + 9.0}]
+    variable quad_x [grid [expr {$bias_right + 9.0}]]
     variable quad_right [expr {$quad_x + [dict get $quad width]}]
     variable vdd_if_x [list [expr {$quad_right + 1.5}] [expr {$quad_right + 11.5}]]
-    variable lo_x [expr {[lindex $vdd_if_x 1] + 2.0}]
+    variable lo_x [grid [expr {[lindex $vdd_if_x 1] + 2.0}]]
     variable edge_x [expr {$lo_x + [dict get $lo width]}]
 
     # Rows: the banks about a centre gap for the trim and vss rails, the
@@ -451,12 +456,6 @@ namespace eval core {
             [expr {$column_x + $x2}] [expr {$bank_y - $y1}]
     }
 
-    # Block chip fill over the whole core, so that no unextracted metal lands
-    # on the notch, the bank or the RF devices. Magic locks the fill-block
-    # type, and paints nothing until it is unlocked.
-    tech unlock fillblock
-    layout::rect fillblock 0 [expr {-$top}] $edge_x $top
-
     # Save the core beside its leaves, then write the GDS and the LEF from a
     # fresh Magic. Magic drops the rpm implant of a resistor cell that it
     # writes a second time in one session, and every leaf was written once.
@@ -471,6 +470,7 @@ namespace eval core {
     if {![file exists chipnotchmixer_core.gds]} {
         error "core: the second Magic session wrote no GDS"
     }
+
     file mkdir lef
     cd lef
     exec -ignorestderr magic -dnull -noconsole -rcfile $rcfile << \
