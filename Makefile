@@ -63,11 +63,12 @@ CORE_GDS := build/layout/chipnotchmixer_core.gds
 .PHONY: layout
 layout: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 	klayout -zz -r layout/png.py
+	$(PYTHON) layout/pins.py
 
-$(CORE_GDS): $(wildcard layout/*.tcl)
+$(CORE_GDS): $(wildcard layout/*.tcl) layout/fillblock.py
 	@mkdir -p $(@D)
 	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
-	@grep -E '^(core|notch|c1_bank|chipnotchmixer_core|strap)' build/layout/core.log | grep -v '^core: drawing'
+	@grep -E '^(core|notch|c1_bank|chipnotchmixer_core|strap|fillblock)' build/layout/core.log | grep -v '^core: drawing'
 	@grep -q '^core: wrote' build/layout/core.log || { rm -f $@; echo "make layout: Magic stopped before writing the core, see build/layout/core.log"; exit 1; }
 
 # whole mixer at 1.8 V, 27 C, tt: one conversion pair on the extracted core

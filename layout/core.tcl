@@ -457,7 +457,7 @@ namespace eval core {
     }
 
     # Save the core beside its leaves, then write the GDS and the LEF from a
-    # fresh Magic. Magic drops the rpm implant of a resistor cell that it
+    # fresh Magic each. Magic drops the rpm implant of a resistor cell that it
     # writes a second time in one session, and every leaf was written once.
     set folder [file join $::layout::root build layout]
     set here [pwd]
@@ -471,13 +471,24 @@ namespace eval core {
         error "core: the second Magic session wrote no GDS"
     }
 
+    # Block chip fill over the notch, the bank and the RF devices, and
+    # write the core again with the block cell placed at its origin
+    cd $::layout::root
+    exec -ignorestderr klayout -zz -r [file join layout fillblock.py] >@ stdout
+    cd $folder
+    file delete chipnotchmixer_core.gds
+    exec -ignorestderr magic -dnull -noconsole -rcfile $rcfile << \
+        "gds read chipnotchmixer_fillblock.gds\nload chipnotchmixer_core\nbox 0 0 0 0\ngetcell chipnotchmixer_fillblock child 0 0 parent 0 0\ngds write chipnotchmixer_core.gds\nquit -noprompt\n" > /dev/null
+    if {![file exists chipnotchmixer_core.gds]} {
+        error "core: the third Magic session wrote no GDS"
+    }
     file mkdir lef
     cd lef
     exec -ignorestderr magic -dnull -noconsole -rcfile $rcfile << \
         "gds readonly true\ngds read ../chipnotchmixer_core.gds\nload chipnotchmixer_core\nselect top cell\nlef write ../chipnotchmixer_core.lef -hide\nquit -noprompt\n" > /dev/null
     cd $folder
     if {![file exists chipnotchmixer_core.lef]} {
-        error "core: the third Magic session wrote no LEF"
+        error "core: the fourth Magic session wrote no LEF"
     }
     cd $here
     puts "core: wrote [file join build layout chipnotchmixer_core.gds] and chipnotchmixer_core.lef"

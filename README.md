@@ -81,7 +81,7 @@ layout/core.tcl draws the core in Magic from the leaf scripts, each of which use
 
 The image current of the two notches closes between C2P and C2N through RRP, RRN and the vss strip between them, inside the core. A ground ring of metal1 and metal2 runs round the edge with vss pins on all four sides, a trunk on the centre line joins the transconductor, the C2 strip and the banks' vss rail to a spoke, and a second spoke beside the quad takes the quad and the decaps. The vg replica's source sits on the vss pin between the s pins, where the Ls coils return, so the transconductor's bias follows that ground. vdd reaches each bleeder row from its own pin at the top or bottom edge over a 10 um strap, and the bleeder replica (MPR) takes its source from the upper row's strap. A link joins the two rows and feeds the bias. vdd_if reaches the loads from a pin on each edge over a 10 um strap. Each supply has 7.2 pF of MIM decoupling, which holds the 3.5 GHz ripple of a tt conversion run (0.19 mA peak on vdd, 0.34 mA peak on vdd_if) to about 1 and 2 mV peak on the rail.
 
-Pins are on metal4 and metal5 and reach at least 3 um into the core. Positions are from the core's lower left corner, along the edge named.
+Pins are on metal4 and metal5 and reach at least 3 um into the core. Positions are from the core's lower left corner, along the edge named. `make layout` writes the same table from the LEF to runs/pins.csv.
 
 | Pin | Layer | Edge | Position (um) | Width (um) |
 |---|---|---|---|---|
@@ -101,7 +101,7 @@ Pins are on metal4 and metal5 and reach at least 3 um into the core. Positions a
 
 The coils are outside the core: L1 and L2 of the p side above the top edge between a_p, m_p and b_p, those of the n side mirrored below the bottom edge, Lg and Ls left of the left edge. The lead from each m pin to its coil's tap adds to C2, and each fF there moves the notch about 1 MHz down at tt (a trial on the extracted netlist: 15 fF moved code 5 by 16 MHz), so keep each M lead under 3 fF and the two alike, which is about 20 um of a 10 um metal5 lead. Resistance in the M lead spoils the null (0.36 ohm cost 3.8 dB of depth in the same trial), so keep it under 0.05 ohm. The a and b leads add to the coils' loss (13.2 ohm at 14 nH) and to the shunt capacitance at A and B, which does not move the zero, and each should stay under 0.2 ohm. Keep chip metal off the core, which the LEF covers with obstructions on every layer.
 
-`make layout` writes build/layout/chipnotchmixer_core.lef with Magic's `lef write -hide` from the GDS that it has just written, and signoff/chipnotchmixer_core.toml lists it, so signoff's lef check judges its size, pins and cover. The core carries the kit's fill-block layers (Magic's fillblock, written as the metal1 to metal5 fill-block layers) over its whole outline, so chip fill cannot land unextracted over the notch, the bank or the RF devices. The chip's fill must reach the density rules in the windows around the core; the core's own metal is as drawn.
+`make layout` writes build/layout/chipnotchmixer_core.lef with Magic's `lef write -hide` from the GDS that it has just written, and signoff/chipnotchmixer_core.toml lists it, so signoff's lef check judges its size, pins and cover. The core carries the kit's metal1 to metal5 fill-block layers over every part of its outline that its own metal leaves free, so chip fill cannot land unextracted over the notch, the bank or the RF devices. layout/fillblock.py draws them from the GDS that Magic has written, 0.5 um clear of the metal of the same layer (0.6 um on metal3 and metal4, 2 um on metal5), and Magic writes the core again with the block as a cell of its own. The clearance is needed because Magic reads a fill block back as an obstruction type, and one that touches the metal round a via trips its via rules. The chip's fill must reach the density rules in the windows around the core, and the core's own metal is as drawn.
 
 `make antenna` runs Magic's antennacheck with the kit's rules on the core's GDS and fails on any violation or on a log that it cannot read. The trim rails reach each bank switch over a metal4 jumper, and the vg line reaches MR over a metal4 hop, so that no long line meets a small gate before metal4 is drawn. signoff runs no antenna rules on a drawn block, which signoff/pending records under antenna.
 
