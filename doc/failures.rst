@@ -428,6 +428,27 @@ extracted core lo, gate, b, if and g agree within 2% or 1 fF, to vss and in
 total (lo 0.0 fF, gate 0.2 fF, b 0.9 fF to vss, if 0.7 fF, g 0.1 fF). a and s
 differ by 2.7 and 2.2 fF in total, 3%, from the coupling between the drains,
 sources and gates inside the transconductor cell.
+
+Fill block over the whole core tripping Magic's rules
+------------------------------------------------------
+
+With Magic's fillblock painted over the whole outline, signoff's Magic DRC
+read via and metal2 errors in bank unit 2 (met2.5, via.5a) once the bank moved
+by a fraction of a via pitch. Painting the per-layer obstruction types
+(obsm3 to obsm5) instead erased the metal under them, and LVS lost vdd, vdd_if
+and vss.
+
+Cause: Magic reads each fill-block layer of the GDS back as an obstruction type
+on its metal's plane, cut out of that metal. Where it touches the metal round a
+via, the via rules see the obstruction in the enclosure.
+
+Fix: layout/fillblock.py draws the block from the written GDS, clear of the
+metal of the same layer by 0.5 um (0.6 um on metal3 and metal4, 2 um on
+metal5) and without slivers, as a cell of its own, and Magic writes the core
+again with that cell in it. A GDS rewritten by KLayout itself lost its ports in
+Magic's LEF, which listed every probe label as a pin. DRC, LVS and the LEF
+check pass, and the block covers 65 to 84% of the core on each metal.
+
 IF buffer tails at 0.12 V at ss_cold
 ------------------------------------
 
