@@ -424,10 +424,27 @@ Fix: the LO coupling stacks each side's caps above and below the centre line
 with both pins side by side on the right edge, the gate lines of the quad are
 mirror images with p and n exchanged and join on metal5, and the B leads pass
 a vss line beside the bias on the p side and a vdd line on the n side. On the
-extracted core lo, gate, b, if and g agree within 2% or 1 fF, to vss and in
-total (lo 0.0 fF, gate 0.2 fF, b 0.9 fF to vss, if 0.7 fF, g 0.1 fF). a and s
-differ by 2.7 and 2.2 fF in total, 3%, from the coupling between the drains,
-sources and gates inside the transconductor cell.
+extracted core (``make pairs``) every pair but a agrees within 2% or 1 fF, to
+vss and in total:
+
+======  ========  ========  ========  ========
+Pair    p to vss  n to vss  p total   n total
+        (fF)      (fF)      (fF)      (fF)
+======  ========  ========  ========  ========
+lo      39.97     39.97     135.48    135.48
+gate    34.51     34.69     176.97    177.31
+a       38.00     37.31     92.64     90.76
+b       76.00     75.08     228.33    229.04
+if      42.78     42.06     163.52    162.21
+g       19.12     19.20     99.93     99.92
+s       16.03     15.54     94.01     92.61
+======  ========  ========  ========  ========
+
+a differs by 1.88 fF (2.05%) in total. The drawn geometry outside the
+transconductor cell is an exact mirror image about the centre line near A
+(an XOR of the GDS with its mirror finds nothing from the cell's edge to the
+bank), while the cell itself is not: extracted alone it gives a_p 55.55 fF
+and a_n 56.15 fF in total, with 45.47 and 44.70 fF from a to s.
 
 Fill block over the whole core tripping Magic's rules
 ------------------------------------------------------

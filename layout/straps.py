@@ -6,6 +6,7 @@ import concurrent.futures
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -401,17 +402,33 @@ def post_command(bench):
     raise LookupError(f"{CONFIG.relative_to(ROOT)} has no bench {bench}")
 
 
+FRESH = set()
+
+
 def base_folder(bench, corner):
-    """Run one bench at one corner under signoff once and keep its run folder."""
+    """Run one bench at one corner under signoff once a check and keep its run folder."""
     kept = WORK / "signoff" / bench / corner
-    if (kept / "run.sp").exists():
+    if (bench, corner) in FRESH:
         return kept
+
+    # Run it again on every check, because a folder kept from an earlier one
+    # holds the benches and cells of that day
+    FRESH.add((bench, corner))
+    if kept.exists():
+        shutil.rmtree(kept)
     say(f"{bench} at {corner} under signoff sim, to keep its run folder")
     done = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner, "--samples", "0"],
                           cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"signoff sim {bench} at {corner} failed: {done.stdout[-500:]}")
     source = ROOT / f"build/signoff/chipnotchmixer.sim.{bench}" / "spec" / bench / corner
+
+    # Keep a run whose simulation finished though a row of its own failed,
+    # because only the deck is reused and every rerun is judged here
+    if done.returncode != 0:
+        if not (source / "run.sp").exists() or "Not a sign-off. Configured netlists" not in done.stdout:
+            raise RuntimeError(f"signoff sim {bench} at {corner} failed: {done.stdout[-500:]}")
+        for line in done.stdout.splitlines():
+            if line.startswith("row ") and ", met:" not in line:
+                say(f"{bench} at {corner} under signoff sim: {line}")
     kept.mkdir(parents=True, exist_ok=True)
     for item in source.iterdir():
         if item.is_file() and not item.name.endswith(".raw"):

@@ -37,9 +37,9 @@ The extracted figures come from the drawn core as Magic extracts it (capacitance
 
 The largest S11 lies at 10 GHz, where the input is nearly a pure reactance (the Lg coil), so it sits just below 0 dB at every corner. The input resistance stays positive.
 
-The notch steps are about 50 MHz at the fast end of the bank, where C1 is close to C2, so the fast twin keeps 16.5 to 19 MHz of offset on the extracted core and 14.5 to 17.5 MHz on the schematic without Magic's MIM capacitance (`make sweeps`, sweeps/notch_codes.csv and doc/plots/notch_codes.png).
+On the extracted core the tt twin's notch sits 4.5 MHz high at code 5, the slow twins' 4.5 MHz high and 1 MHz low at code 11, and the fast twins' 5 and 5.5 MHz low at code 2 (`make sweeps`, sweeps/notch_codes.csv and doc/plots/notch_codes.png). The steps are about 75 MHz at the fast end of the bank, where C1 is close to C2. The schematic lacks Magic's MIM capacitance and the wiring at M, so its notch sits 30 to 40 MHz higher, and at the fast corners it lies 34 to 45 MHz from 1.475 GHz at codes 1 and 2.
 
-The drawn core is 449.7 by 250.1 um (112,452 um2) with 3.9 pF of wiring capacitance, the decoupling MIMs' bottom plates included. A tt conversion run on the extracted core takes 76 s of CPU for its two 52 ns transients, 38 s each.
+The drawn core is 448.6 by 250.1 um (112,188 um2) with 4.0 pF of wiring capacitance, the decoupling MIMs' bottom plates included. A tt conversion run on the extracted core takes 76 s of CPU for its two 52 ns transients, 38 s each.
 
 The trim yield (`make yield`, runs/yield.md) trims 30 fixed-seed mismatch samples of the extracted core at each trim twin with the model. Every sample keeps its twin's committed code and meets 20 dB and 25 MHz: 36.8 to 38.0 dB at tt, 40.3 to 41.4 dB at the slow twin and 38.9 to 43.0 dB at the fast twin, all from the model.
 
