@@ -1,6 +1,6 @@
 # chipnotchmixer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := transconductor notch c1_bank quad bias
+CELLS := transconductor notch c1_bank quad bias decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/chipnotchmixer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,7 +13,7 @@ TWIN_ff := ff_cold
 
 CORE_SCHEMATIC := build/core/chipnotchmixer_core.spice
 
-.PHONY: all netlist tools typ trim corners model yield sweeps crossings pex straps pairs band iip3-lines datasheet test pytest signoff clean
+.PHONY: all netlist tools typ trim corners model yield sweeps crossings pex straps pairs antenna band iip3-lines datasheet test pytest signoff clean
 
 all: netlist
 
@@ -63,11 +63,12 @@ CORE_GDS := build/layout/chipnotchmixer_core.gds
 .PHONY: layout
 layout: netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 	klayout -zz -r layout/png.py
+	$(PYTHON) layout/pins.py
 
-$(CORE_GDS): $(wildcard layout/*.tcl)
+$(CORE_GDS): $(wildcard layout/*.tcl) layout/fillblock.py
 	@mkdir -p $(@D)
 	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
-	@grep -E '^(core|notch|c1_bank|chipnotchmixer_core|strap)' build/layout/core.log | grep -v '^core: drawing'
+	@grep -E '^(core|notch|c1_bank|chipnotchmixer_core|strap|fillblock)' build/layout/core.log | grep -v '^core: drawing'
 	@grep -q '^core: wrote' build/layout/core.log || { rm -f $@; echo "make layout: Magic stopped before writing the core, see build/layout/core.log"; exit 1; }
 
 # whole mixer at 1.8 V, 27 C, tt: one conversion pair on the extracted core
@@ -139,6 +140,10 @@ pairs: pex
 straps: pex
 	$(PYTHON) layout/straps.py
 
+# antenna rules of the kit on the drawn core, which signoff does not run
+antenna: $(CORE_GDS)
+	$(PYTHON) layout/antenna.py
+
 # trim every crossing, run its notch and conversion benches, write the record
 crossings: tools netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 	$(PYTHON) crossings/crossings.py $(FAILED)
@@ -165,8 +170,8 @@ iip3-lines: tools netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 datasheet:
 	$(PYTHON) doc/datasheet.py
 
-# unit tests, then every configuration
-test: pytest signoff
+# unit tests, the antenna check, then every configuration
+test: pytest antenna signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests $(FAILED)

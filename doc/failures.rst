@@ -329,6 +329,143 @@ corner (``make model`` at each corner, runs/model.csv). A fit of the bank
 that drifted to 19% error at ff_hot was mended on the way by starting the fit
 from the bank's own code-0 and unit steps.
 
+Image current closing through the integrator's ground
+------------------------------------------------------
+
+With the ground network of the drawn core put back into the extracted core
+(the straps record's method: the squares and cuts of every ground segment
+between the blocks' ties and the pins, each device's vss terminal on its
+block's tie) and only the top vss pin tied, the notch bench read 1440.5 MHz at
+tt (34.5 MHz off) and 1452 MHz at ss_hot, and the conversion bench read 21.1 dB
+of image rejection and 16.7 dB of gain at tt, 21.1 dB and 17.3 dB at ss_hot.
+Tying only the bottom pin gave the same.
+
+Cause: C2P sat at the top edge and C2N at the bottom edge, and their returns
+met only through the notch's 1.2 um metal3 spine (252 squares) and a single
+via2 on its tap, about 12 ohm from one return to the other. The image current
+is differential, so it closed through that spine unless the integrator's
+ground joined both pins.
+
+Fix: C2P and C2N sit back to back on the centre line, their bottom plates
+joined by RRP and RRN (res_generic_m3, 23.2 um wide, 2 mohm each) across a vss
+strip between them, so the image current closes within 5 um. Each M strap runs
+from its top plate to the coil pin at the edge as res_generic_m5 (10 by 91 um,
+0.26 ohm), which raises the balance resistance that the null needs; R1 grew
+from 17 to 50 um (0.4 to 1.2 ohm) as it crosses the M channel, which holds the
+null 45 dB deep at tt on code 5. The M strap's capacitance moved the notch up
+about 18 MHz at tt with C2 at 23.1 um, so C2 is 23.2 um, which puts every twin
+back on its code (notch bench AC on the extracted core: tt code 5 at
+1479.5 MHz, ss_cold and ss_hot code 11 at 1479.5 and 1474 MHz, ff_cold and
+ff_hot code 2 at 1470 and 1469.5 MHz). The core has a ground ring of metal1
+and metal2 with vss pins on all four edges. The straps record gives the
+figures with each pin tied alone.
+
+Quad current lifted by the core's ground
+----------------------------------------
+
+In the same run on the landed layout the quad current read 2.50 mA at tt and
+2.53 mA at ss_hot, against the 2.3 mA ceiling, and the power 14.5 mW.
+
+Cause: the bias returned its 0.4 mA to the one tied pin through the notch
+spine and 1 um runners, about 10 mV, and the vg replica's source sat on that
+ground while the transconductor's sources return through Ls to the bench
+ground. The transconductor's 40 mS turns each mV of offset into about 40 uA a
+side, all of which the quad carries.
+
+Fix: the vg replica (MR, RN) is drawn beside the transconductor with MR's
+source on the vss pin between the s pins, where Ls returns, and the bias ties
+to a spoke of the ground ring. With any one pin tied the quad current stays
+within 0.03 mA of its value on the ideal ground (straps record). A resistance
+in series with the tied pin still lifts the whole core's ground above the Ls
+return, so the datasheet's largest ground resistance is set by this current.
+
+Antenna ratio of 603 on trim0
+-----------------------------
+
+``make antenna`` on the landed core found one violation: the unit-0 switch gate
+of the n bank on metal3, ratio 603 against 400, the long trim0 riser counted
+against a 3 by 0.15 um gate. After the redraw it found MR's gate on metal3,
+ratio 533, once the vg line looped round the transconductor on metal3.
+
+Fix: each bank unit reaches its trim rail over a metal4 jumper beside its
+gate, and MR reaches the vg line over a metal4 hop beside its gate, so no long
+metal3 or metal2 line meets a gate before metal4 is drawn. ``make antenna``
+now finds no violation.
+
+M strap capacitance missing from the extraction
+-----------------------------------------------
+
+The extracted core carries about 1 fF at m_p where the drawn M strap has
+about 14 fF.
+
+Cause: Magic's sky130 technology extracts the body of a kit metal resistor
+onto a floating net, so the capacitance of the 91 um res_generic_m5 body
+(12.8 fF a side, from the kit's area and edge values) reaches neither M nor the
+top plate, and nor do R1's 4.5 fF. The capacitance-only extraction keeps the
+resistance, which the null depth needs, at the cost of this capacitance, which
+the notch position needs.
+
+Fix: none in the layout, because a plain-metal strap would lose the
+resistance instead. The straps record puts the bodies' capacitance back, half
+at each terminal, and gives the notch and image rejection with it beside the
+extracted figures; C2 is sized so that the twins keep their codes in both
+views.
+
+Unequal p and n capacitance of lo, gate and b
+---------------------------------------------
+
+On the landed core lo_p and lo_n had 21.9 and 28.4 fF to vss and gate_p and
+gate_n 45.8 and 41.0 fF. After the bias and the LO coupling moved to the
+centre line, b_p and b_n still differed by 2.2% to vss, because the bias has
+vdd along its top edge and vss along its bottom edge, so each B lead saw a
+different supply.
+
+Fix: the LO coupling stacks each side's caps above and below the centre line
+with both pins side by side on the right edge, the gate lines of the quad are
+mirror images with p and n exchanged and join on metal5, and the B leads pass
+a vss line beside the bias on the p side and a vdd line on the n side. On the
+extracted core (``make pairs``) every pair but a agrees within 2% or 1 fF, to
+vss and in total:
+
+======  ========  ========  ========  ========
+Pair    p to vss  n to vss  p total   n total
+        (fF)      (fF)      (fF)      (fF)
+======  ========  ========  ========  ========
+lo      39.97     39.97     135.48    135.48
+gate    34.51     34.69     176.97    177.31
+a       38.00     37.31     92.64     90.76
+b       76.00     75.08     228.33    229.04
+if      42.78     42.06     163.52    162.21
+g       19.12     19.20     99.93     99.92
+s       16.03     15.54     94.01     92.61
+======  ========  ========  ========  ========
+
+a differs by 1.88 fF (2.05%) in total. The drawn geometry outside the
+transconductor cell is an exact mirror image about the centre line near A
+(an XOR of the GDS with its mirror finds nothing from the cell's edge to the
+bank), while the cell itself is not: extracted alone it gives a_p 55.55 fF
+and a_n 56.15 fF in total, with 45.47 and 44.70 fF from a to s.
+
+Fill block over the whole core tripping Magic's rules
+------------------------------------------------------
+
+With Magic's fillblock painted over the whole outline, signoff's Magic DRC
+read via and metal2 errors in bank unit 2 (met2.5, via.5a) once the bank moved
+by a fraction of a via pitch. Painting the per-layer obstruction types
+(obsm3 to obsm5) instead erased the metal under them, and LVS lost vdd, vdd_if
+and vss.
+
+Cause: Magic reads each fill-block layer of the GDS back as an obstruction type
+on its metal's plane, cut out of that metal. Where it touches the metal round a
+via, the via rules see the obstruction in the enclosure.
+
+Fix: layout/fillblock.py draws the block from the written GDS, clear of the
+metal of the same layer by 0.5 um (0.6 um on metal3 and metal4, 2 um on
+metal5) and without slivers, as a cell of its own, and Magic writes the core
+again with that cell in it. A GDS rewritten by KLayout itself lost its ports in
+Magic's LEF, which listed every probe label as a pin. DRC, LVS and the LEF
+check pass, and the block covers 65 to 84% of the core on each metal.
+
 IF buffer tails at 0.12 V at ss_cold
 ------------------------------------
 
@@ -414,15 +551,12 @@ must equal the macro's, and the post fails if they differ. On the design as it
 stood, ``signoff sim signoff/chipnotchmixer.toml sparam --samples 0`` on the
 extracted core read:
 
-========  ==========================  ==========================
 Corner    S11, LO stopped (dB)        S11, running bias (dB)
-========  ==========================  ==========================
 tt        -12.40                      -11.92
 ss_cold   -10.43                      -9.89
 ss_hot    -11.49                      -10.98
 ff_cold   -12.90                      -12.54
 ff_hot    -13.00                      -12.79
-========  ==========================  ==========================
 
 The running bias reads 0.4 to 0.5 dB worse and misses the S11 row at ss_cold.
 
@@ -443,15 +577,12 @@ at tt and +0.134 dB at ff_cold, where the input was -76 - j984 ohm at
 0.55 GHz. The bench with the LO stopped read +0.077 and +0.127 dB. At
 ff_cold the largest S11 rose with the resistor as follows:
 
-==============  ====================
 Gate resistor   Largest S11 (dB)
-==============  ====================
 740 ohm         -0.058 (at 10 GHz)
 3.0 kohm        -0.027
 5.0 kohm        +0.049
 10 kohm         +0.105
 20 kohm         +0.134
-==============  ====================
 
 Cause: below the notch network's first resonance (near 0.8 GHz) the load at A
 is inductive, because L1 and L2 run into the low impedance of B. Cgd then gives
@@ -477,15 +608,12 @@ met. Copies of the tt model bench's block simulations, rerun with the sizes
 edited in the extracted netlist, and the sparam decks at the five corners
 (held pair, same method) gave:
 
-========  =======  =======  =======  ===============  ================  =============
 Rb        Cex      Lg       Ls       Worst S11 (dB)   Least input R     Model NF, tt
-========  =======  =======  =======  ===============  ================  =============
 20 kohm   9.4 um   14.3 nH  0.67 nH  -9.7             -82 ohm           2.56 dB
 2.6 kohm  9.4 um   14 nH    0.55 nH  -10.3            +42 ohm           3.00 dB
 10 kohm   14 um    11.1 nH  0.97 nH  -11.5            +4 ohm            3.37 dB
 10 kohm   15 um    10.6 nH  1.08 nH  -11.9            +16 ohm           3.63 dB
 10 kohm   16 um    10 nH    1.1 nH   -11.8            +20 ohm           3.83 dB
-========  =======  =======  =======  ===============  ================  =============
 
 The least input resistance is differential, over 0.1 to 10 GHz, at the worst
 corner (ff_cold). The last two rows are the drawn core as extracted. The design
@@ -501,14 +629,11 @@ with the 2.1 pF of LO coupling. An AC run of the LO path at tt on the
 extracted core (LO sources driven at 1 V differential EMF through 50 ohm, the
 gates at vlo) read:
 
-==============  ======================  ====================  =====================
 RG              Gate swing, 1.75 GHz    Transfer at 25 MHz    Gate noise, 275 MHz
-==============  ======================  ====================  =====================
 950 ohm         -2.45 dB                0.31                  1.54 nV/rtHz
 3.8 kohm        -2.24 dB                0.69                  1.19 nV/rtHz
 10 kohm         -2.19 dB                0.78                  1.10 nV/rtHz
 20 kohm         -2.18 dB                0.80                  1.07 nV/rtHz
-==============  ======================  ====================  =====================
 
 The swing against the coupling and the switches' gate capacitance is about
 -2.18 dB with no resistor. 950 ohm cost 0.27 dB of it and put the high-pass
@@ -531,30 +656,24 @@ of the first entry above. After: ``signoff sim signoff/chipnotchmixer.toml
 BENCH --samples 0`` for the conversion, iip3, notch, sparam and model benches,
 with the old sparam deck run once more for the S11 with the LO stopped.
 
-========  ==============  ==============  ===============  ================  ===============
 Corner    Gain (dB)       IIP3 (dBm)      S11, LO          S11, running      NF estimate
                                           stopped (dB)     bias (dB)         (dB)
-========  ==============  ==============  ===============  ================  ===============
 tt        17.87 / 15.97   -7.22 / -5.00   -12.40 / -16.67  -11.92 / -17.24   4.28 / 3.63
 ss_cold   19.95 / 17.52   -8.35 / -4.96   -10.43 / -12.45  -9.89 / -12.78    4.04 / 3.59
 ss_hot    19.05 / 16.74   -9.57 / -6.26   -11.49 / -11.48  -10.98 / -11.94   4.42 / 4.29
 ff_cold   15.94 / 14.12   -7.86 / -6.58   -12.90 / -13.07  -12.54 / -12.35   4.38 / 3.47
 ff_hot    13.31 / 12.25   -5.68 / -4.87   -13.00 / -13.01  -12.79 / -12.77   5.05 / 4.51
-========  ==============  ==============  ===============  ================  ===============
 
 Each cell reads before / after. The noise figure is the model's estimate from
 .noise with each switch pair held on. The other rows after the change:
 
-========  =========  ========  ==========  ==========  ===========  ===========  ===========
 Corner    IR (dB)    Notch     Quad        Gate drift  B drift      B, LO        Model IR
                      (MHz)     (mA)        (mV)        (mV)         stopped (V)  error (dB)
-========  =========  ========  ==========  ==========  ===========  ===========  ===========
 tt        38.43      3.5       2.02        4.45        0.87         0.475        1.69
 ss_cold   39.51      2.5       1.95        3.54        1.43         0.479        1.67
 ss_hot    39.00      8.5       2.11        3.93        1.02         0.530        0.11
 ff_cold   35.59      16.5      1.92        4.98        0.33         0.418        1.02
 ff_hot    37.39      19        2.06        5.29        0.25         0.473        0.96
-========  =========  ========  ==========  ==========  ===========  ===========  ===========
 
 Power at tt is 12.79 mW. The largest S11 from 0.1 to 10 GHz is -0.027 dB at
 ff_cold with the running bias and -0.019 dB with the LO stopped. The notch
