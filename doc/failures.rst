@@ -424,8 +424,8 @@ Fix: the LO coupling stacks each side's caps above and below the centre line
 with both pins side by side on the right edge, the gate lines of the quad are
 mirror images with p and n exchanged and join on metal5, and the B leads pass
 a vss line beside the bias on the p side and a vdd line on the n side. On the
-extracted core (``make pairs``) every pair but a agrees within 2% or 1 fF, to
-vss and in total:
+extracted core (``make pairs``) every pair agrees within 2% or 1 fF, to vss
+and in total:
 
 ======  ========  ========  ========  ========
 Pair    p to vss  n to vss  p total   n total
@@ -433,18 +433,18 @@ Pair    p to vss  n to vss  p total   n total
 ======  ========  ========  ========  ========
 lo      39.97     39.97     135.48    135.48
 gate    34.51     34.69     176.97    177.31
-a       38.00     37.31     92.64     90.76
+a       38.00     37.79     92.64     92.82
 b       76.00     75.08     228.33    229.04
 if      42.78     42.06     163.52    162.21
-g       19.12     19.20     99.93     99.92
-s       16.03     15.54     94.01     92.61
+g       19.12     19.13     99.93     99.92
+s       16.03     15.34     94.02     92.97
 ======  ========  ========  ========  ========
 
-a differs by 1.88 fF (2.05%) in total. The drawn geometry outside the
-transconductor cell is an exact mirror image about the centre line near A
-(an XOR of the GDS with its mirror finds nothing from the cell's edge to the
-bank), while the cell itself is not: extracted alone it gives a_p 55.55 fF
-and a_n 56.15 fF in total, with 45.47 and 44.70 fF from a to s.
+The first redraw left a 1.88 fF (2.05%) apart in total, because the
+transconductor's drain bus started over each side's first segment, which is a
+p segment at the row's end and an n segment one pitch in, so a_p carried one
+pitch more bus beside its source bus and over the substrate. Both drain buses
+now start over the row's first segment, which gives the table above.
 
 Fill block over the whole core tripping Magic's rules
 ------------------------------------------------------

@@ -143,6 +143,7 @@ puts "transconductor: wiring the buses"
 set drop_segment {p 2 n 3}
 set last_stack [lindex [dict get $reach p] end 2]
 set cex_riser [list [expr {$last_stack - 4.0}] [expr {$last_stack + 0.255}]]
+set bus_start [expr {min([lindex [dict get $reach p] 0 0], [lindex [dict get $reach n] 0 0])}]
 foreach side {p n} sign {1 -1} {
     lassign [dict get $reach $side] first
     set last [lindex [dict get $reach $side] end]
@@ -154,8 +155,9 @@ foreach side {p n} sign {1 -1} {
         [expr {max([lindex $last 1], [lindex $drop 1])}] [expr {$sign * [lindex $source_bus 1]}]
     layout::pin s_$side m3 0 [expr {$sign * [lindex $s_pin 0]}] 1.0 [expr {$sign * [lindex $s_pin 1]}]
 
-    # Run the drain bus out to the right edge
-    layout::rect m3 [lindex $first 0] [expr {$sign * [lindex $drain_bus 0]}] \
+    # Run the drain bus out to the right edge. Both start over the first
+    # segment, so that a_p and a_n carry the same length of bus.
+    layout::rect m3 $bus_start [expr {$sign * [lindex $drain_bus 0]}] \
         $edge_x [expr {$sign * [lindex $drain_bus 1]}]
     layout::pin a_$side m3 [expr {$edge_x - 1.0}] [expr {$sign * [lindex $drain_bus 0]}] \
         $edge_x [expr {$sign * [lindex $drain_bus 1]}]
