@@ -170,8 +170,8 @@ iip3-lines: tools netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 datasheet:
 	$(PYTHON) doc/datasheet.py
 
-# unit tests, the antenna check, then every configuration
-test: pytest antenna signoff
+# unit tests, the antenna and pair checks, then every configuration
+test: pytest antenna pairs signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests $(FAILED)
