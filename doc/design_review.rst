@@ -203,3 +203,130 @@ numbering of the specification's design review.
      - gate_p and gate_n are core ports.
      - the model bench drives both through the core's pins (model_agreement
        and noise_figure rows, CI).
+
+Review of the drawn core as a hard macro
+----------------------------------------
+
+The signed-off core was read again as before tape-out, on the circuit, the
+layout and extraction, the image rejection across the RF band, and the user's
+commands. These findings continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 17
+     - The C2 returns were the core's only vss pins, 303 um apart and joined
+       inside by a 1.2 um metal3 spine, so the differential image current
+       closed through the integrator's ground. With one vss pin tied the null
+       moved 25 to 35 MHz and image rejection fell to about 21 dB at tt.
+     - serious
+     - C2p and C2n sit back to back on the centre line with their bottom plates
+       joined by RRP and RRN (res_generic_m3), the M straps are res_generic_m5
+       devices, and a ground ring carries vss pins on every edge, one between
+       the s pins.
+     - ``make straps`` (layout/straps.rst): notch and conversion at tt and
+       ss_hot with the drawn ground network put back and each vss pin tied
+       alone, and the largest series resistance at the pin that keeps the rows.
+   * - 18
+     - The bleeders' supply came through a 1 um riser, so the quad current
+       reached 2.29 mA at ss_hot against the 2.3 mA ceiling.
+     - serious
+     - vdd and vdd_if straps 10 um wide with via arrays and equal paths to the
+       bleeders, the bleeder reference's source on the bleeders' node, and
+       decoupling MIMs on both supplies.
+     - ``make straps``: the supply networks put back, with the quad current at
+       tt and ss_hot and the largest supply resistance that keeps the rows.
+   * - 19
+     - trim0 broke the kit's antenna rule on metal3 (ratio 603 against 400),
+       and the sign-off command runs no antenna rules on a drawn block.
+     - serious
+     - Each bank unit reaches its trim rail over a metal4 jumper beside its
+       gate, and the vg replica over a metal4 hop.
+     - ``make antenna`` in ``make test`` (CI), failing on any violation; the
+       open item antenna in signoff/pending names the gap.
+   * - 20
+     - The transconductor's 740 ohm gate bias took about 45 ohm of the input's
+       real part, 2.4 dB of gain and 2 dB of noise figure.
+     - serious
+     - The gates are biased through 10 kohm. The match was re-centred with
+       Lg 10.6 nH, Ls 1.08 nH and Cex 0.46 pF, because a larger resistor alone
+       left a negative input resistance at 0.25 to 0.65 GHz. The noise figure
+       estimate at tt is 3.6 dB against the 3.2 dB goal, which is listed in
+       signoff/pending.
+     - conversion, sparam and model rows at every corner (CI); gain, S11 and
+       noise figure before and after in the failure notes.
+   * - 21
+     - Decimal codes in trim/codes.spice against binary in ``make trim``, with
+       no range check.
+     - serious
+     - One form (four binary digits, trim3 first), checked by every reader
+       with an error that names the file.
+     - tests/test_codes.py (1011 as decimal, 21, a letter, an empty file).
+   * - 22
+     - The IIP3 levels were typed in three places and never compared.
+     - serious
+     - The two-tone decks echo each level they run and the posts take the
+       levels from the run.
+     - tests of the iip3 and iip3_lines posts at other levels.
+   * - 23
+     - ``make typ`` ran the 8 mismatch samples and hid every failure behind
+       "Error 1".
+     - moderate
+     - One conversion pair with gain, image rejection and power in that
+       order and their source; every target that wraps signoff prints why it
+       failed.
+     - ``make typ``; the tools check and the log excerpt of each target.
+   * - 24
+     - The bias and LO coupling sat on the p half, so lo_p and lo_n differed
+       by 26% in capacitance and gate_p and gate_n by 11%.
+     - moderate
+     - The bias and the LO coupling are on the centre line, lo_p and lo_n come
+       out side by side on the right edge, and the gate lines are mirrored.
+     - ``make pairs`` in ``make test`` (CI): every pair within 2% or 1 fF.
+   * - 25
+     - No end dummies, loads and bleeders not common-centroid, replicas far
+       from the devices they set.
+     - moderate
+     - End dummies on the transconductor and quad rows, common-centroid loads
+       and bleeders, each replica beside its devices.
+     - image_rejection_mismatch and quad_current rows (CI).
+   * - 26
+     - The switches all sit below threshold at each LO crossing, and about
+       4 dB of image rejection is lost through the 3.5 GHz ripple at A and B.
+     - moderate
+     - Not built yet: the ripple and crossing figures and a remedy belong to
+       the channel-mode work.
+     - none yet.
+   * - 27
+     - S11 and the input stability row were read with the LO stopped.
+     - moderate
+     - The sparam bench holds one switch pair on through gate_p and gate_n
+       with B at its running level.
+     - s11 and input_stability rows (CI).
+   * - 28
+     - With one trimmed code the image rejection falls to about 19 dB at RF
+       1.95 GHz at ss.
+     - moderate
+     - Not built yet: a channel mode with a code per channel goes beyond the
+       specification, which holds image rejection at 2.025 GHz.
+     - ``make band`` (runs/band.csv) records the band edges with the trimmed
+       code; no row judges them yet.
+   * - 29
+     - No LEF, no fill plan, shallow pins, and test pins beside the LO.
+     - moderate
+     - ``make layout`` writes the LEF, the core configuration lists it, pins
+       are on metal4 and metal5, and a fill block covers the core.
+     - lef check of the core configuration (CI); the datasheet's pin table
+       and fill plan.
+
+The lesser findings of this review (the bank switch level, the documents'
+currents, the IF buffer's ideal tails, the settling post's own limit, the trim
+yield's own pick and limits, the datasheet's own judging, the crossings
+reading printed lines, three number parsers) are each mended and recorded in
+the failure notes.
