@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import csv
 import math
 import os
 import re
@@ -19,6 +20,7 @@ EXTRACTED = ROOT / "build" / "extracted" / "chipnotchmixer_core.spice"
 CONFIG = ROOT / "signoff" / "chipnotchmixer.toml"
 WORK = ROOT / "build" / "straps"
 RECORD = ROOT / "layout" / "straps.rst"
+FIGURES_RECORD = ROOT / "runs" / "straps.csv"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 NETWORK_CORNERS = ("tt", "ss_hot")
 BENCHES = ("notch", "conversion")
@@ -584,7 +586,9 @@ def main():
     record["plain"] = runner.run("extracted", extracted, CORNERS)
     record["notch"] = runner.run("notch", notch, CORNERS)
     record["bodies_run"] = runner.run("bodies", with_bodies(notch, bodies), CORNERS)
+    record["supply_pins"] = sorted(set(pins(found["vdd"])) | set(pins(found["vdd_if"])))
     write_record(record)
+    write_figures(record)
 
 
 def figure_cells(values, names):
@@ -686,6 +690,66 @@ def write_record(record):
     lines += table(["Corner", "Netlist"] + header, table_rows)
     RECORD.write_text("\n".join(lines).rstrip() + "\n")
     say(f"wrote {RECORD.relative_to(ROOT)}")
+
+
+FIGURE_COLUMNS = ("case", "net", "pins", "series_ohm", "corner", "offset_mhz", "ir_db", "gain_db", "quad_ma",
+                  "kept", "missed")
+FIGURE_FORMATS = {"offset_mhz": "{:.2f}", "ir_db": "{:.2f}", "gain_db": "{:.3f}", "quad_ma": "{:.4f}"}
+
+
+def largest(steps, corners=NETWORK_CORNERS):
+    """The largest series ohms up to which every step keeps the rows at every corner, or None when the
+    first step misses, and the rows missed at the step after it (none when every step keeps them)."""
+    best = None
+    for ohms, results in steps:
+        missed = sorted({keeps(results[corner])[1] for corner in corners if not keeps(results[corner])[0]})
+        if missed:
+            return best, missed
+        best = ohms
+    return best, []
+
+
+def write_figures(record, path=FIGURES_RECORD, corners=NETWORK_CORNERS):
+    """The tied-pin runs, the series steps and the largest series ohms as a CSV for the datasheet."""
+    worst = record["worst"]
+    supply_pins = " ".join(record["supply_pins"])
+
+    # Start each step series at 0 ohm, which is the worst pin alone for the ground
+    # and the supplies put back without series resistance
+    ground_steps = [(0.0, record["ground"][worst])] + list(record["ground_steps"])
+    supply_steps = [(0.0, record["supply"])] + list(record["supply_steps"])
+
+    def run_rows(case, net, tied, ohms, results):
+        rows = []
+        for corner in corners:
+            kept, missed = keeps(results[corner])
+            rows.append([case, net, tied, f"{ohms:g}", corner]
+                        + [FIGURE_FORMATS[name].format(results[corner][name]) for name in FIGURE_FORMATS]
+                        + ["yes" if kept else "no", missed or ""])
+        return rows
+
+    rows = []
+    for pin, results in record["ground"].items():
+        rows += run_rows("alone", "vss", pin, 0.0, results)
+    for ohms, results in ground_steps:
+        rows += run_rows("ground_step", "vss", worst, ohms, results)
+    for ohms, results in supply_steps:
+        rows += run_rows("supply_step", "vdd vdd_if", supply_pins, ohms, results)
+    for case, net, tied, steps in (("ground_largest", "vss", worst, ground_steps),
+                                   ("supply_largest", "vdd vdd_if", supply_pins, supply_steps)):
+        best, missed = largest(steps, corners)
+        rows.append([case, net, tied, "" if best is None else f"{best:g}", "", "", "", "", "",
+                     "no" if best is None else "yes", " ".join(missed)])
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as output:
+        output.write("# Written by layout/straps.py (make straps) from the extracted core with the drawn notch straps, "
+                     "ground and supply networks put back and the committed trim codes; run it again rather than "
+                     "editing.\n")
+        writer = csv.writer(output, lineterminator="\n")
+        writer.writerow(FIGURE_COLUMNS)
+        writer.writerows(rows)
+    say(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
 
 
 def step_table(steps, names, header):
