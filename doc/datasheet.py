@@ -2,6 +2,7 @@
 # Datasheet from the recorded runs
 
 import argparse
+import ast
 import csv
 import math
 import re
@@ -19,12 +20,17 @@ sys.path.insert(0, str(ROOT))
 
 from chipnotchmixer.codes import code_text, parse_code, read_codes  # noqa: E402
 from chipnotchmixer.intercept import PRODUCT_SLOPE_TOLERANCE, third_order_intercept  # noqa: E402
+from chipnotchmixer.raw import spice_number  # noqa: E402
 
 LIMITS = "signoff/chipnotchmixer.limits.toml"
 CONFIG = "signoff/chipnotchmixer.toml"
 CORE_LIMITS = "signoff/chipnotchmixer_core.limits.toml"
 CORE_CONFIG = "signoff/chipnotchmixer_core.toml"
 CODES = "trim/codes.spice"
+MACRO = "spice/chipnotchmixer.spice"
+COIL = "spice/coil.spice"
+CORE_NETLIST = "spice/core.spice"
+FILL = "layout/fillblock.py"
 LAYOUT_PICTURE = "doc/plots/layout.png"
 NOTCH_PICTURE = "doc/plots/notch_codes.png"
 BAND_MHZ = (1950, 2025, 2100)
@@ -46,6 +52,14 @@ MODEL = {"corner": "corner", "code": "code", "model_gain_db": "number", "model_i
          "transistor_gain_db": "number", "transistor_ir_db": "number", "ir_error_db": "number"}
 YIELD = {"twin": TWINS, "sample": "count", "seed": "count", "code": "code", "ir_db": "number",
          "offset_mhz": "number", "meets": ("yes", "no")}
+EDGES = ("left", "top", "bottom", "right", "inside")
+PINS = {"pin": "text", "layer": "text", "edge": EDGES, "position_um": "number", "width_um": "number",
+        "depth_um": "number", "x1_um": "number", "y1_um": "number", "x2_um": "number", "y2_um": "number"}
+STRAP_CASES = ("alone", "ground_step", "supply_step", "ground_largest", "supply_largest")
+STRAP_FIGURES = ("offset_mhz", "ir_db", "gain_db", "quad_ma")
+STRAPS = {"case": STRAP_CASES, "net": ("vss", "vdd vdd_if"), "pins": "text", "series_ohm": "number or blank",
+          "corner": "corner or blank", **{name: "number or blank" for name in STRAP_FIGURES},
+          "kept": ("yes", "no"), "missed": "any"}
 NOTCH = {"case": ("extracted", "schematic"), "corner": "corner", "code": "code", "fnull_mhz": "number or nan",
          "offset_mhz": "number or nan", "depth_db": "number", "image_db": "number", "b_1950_db": "number",
          "b_2025_db": "number", "b_2100_db": "number"}
@@ -60,6 +74,8 @@ RECORDS = {
     "lines": ("iip3_lines.csv", LINES, "make iip3-lines"),
     "model": ("model.csv", MODEL, "the model target"),
     "yield": ("yield.csv", YIELD, "the yield target"),
+    "pins": ("pins.csv", PINS, "make layout"),
+    "straps": ("straps.csv", STRAPS, "make straps"),
 }
 
 
@@ -113,6 +129,10 @@ def convert(kind, text, where, corners):
         if not re.fullmatch(r"\d+", text):
             raise RecordError(f"{where} reads '{text}', which is not a whole number")
         return int(text)
+    if kind == "corner or blank":
+        if not text:
+            return None
+        kind = "corner"
     choices = corners if kind == "corner" else kind
     value = int(text) if all(isinstance(choice, int) for choice in choices) and re.fullmatch(r"\d+", text) else text
     if value not in choices:
@@ -185,6 +205,16 @@ def number(value):
     if abs(value) >= 1:
         return f"{value:.2f}"
     return f"{value:.{1 - math.floor(math.log10(abs(value)))}f}"
+
+
+def um(value):
+    """A length in um with the record's three decimals at most."""
+    return f"{round(value, 3):g}"
+
+
+def count_text(count):
+    words = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten", "eleven", "twelve")
+    return words[count] if count < len(words) else str(count)
 
 
 def listing(items):
@@ -417,6 +447,467 @@ def check_notch(record, corners):
                 raise RecordError(f"{record.name} has no single extracted row for {corner} at code {code}")
 
 
+# Views for the integrator
+
+EDGE_TOLERANCE = 0.01
+STRAP_SLACK = 0.01
+TEST_PINS = ("gate_p", "gate_n")
+
+
+def text_of(path):
+    if not (ROOT / path).is_file():
+        raise RecordError(f"{path} is missing")
+    return (ROOT / path).read_text()
+
+
+def core_size(record):
+    """Width and height of the core, from the pin record's header."""
+    found = re.search(r"Core ([0-9.]+) x ([0-9.]+) um", " ".join(record.header))
+    if not found:
+        raise RecordError(f"{record.name} gives no core size in its header")
+    return float(found[1]), float(found[2])
+
+
+def check_pins(record, width, height, ports):
+    """Every port of the core and nothing else, each rectangle on the edge that it names."""
+    names = {row["pin"] for row in record.rows}
+    missing = [port for port in ports if port not in names]
+    if missing:
+        raise RecordError(f"{record.name} has no pin {missing[0]}, which is a port of the core")
+    extra = sorted(names - set(ports))
+    if extra:
+        raise RecordError(f"{record.name} holds pins that the core does not have: {', '.join(extra)}")
+    tolerance = EDGE_TOLERANCE
+    for row in record.rows:
+        x1, y1, x2, y2 = (row[key] for key in ("x1_um", "y1_um", "x2_um", "y2_um"))
+        where = f"{record.name}: pin {row['pin']} at {row['position_um']:g} um"
+        if not (-tolerance <= x1 < x2 <= width + tolerance and -tolerance <= y1 < y2 <= height + tolerance):
+            raise RecordError(f"{where} lies outside the {width:g} by {height:g} um core")
+
+        # Check the edge, then the position, width and depth along it
+        meets = {"left": abs(x1) <= tolerance, "right": abs(x2 - width) <= tolerance,
+                 "bottom": abs(y1) <= tolerance, "top": abs(y2 - height) <= tolerance}
+        edge = row["edge"]
+        if (edge == "inside") == any(meets.values()) or (edge != "inside" and not meets[edge]):
+            raise RecordError(f"{where} is given on the {edge} edge, which its rectangle does not fit")
+        vertical = edge in ("left", "right")
+        expected = ((y1 + y2) / 2, y2 - y1, x2 - x1) if vertical else ((x1 + x2) / 2, x2 - x1, y2 - y1)
+        given = (row["position_um"], row["width_um"], row["depth_um"])
+        if any(abs(first - second) > tolerance for first, second in zip(expected, given)):
+            raise RecordError(f"{where}: its position, width or depth disagrees with its rectangle")
+
+
+def subcircuit(path, name):
+    """Ports and element lines of one subcircuit, with continuation lines joined."""
+    lines = []
+    for line in text_of(path).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports, elements = None, []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if ports is None:
+            if words[0].lower() == ".subckt" and words[1:2] == [name]:
+                ports = [word for word in words[2:] if "=" not in word]
+        elif words[0].lower() == ".ends":
+            return ports, elements
+        else:
+            elements.append(words)
+    raise RecordError(f"{path} holds no complete subcircuit {name}")
+
+
+def nets_of(words):
+    if words[0][0].lower() == "x":
+        return [word for word in words[1:] if "=" not in word][:-1]
+    return words[1:3]
+
+
+def coil_loss():
+    """Frequency and Q at which the coil model sets its series resistance."""
+    found = re.search(r"rcoil\s*=\s*\{\s*2\s*\*\s*3\.14159\d*\s*\*\s*([0-9.eE+-]+)\s*\*\s*l\s*/\s*([0-9.]+)\s*\}",
+                      text_of(COIL))
+    if not found:
+        raise RecordError(f"{COIL} gives no series resistance of the form 2 pi f L / Q")
+    return float(found[1]), float(found[2])
+
+
+def macro_view():
+    """The core's ports, the pins that the macro leaves open and the coils, from the macro netlist."""
+    core_ports, _ = subcircuit(CORE_NETLIST, "chipnotchmixer_core")
+    macro_ports, elements = subcircuit(MACRO, "chipnotchmixer")
+    cores = [words for words in elements if words[0][0].lower() == "x"
+             and [word for word in words[1:] if "=" not in word][-1:] == ["chipnotchmixer_core"]]
+    if len(cores) != 1:
+        raise RecordError(f"{MACRO} places chipnotchmixer_core {len(cores)} times, not once")
+    nets = nets_of(cores[0])
+    if len(nets) != len(core_ports):
+        raise RecordError(f"{MACRO} gives the core {len(nets)} nets for its {len(core_ports)} ports")
+    used = set(macro_ports)
+    for words in elements:
+        if words is not cores[0]:
+            used |= set(nets_of(words))
+    open_pins = [port for port, net in zip(core_ports, nets) if net not in used]
+    if open_pins != list(TEST_PINS):
+        raise RecordError(f"{MACRO} leaves {listing(open_pins) if open_pins else 'no pin'} of the core unconnected, "
+                          f"not the test pins {listing(list(TEST_PINS))}")
+
+    # Read each coil with its loss
+    frequency, quality = coil_loss()
+    coils = []
+    for words in elements:
+        if words[0][0].lower() != "x" or [word for word in words[1:] if "=" not in word][-1:] != ["coil"]:
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        try:
+            henries = spice_number(values["l"])
+        except (KeyError, ValueError):
+            raise RecordError(f"{MACRO}: coil {words[0]} has no inductance that can be read") from None
+        first, second = nets_of(words)
+        name = words[0][1:].lower()
+        label, side = ("L" + name[1:-1], name[-1]) if name[-1] in "pn" else ("L" + name[1:], "")
+        coils.append({"label": label, "side": side, "ends": (first, second), "henries": henries,
+                      "ohms": 2 * math.pi * frequency * henries / quality})
+    if not coils:
+        raise RecordError(f"{MACRO} holds no coil")
+    ports_by_net = {}
+    for port, net in zip(core_ports, nets):
+        ports_by_net.setdefault(net, []).append(port)
+    return {"core_ports": core_ports, "macro_ports": macro_ports, "open": open_pins, "coils": coils,
+            "ports_by_net": ports_by_net, "frequency": frequency, "quality": quality}
+
+
+def coil_ends(coil, view, pin_rows):
+    """The pin rectangle at each end of a coil, None for a macro port. A net with several
+    pins (vss) takes the one on the same edge beside the coil's other end."""
+    ends = []
+    for net in coil["ends"]:
+        ports = view["ports_by_net"].get(net, [])
+        if not ports:
+            if net not in view["macro_ports"]:
+                raise RecordError(f"{MACRO}: coil {coil['label']} reaches {net}, which is neither a pin nor a port")
+            ends.append((net, None))
+            continue
+        rows = [row for row in pin_rows if row["pin"] in ports]
+        ends.append((net, rows))
+    single = [rows[0] for _, rows in ends if rows and len(rows) == 1]
+    placed = []
+    for net, rows in ends:
+        if rows is None or len(rows) == 1:
+            placed.append((net, rows[0] if rows else None))
+            continue
+        if len(single) != 1:
+            raise RecordError(f"{MACRO}: coil {coil['label']} joins {net}, whose pins cannot be told apart")
+        beside = [row for row in rows if row["edge"] == single[0]["edge"]]
+        if not beside:
+            raise RecordError(f"the pin record has no {net} pin on the {single[0]['edge']} edge beside "
+                              f"{single[0]['pin']}, where coil {coil['label']} returns")
+        placed.append((net, min(beside, key=lambda row: abs(row["position_um"] - single[0]["position_um"]))))
+    return placed
+
+
+def fill_layers():
+    """The fill-block layers with their clearances, from the script that draws them."""
+    source = text_of(FILL)
+    try:
+        tree = ast.parse(source)
+        assigned = [node.value for node in tree.body if isinstance(node, ast.Assign)
+                    and any(isinstance(target, ast.Name) and target.id == "LAYERS" for target in node.targets)]
+        layers = ast.literal_eval(assigned[0])
+        for metal, drawn, block, clearance, smallest in layers:
+            if not (isinstance(metal, str) and len(drawn) == 2 and len(block) == 2
+                    and clearance > 0 and smallest > 0):
+                raise ValueError
+    except (SyntaxError, IndexError, ValueError, TypeError):
+        raise RecordError(f"{FILL} holds no LAYERS table that can be read") from None
+    return layers
+
+
+def place(point, net, pin_rows, record):
+    """The pin rectangle of a network point such as pin_left or pin_right_p; p is the upper one."""
+    found = re.fullmatch(r"pin_(left|right|top|bottom)(?:_([pn]))?", point)
+    if not found:
+        raise RecordError(f"{record.name} ties {net} at {point}, which names no edge")
+    edge, side = found.groups()
+    rows = sorted((row for row in pin_rows if row["pin"] == net and row["edge"] == edge),
+                  key=lambda row: row["position_um"])
+    if side is None and len(rows) == 1:
+        return rows[0]
+    if side and edge in ("left", "right") and len(rows) == 2:
+        return rows[1] if side == "p" else rows[0]
+    raise RecordError(f"{record.name} ties {net} at {point}, which fits {len(rows)} {net} pins on the {edge} "
+                      "edge in the pin record")
+
+
+def pin_order(row):
+    return EDGES.index(row["edge"]), row["position_um"], row["pin"]
+
+
+def pin_text(row):
+    if row["edge"] == "inside":
+        return f"{row['pin']} inside the outline"
+    return f"{row['pin']} on the {row['edge']} edge at {um(row['position_um'])} um"
+
+
+def strap_limits(rows):
+    """The row that judges each figure of the straps record at every corner."""
+    limits = {}
+    for name in STRAP_FIGURES:
+        judged = [row for row in rows if row["figure"].split(".")[-1] == name
+                  and "samples" not in row and "corners" not in row]
+        if len(judged) != 1:
+            raise RecordError(f"{len(judged)} rows of {CONFIG} judge {name} at every corner, not 1")
+        limits[name] = judged[0]
+    return limits
+
+
+def outside(value, row, slack):
+    """Whether a figure lies beyond its row's limit by more than slack."""
+    return ("min" in row and value < row["min"] - slack) or ("max" in row and value > row["max"] + slack)
+
+
+def check_straps(record, pin_rows, limits, known):
+    """The tied-pin runs, the series steps and the largest series resistance, each checked against the rest."""
+    runs, largest = {}, {}
+    for line, row in enumerate(record.rows, start=len(record.header) + 2):
+        where = f"{record.name}, line {line}"
+        expected_net = "vss" if row["case"] in ("alone", "ground_step", "ground_largest") else "vdd vdd_if"
+        if row["net"] != expected_net:
+            raise RecordError(f"{where}: a {row['case']} row is on {row['net']}, not {expected_net}")
+        if row["case"].endswith("_largest"):
+            if row["corner"] is not None or any(row[name] is not None for name in STRAP_FIGURES):
+                raise RecordError(f"{where}: a {row['case']} row gives a corner or a figure")
+            if row["case"] in largest:
+                raise RecordError(f"{where}: {row['case']} is given twice")
+            largest[row["case"]] = row
+            continue
+        if row["series_ohm"] is None or row["corner"] is None or any(row[name] is None for name in STRAP_FIGURES):
+            raise RecordError(f"{where}: a {row['case']} row lacks its series resistance, corner or a figure")
+
+        # Check the kept flag and the missed row against the limits
+        beyond = [name for name in STRAP_FIGURES if outside(row[name], limits[name], STRAP_SLACK)]
+        inside = all(not outside(row[name], limits[name], -STRAP_SLACK) for name in STRAP_FIGURES)
+        if row["kept"] == "yes" and (beyond or row["missed"]):
+            raise RecordError(f"{where} says kept, yet misses {', '.join(beyond) or row['missed']}")
+        if row["kept"] == "no" and (inside or row["missed"] not in STRAP_FIGURES
+                                    or not outside(row[row["missed"]], limits[row["missed"]], -STRAP_SLACK)):
+            raise RecordError(f"{where} says missed {row['missed'] or 'nothing'}, which its figures do not show")
+        key = (row["case"], row["pins"], row["series_ohm"])
+        if row["corner"] in runs.setdefault(key, {}):
+            raise RecordError(f"{where}: {row['case']} at {row['pins']}, {row['series_ohm']:g} ohm, "
+                              f"{row['corner']} is given twice")
+        runs[key][row["corner"]] = row
+
+    # Check that every run holds the same corners
+    corners = [corner for corner in known if any(corner in run for run in runs.values())]
+    for (case, tied, ohms), run in runs.items():
+        if sorted(run) != sorted(corners):
+            raise RecordError(f"{record.name}: {case} at {tied}, {ohms:g} ohm, runs {', '.join(sorted(run))}, "
+                              f"not {', '.join(corners)}")
+
+    # Check that every vss pin is tied alone once
+    alone = {tied: run for (case, tied, _), run in runs.items() if case == "alone"}
+    if any(ohms != 0 for case, _, ohms in runs if case == "alone"):
+        raise RecordError(f"{record.name}: a pin tied alone has series resistance")
+    placed = {tied: place(tied, "vss", pin_rows, record) for tied in alone}
+    for row in pin_rows:
+        if row["pin"] == "vss" and not any(found is row for found in placed.values()):
+            raise RecordError(f"{record.name} never ties {pin_text(row)} alone")
+
+    # Check each step series and its largest resistance
+    steps = {}
+    for kind, case in (("ground", "ground_step"), ("supply", "supply_step")):
+        series = sorted(((ohms, tied, run) for (found, tied, ohms), run in runs.items() if found == case),
+                        key=lambda item: item[0])
+        if not series or series[0][0] != 0:
+            raise RecordError(f"{record.name} holds no {case} at 0 ohm")
+        tied = {item[1] for item in series}
+        if len(tied) != 1:
+            raise RecordError(f"{record.name}: the {case} rows tie {len(tied)} sets of pins, not 1")
+        tied = tied.pop()
+        for point in tied.split():
+            for net in (("vss",) if kind == "ground" else ("vdd", "vdd_if")):
+                place(point, net, pin_rows, record)
+        if kind == "ground":
+            if tied not in alone:
+                raise RecordError(f"{record.name}: the ground steps tie {tied}, which is never tied alone")
+            least = min(alone, key=lambda point: min(row["ir_db"] for row in alone[point].values()))
+            if min(row["ir_db"] for row in alone[tied].values()) > min(row["ir_db"] for row in alone[least].values()):
+                raise RecordError(f"{record.name}: the ground steps tie {tied}, not {least}, the pin with the "
+                                  "least image rejection")
+        best, missed = None, []
+        for ohms, _, run in series:
+            missed = sorted({row["missed"] for row in run.values() if row["kept"] == "no"})
+            if missed:
+                break
+            best = ohms
+        entry = largest.get(f"{kind}_largest")
+        if entry is None:
+            raise RecordError(f"{record.name} has no {kind}_largest row")
+        if entry["pins"] != tied or entry["series_ohm"] != best or entry["kept"] != ("no" if best is None else "yes") \
+                or entry["missed"].split() != missed:
+            raise RecordError(f"{record.name}: {kind}_largest disagrees with its steps, which keep the rows up to "
+                              f"{'no step' if best is None else f'{best:g} ohm'}")
+        steps[kind] = {"tied": tied, "series": series, "largest": best, "missed": missed,
+                       "next": next((ohms for ohms, _, _ in series if best is None or ohms > best), None)}
+    return {"corners": corners, "alone": alone, "placed": placed, "steps": steps}
+
+
+def integration_text(pins, straps, view, size, checked, fill, limits):
+    """The section for the integrator: pins, coils, ground and supply resistance, fill."""
+    width, height = size
+    pin_rows = sorted(pins.rows, key=pin_order)
+    table_rows = []
+    for row in pin_rows:
+        if row["edge"] == "inside":
+            position = f"{um((row['x1_um'] + row['x2_um']) / 2)}, {um((row['y1_um'] + row['y2_um']) / 2)}"
+        else:
+            position = um(row["position_um"])
+        table_rows.append([row["pin"], row["layer"], row["edge"], position, um(row["width_um"]),
+                           um(row["depth_um"])])
+    reach = min(row["depth_um"] for row in pins.rows if row["edge"] != "inside")
+    coil_count = count_text(len(view["coils"]))
+    open_rows = [row for row in pin_rows if row["pin"] in view["open"]]
+    open_names = listing([f"``{name}``" for name in view["open"]])
+    inside = all(row["edge"] == "inside" for row in open_rows)
+    text = [
+        "Integration",
+        "-----------",
+        "",
+        f"The core is a hard macro of {um(width)} by {um(height)} um. The chip's ground and supplies, the RF and "
+        f"LO inputs, the IF outputs and the trim lines reach it at the pins below, and the {coil_count} coils are "
+        "placed outside its outline. Positions are measured from the core's lower-left corner along the edge "
+        f"named, to the centre of the pin, and every pin on an edge reaches at least {um(reach)} um into the core. "
+        "For a pin inside the outline the position is its centre (x, y), the width its extent in x and the depth "
+        "its extent in y. The table comes from the LEF abstract of the drawn layout that make layout writes, in "
+        f"{provenance(pins)}",
+        "",
+        *table(["Pin", "Layer", "Edge", "Position (um)", "Width (um)", "Depth (um)"], table_rows),
+        f"{open_names} are test pins, which a block simulation of the core uses to hold a switch pair of the quad "
+        f"on. {'They lie inside the outline, and the' if inside else 'The'} macro netlist ({MACRO}) leaves them "
+        "unconnected, so you must leave them open and route nothing to them.",
+        "",
+    ]
+
+    # Coils
+    coil_rows = []
+    rank = {}
+    for coil in view["coils"]:
+        rank.setdefault(coil["label"], len(rank))
+    for coil in sorted(view["coils"], key=lambda coil: (rank[coil["label"]], "pn".find(coil["side"]))):
+        ends = coil_ends(coil, view, pins.rows)
+        cells = [f"{net}, a macro port" if row is None else pin_text(row) for net, row in ends]
+        rows = [row for _, row in ends]
+        if all(rows) and rows[0]["edge"] == rows[1]["edge"] and rows[0]["edge"] != "inside":
+            centre = abs(rows[0]["position_um"] - rows[1]["position_um"])
+            gap = centre - (rows[0]["width_um"] + rows[1]["width_um"]) / 2
+            spacing = f"{um(centre)} ({um(gap)})"
+        else:
+            spacing = "one end off the core"
+        coil_rows.append([coil["label"], *cells, spacing, number(coil["henries"] * 1e9), number(coil["ohms"])])
+    text += [
+        "Coils",
+        "~~~~~",
+        "",
+        f"The {coil_count} coils are not drawn in the core. Each joins the pins given in the macro netlist "
+        f"({MACRO}), and you place it outside the core's outline, with its leads landing on those pins from the "
+        "edge. The spacing is measured between the pin centres along the edge, with the gap between the pins in brackets. "
+        f"The pins come from {pins.name} (drawn layout), and the inductance and resistance from the macro "
+        f"netlist and the coil model ({COIL}), as every testbench simulates them on the schematic and on the "
+        "extracted core.",
+        "",
+        *table(["Coil", "From", "To", "Pin spacing (um)", "Inductance (nH)", "Series resistance (ohm)"],
+               coil_rows),
+        f"Each coil carries the series resistance that gives it Q = {view['quality']:g} at "
+        f"{view['frequency'] / 1e9:g} GHz, and every figure in this datasheet includes it. That resistance is part "
+        "of the design, so the coil must reach it with its own leads included. Any wire between a coil and its "
+        "pins adds to it.",
+        "",
+    ]
+
+    # Ground and supply resistance
+    corners = listing(checked["corners"])
+    names = {name: f"``{limits[name]['name']}``" for name in STRAP_FIGURES}
+    alone_rows = []
+    for tied, run in sorted(checked["alone"].items(), key=lambda item: pin_order(checked["placed"][item[0]])):
+        for corner in checked["corners"]:
+            row = run[corner]
+            alone_rows.append([pin_text(checked["placed"][tied]), corner, number(row["offset_mhz"]),
+                               number(row["ir_db"]), number(row["gain_db"]), number(row["quad_ma"]),
+                               "kept" if row["kept"] == "yes" else f"misses {names[row['missed']]}"])
+    failing = [pin_text(row) for tied, row in sorted(checked["placed"].items(), key=lambda item: pin_order(item[1]))
+               if any(entry["kept"] == "no" for entry in checked["alone"][tied].values())]
+    verdict = ("Every vss pin keeps every row when it is tied alone, so you can tie any one of them." if not failing
+               else f"Tied alone, {listing(failing)} misses a row, so you must tie more than that pin.")
+    limit_rows = []
+    for kind, title in (("ground", "vss, one pin alone"), ("supply", "vdd and vdd_if, every pin")):
+        step = checked["steps"][kind]
+        nets = ("vss",) if kind == "ground" else ("vdd", "vdd_if")
+        tied = listing([pin_text(place(point, net, pins.rows, straps))
+                        for net in nets for point in step["tied"].split()])
+        largest = "none, the first step misses" if step["largest"] is None else f"{step['largest']:g} ohm"
+        if step["missed"]:
+            beyond = f"{step['next']:g} ohm, misses {listing([names[name] for name in step['missed']])}"
+        else:
+            beyond = "none run, every step keeps the rows"
+        limit_rows.append([title, tied, largest, beyond])
+    text += [
+        "Ground and supply resistance",
+        "~~~~~~~~~~~~~~~~~~~~~~~~~~~~",
+        "",
+        "The capacitance-only extraction joins every piece of vss, vdd and vdd_if into one ideal node. make "
+        "straps puts the drawn notch straps and the drawn ground and supply networks back into a copy of the "
+        "extracted core, ties only the pins named, and runs the notch and conversion testbenches with the "
+        f"committed codes at {corners}. A row is kept when the notch offset, image rejection, conversion gain and "
+        f"quad current meet the limits of the {listing(list(names.values()))} rows. The figures come from the "
+        f"extracted layout, in {provenance(straps)}",
+        "",
+        "With each vss pin tied alone and the supplies ideal, the core gives the following.",
+        "",
+        *table(["Tied vss pin", "Corner", "Notch offset (MHz)", "Image rejection (dB)", "Gain (dB)",
+                "Quad current (mA)", "Rows"], alone_rows),
+        verdict,
+        "",
+        "A resistor is then placed in series with the tied pins and stepped up until a row is missed. For the "
+        "ground it is the one vss pin with the least image rejection, tied alone. For the supplies every vss pin "
+        "is tied and each vdd and vdd_if pin gets its own resistor. The largest step that keeps every row at "
+        f"{corners} is the most resistance that your ground or supply may add at those pins.",
+        "",
+        *table(["Network", "Tied at", "Largest series resistance that keeps the rows", "Next step"], limit_rows),
+    ]
+
+    # Fill
+    fill_rows = [[name, f"{drawn[0]}/{drawn[1]}", f"{block[0]}/{block[1]}", f"{clearance:g}", f"{smallest:g}"]
+                 for name, drawn, block, clearance, smallest in fill]
+    text += [
+        "Fill",
+        "~~~~",
+        "",
+        "The core carries the PDK's fill-block layers over every part of its outline that its own metal leaves "
+        "free, so the chip's fill cannot land on the core where the extraction never saw it. make layout draws "
+        f"the block from the core's GDS ({FILL}) and writes the core again with the block as a cell of its own. "
+        "The block keeps the clearance below from the drawn metal of the same layer and drops pieces smaller than "
+        "the area given. The core's own metal is as drawn, so the chip's fill around the core must meet the "
+        "density rules in the windows that overlap it.",
+        "",
+        *table(["Metal", "Drawn layer (GDS)", "Fill-block layer (GDS)", "Clearance (um)", "Smallest piece (um2)"],
+               fill_rows),
+    ]
+    return text
+
+
+def ground_port(pins, checked):
+    """The vss entry of the port table, from the pin and straps records."""
+    edges = [edge for edge in EDGES if any(row["pin"] == "vss" and row["edge"] == edge for row in pins.rows)]
+    text = f"Ground. The core has vss pins on its {listing(edges)} edges."
+    if all(row["kept"] == "yes" for run in checked["alone"].values() for row in run.values()):
+        return text + " Every row holds with any one of them tied alone (see Integration)."
+    return text + " Not every pin keeps the rows when it is tied alone (see Integration)."
+
+
 # Plots
 
 def pyplot():
@@ -504,8 +995,7 @@ PORTS = [
     ["iref", "100 uA reference current, sunk into the macro"],
     ["vdd", "Supply of the transconductor, the bleeders and the bias"],
     ["vdd_if", "Supply of the two load resistors, at the vdd level. Its current is the quad current of both sides."],
-    ["vss", "Ground. The core has vss pins at its top and bottom edges beside each C2 return, and you must tie "
-            "both with low resistance."],
+    ["vss", "Ground"],
 ]
 
 CONDITIONS = [
@@ -520,8 +1010,9 @@ CONDITIONS = [
 
 
 def write_datasheet(out, records, pictures):
-    signoff, report, core, core_report, band, lines_record, model, yields, notch = (
-        records[key] for key in ("signoff", "report", "core", "core_report", "band", "lines", "model", "yield", "notch"))
+    signoff, report, core, core_report, band, lines_record, model, yields, notch, pins, straps = (
+        records[key] for key in ("signoff", "report", "core", "core_report", "band", "lines", "model", "yield", "notch",
+                                 "pins", "straps"))
     rows, corners = load_rows(LIMITS, CONFIG)
     core_rows, core_corners = load_rows(CORE_LIMITS, CORE_CONFIG)
     by_name = {row["name"]: row for row in rows}
@@ -537,6 +1028,14 @@ def write_datasheet(out, records, pictures):
     offset_limit = by_name["notch"]["max"]
     check_yield(yields, ir_limit, offset_limit)
     check_notch(notch, corners)
+    view = macro_view()
+    size = core_size(pins)
+    check_pins(pins, *size, view["core_ports"])
+    limits = strap_limits(rows)
+    checked = check_straps(straps, pins.rows, limits, corners)
+    fill = fill_layers()
+    integration = integration_text(pins, straps, view, size, checked, fill, limits)
+    ports = [entry if entry[0] != "vss" else ["vss", ground_port(pins, checked)] for entry in PORTS]
     for picture in pictures:
         if not picture.is_file():
             raise RecordError(f"{picture} is missing; make layout and make sweeps draw the pictures")
@@ -549,8 +1048,9 @@ def write_datasheet(out, records, pictures):
 
     names = ", ".join(record.name for record in records.values())
     text = [
-        f".. Generated by make datasheet (doc/datasheet.py) from {names}, {LIMITS}, {CONFIG}, {CORE_LIMITS} "
-        f"and {CODES}. Do not edit it by hand. Run make datasheet again instead.",
+        f".. Generated by make datasheet (doc/datasheet.py) from {names}, {LIMITS}, {CONFIG}, {CORE_LIMITS}, "
+        f"{CODES}, {MACRO}, {COIL}, {CORE_NETLIST} and {FILL}. Do not edit it by hand. Run make datasheet again "
+        "instead.",
         "",
         "chipnotchmixer datasheet",
         "========================",
@@ -559,7 +1059,7 @@ def write_datasheet(out, records, pictures):
         "It converts RF at 1.95 to 2.1 GHz to an IF of 200 to 350 MHz with a 1.75 GHz LO. A bridged-T LC notch on "
         "each side, between the transconductor and the switching quad, shunts the image band (1.4 to 1.55 GHz) to "
         "ground before the quad commutates it. The bridging capacitor C1 is trimmed by a 4-bit code on the trim pins, "
-        "so you can put the notch back on 1.475 GHz at every process corner. The macro is a drawn core of five leaf "
+        "so you can put the notch back on 1.475 GHz at every process corner. The macro is a drawn core of six leaf "
         "cells plus eight lumped coils, and it holds no logic.",
         "",
         ".. figure:: plots/layout.png",
@@ -570,7 +1070,7 @@ def write_datasheet(out, records, pictures):
         "Ports",
         "-----",
         "",
-        *table(["Port", "Use"], PORTS),
+        *table(["Port", "Use"], ports),
         "Operating conditions",
         "--------------------",
         "",
@@ -755,6 +1255,7 @@ def write_datasheet(out, records, pictures):
                         number(row["offset_mhz"])] for row in misses])
     else:
         text += ["Every sample meets both limits.", ""]
+    text += integration
 
     path = out / "datasheet.rst"
     path.write_text("\n".join(text).rstrip() + "\n")

@@ -60,6 +60,35 @@ def test_writes_the_datasheet(tmp_path):
     assert "   * - ff\n     - 3\n     - 103\n     - 0011" in text
     assert ".noise estimate with each switch pair held on" in text
 
+    # Integration: pins, test pins, coils, ground and supply resistance, fill
+    assert "The core is a hard macro of 300 by 200 um." in text
+    assert "every pin on an edge reaches at least 3 um into the core" in text
+    assert "   * - m_p\n     - met5\n     - top\n     - 60\n     - 6\n     - 3\n" in text
+    assert "   * - gate_n\n     - met5\n     - inside\n     - 252, 80\n     - 1\n     - 10\n" in text
+    assert "``gate_p`` and ``gate_n`` are test pins" in text
+    assert "leaves them unconnected, so you must leave them open" in text
+    assert ("   * - Lg\n     - rf_p, a macro port\n     - g_p on the left edge at 130 um\n"
+            "     - one end off the core\n     - 10.6\n     - 9.99\n") in text
+    assert ("   * - Ls\n     - s_p on the left edge at 110 um\n     - vss on the left edge at 100 um\n"
+            "     - 10 (7)\n     - 1.08\n     - 1.02\n") in text
+    assert ("   * - L1\n     - a_n on the bottom edge at 40 um\n     - m_n on the bottom edge at 60 um\n"
+            "     - 20 (12)\n     - 14.0\n     - 13.2\n") in text
+    assert ("   * - L2\n     - m_p on the top edge at 60 um\n     - b_p on the top edge at 120 um\n"
+            "     - 60 (52)\n") in text
+    assert "Q = 10 at 1.5 GHz" in text and "Any wire between a coil and its pins adds to it." in text
+    assert "runs the notch and conversion testbenches with the committed codes at tt and ss_hot" in text
+    assert "The figures come from the extracted layout, in " in text
+    assert ("   * - vss on the right edge at 70 um\n     - tt\n     - 3.50\n     - 38.2\n     - 17.6\n"
+            "     - 2.08\n     - kept\n") in text
+    assert "Every vss pin keeps every row when it is tied alone, so you can tie any one of them." in text
+    assert ("   * - vss, one pin alone\n     - vss on the right edge at 70 um\n     - 2 ohm\n"
+            "     - 5 ohm, misses ``quad_current``\n") in text
+    assert ("     - vdd on the bottom edge at 200 um, vdd on the top edge at 200 um, vdd_if on the bottom edge "
+            "at 260 um and vdd_if on the top edge at 260 um\n     - 30 ohm\n"
+            "     - none run, every step keeps the rows\n") in text
+    assert "   * - met5\n     - 72/20\n     - 117/4\n     - 2\n     - 16\n" in text
+    assert "Ground. The core has vss pins on its left, top, bottom and right edges. Every row holds" in text
+
     # Plots
     for name in ("band.png", "iip3_lines.png"):
         size = (tmp_path / "plots" / name).stat().st_size
@@ -118,6 +147,42 @@ GARBLED = [
     ("report_chipnotchmixer.csv", "power,met,13,mW,tt,9\n", "power,met,13,mW,tt,9\npower,met,13,mW,tt,9\n", "row power twice"),
     ("report_chipnotchmixer_core.csv", "notch,met,", "notches,met,", "does not: notches"),
     ("yield.csv", "tt,2,", "tt,1,", "twice"),
+    ("pins.csv", "# Core 300.000 x 200.000 um; ", "# ", "no core size"),
+    ("pins.csv", "iref,met4,top,150.000,1.000,4.000,149.500,196.000,150.500,200.000\n", "", "no pin iref"),
+    ("pins.csv", "lo_n,met5,right,96.000,2.000,3.000,297.000,95.000,300.000,97.000",
+     "lo_n,met5,right,96.000,2.000,3.000,297.000,95.000,300.000,97.000\n"
+     "rf_n,met5,right,90.000,2.000,3.000,297.000,89.000,300.000,91.000", "does not have: rf_n"),
+    ("pins.csv", "vss,met5,left,100.000", "vss,met5,top,100.000", "which its rectangle does not fit"),
+    ("pins.csv", "gate_p,met5,inside", "gate_p,met5,right", "which its rectangle does not fit"),
+    ("pins.csv", "m_p,met5,top,60.000", "m_p,met5,top,61.000", "disagrees with its rectangle"),
+    ("pins.csv", "a_p,met5,top,40.000,10.000", "a_p,met5,top,40.000,1O.000", "not a number"),
+    ("pins.csv", "g_p,met5,left", "g_p,met5,middle", "not one of"),
+    ("pins.csv", "b_n,met5,bottom,120.000,10.000,5.000,115.000,0.000,125.000,5.000",
+     "b_n,met5,bottom,320.000,10.000,5.000,315.000,0.000,325.000,5.000", "outside the 300 by 200 um core"),
+    ("straps.csv", "5,ss_hot,4.00,44.70,18.900,2.3100,no,quad_ma", "5,ss_hot,4.00,44.70,18.900,2.3100,yes,",
+     "says kept, yet misses quad_ma"),
+    ("straps.csv", "2.3100,no,quad_ma", "2.3100,no,ir_db", "says missed ir_db"),
+    ("straps.csv", "2.3100,no,quad_ma", "2.3100,no,", "says missed nothing"),
+    ("straps.csv", "ground_largest,vss,pin_right_n,2,", "ground_largest,vss,pin_right_n,5,", "disagrees with its steps"),
+    ("straps.csv", "supply_largest,vdd vdd_if,pin_bottom pin_top,30,,,,,,yes,",
+     "supply_largest,vdd vdd_if,pin_bottom pin_top,30,,,,,,yes,ir_db", "disagrees with its steps"),
+    ("straps.csv", "supply_largest,vdd vdd_if,pin_bottom pin_top,30,,,,,,yes,\n", "", "no supply_largest row"),
+    ("straps.csv", "pin_top,30,,,,,,", "pin_top,30,tt,,,,,", "gives a corner or a figure"),
+    ("straps.csv", "alone,vss,pin_top,0,ss_hot,4.00,45.40,18.840,2.1470,yes,\n", "", "runs tt, not"),
+    ("straps.csv", "alone,vss,pin_top,0,tt,3.00,38.30,17.600,2.0550,yes,\n"
+     "alone,vss,pin_top,0,ss_hot,4.00,45.40,18.840,2.1470,yes,\n", "", "never ties vss on the top edge"),
+    ("straps.csv", "alone,vss,pin_left,", "alone,vss,pin_middle,", "pin_middle, which names no edge"),
+    ("straps.csv", "alone,vss,pin_top,", "alone,vss,pin_top_p,", "fits 1 vss pins on the top edge"),
+    ("straps.csv", "alone,vss,pin_left,0,tt,3.00,38.25", "alone,vss,pin_left,0,tt,3.00,38.2x", "not a number"),
+    ("straps.csv", "alone,vss,pin_left,0,tt,", "alone,vss,pin_left,0,ss_warm,", "not one of"),
+    ("straps.csv", "alone,vss,pin_left,0,tt,3.00,38.25", "alone,vss,pin_left,0,tt,3.00,38.10",
+     "not pin_left, the pin with the least image rejection"),
+    ("straps.csv", "alone,vss,pin_left,0,tt,3.00,38.25,17.580,2.0460,yes,",
+     "alone,vss,pin_left,0,tt,3.00,38.25,17.580,,yes,", "lacks its series resistance, corner or a figure"),
+    ("straps.csv", "alone,vss,pin_left,0,tt", "alone,vdd vdd_if,pin_left,0,tt", "not vss"),
+    ("straps.csv", "quad_ma,kept,missed", "quad_current,kept,missed", "columns"),
+    ("straps.csv", "ground_step,vss,pin_right_n,0,", "ground_step,vss,pin_right_n,1,", "no ground_step at 0 ohm"),
+    ("straps.csv", "# Test case", "Test case", "no leading '#' line"),
 ]
 
 
@@ -183,3 +248,76 @@ def test_band_points_below_the_limit_are_named(runs, tmp_path):
     text = (tmp_path / "datasheet.rst").read_text()
     assert "Note that the rejection at 2100 MHz at ff_hot (19.0 dB) lies below the 20 dB" in text
     assert "The least rejection is 19.0 dB, at 2100 MHz and ff_hot." in text
+
+
+def test_a_pin_that_misses_alone_is_named(runs, tmp_path):
+    edit(runs / "straps.csv", "alone,vss,pin_top,0,tt,3.00,38.30,17.600,2.0550,yes,",
+         "alone,vss,pin_top,0,tt,3.00,38.30,17.600,2.3500,no,quad_ma")
+
+    generate(runs, tmp_path)
+
+    text = (tmp_path / "datasheet.rst").read_text()
+    assert "Tied alone, vss on the top edge at 20 um misses a row, so you must tie more than that pin." in text
+    assert "     - 2.35\n     - misses ``quad_current``\n" in text
+    assert "Not every pin keeps the rows when it is tied alone" in text
+
+
+def test_supply_that_misses_at_the_first_step(runs, tmp_path):
+    edit(runs / "straps.csv", "supply_step,vdd vdd_if,pin_bottom pin_top,0,tt,3.00,38.10,17.630,2.0890,yes,",
+         "supply_step,vdd vdd_if,pin_bottom pin_top,0,tt,3.00,38.10,17.630,2.3500,no,quad_ma")
+    edit(runs / "straps.csv", "supply_largest,vdd vdd_if,pin_bottom pin_top,30,,,,,,yes,",
+         "supply_largest,vdd vdd_if,pin_bottom pin_top,,,,,,,no,quad_ma")
+
+    generate(runs, tmp_path)
+
+    text = (tmp_path / "datasheet.rst").read_text()
+    assert "     - none, the first step misses\n     - 0 ohm, misses ``quad_current``\n" in text
+
+
+MACRO_DAMAGE = [
+    ("xlgp rf_p g_p coil l=10.6n", "xlgp rf_p g_p coil l=10.6n\nrtest gate_p vss 1k", "leaves gate_n of the core"),
+    ("xlgp rf_p g_p coil l=10.6n", "xlgp rf_p g_p coil", "coil xlgp has no inductance"),
+    ("xlgp rf_p g_p coil l=10.6n", "xlgp rf_p g_p coil l=ten", "coil xlgp has no inductance"),
+    ("+ gate_p gate_n trim0", "+ gate_p trim0", "gives the core 23 nets for its 24 ports"),
+    ("xl1p a_p m_p coil l=14n", "xl1p a_p m_x coil l=14n", "neither a pin nor a port"),
+    (".ends chipnotchmixer", "", "no complete subcircuit chipnotchmixer"),
+]
+
+
+@pytest.mark.parametrize("old, new, words", MACRO_DAMAGE)
+def test_garbled_macro_netlist_fails(tmp_path, monkeypatch, old, new, words):
+    macro = tmp_path / "chipnotchmixer.spice"
+    text = (ROOT / datasheet.MACRO).read_text()
+    assert old in text
+    macro.write_text(text.replace(old, new))
+    monkeypatch.setattr(datasheet, "MACRO", str(macro))
+
+    with pytest.raises(RecordError, match=words):
+        generate(CASES, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("name, old, new, words", [
+    ("COIL", "{2*3.14159265*1.5e9*l/10}", "{0.1*l}", "no series resistance"),
+    ("FILL", "LAYERS = [", "LAYERS = (", "no LAYERS table"),
+    ("FILL", '("met5", (72, 20), (117, 4), 2.0, 16.0)', '("met5", (72, 20), (117, 4), 0, 16.0)', "no LAYERS table"),
+    ("FILL", "LAYERS = [", "LEVELS = [", "no LAYERS table"),
+    ("CORE_NETLIST", ".subckt chipnotchmixer_core", ".subckt other_core", "no complete subcircuit chipnotchmixer_core"),
+])
+def test_garbled_source_fails(tmp_path, monkeypatch, name, old, new, words):
+    source = tmp_path / Path(getattr(datasheet, name)).name
+    text = (ROOT / getattr(datasheet, name)).read_text()
+    assert old in text
+    source.write_text(text.replace(old, new))
+    monkeypatch.setattr(datasheet, name, str(source))
+
+    with pytest.raises(RecordError, match=words):
+        generate(CASES, tmp_path / "out")
+
+
+@pytest.mark.parametrize("name", ["MACRO", "COIL", "CORE_NETLIST", "FILL"])
+def test_missing_source_fails(tmp_path, monkeypatch, name):
+    monkeypatch.setattr(datasheet, name, str(tmp_path / "absent"))
+
+    with pytest.raises(RecordError, match="absent is missing"):
+        generate(CASES, tmp_path / "out")
