@@ -13,6 +13,8 @@ The raw files that the tests read are written by the small ngspice decks in this
 
 pairs_core.spice is a small netlist in the form of Magic's extraction, read by layout/pairs.py in tests/test_pairs.py. Its opening comment gives the capacitance of each pair, so each agreement and each miss is known.
 
+bodies_core.spice is a cut-down core in the form of Magic's extraction, read by chipnotchmixer/bodies.py in tests/test_bodies.py. Its opening comment gives each resistor's floating body and what it couples to, so the resistor and pin that each body joins are known. Two of its bodies reach vss alike and differ only in their coupling to their own side's C2, and the tests break that and other parts of it to check that the join fails.
+
 pins_core.lef is a small LEF abstract in the form that Magic writes, read by layout/pins.py in tests/test_pins.py. Its pins meet the top, left, right and bottom edges at known places, and one lies inside.
 
 raw_probe_truncated.raw is a garbled copy that conftest.py cuts from the first 1000 bytes of raw_probe_binary.raw, so it ends inside the first data block. Other garbled files are made by the tests themselves.
