@@ -13,7 +13,7 @@ TWIN_ff := ff_cold
 
 CORE_SCHEMATIC := build/core/chipnotchmixer_core.spice
 
-.PHONY: all netlist tools typ trim corners model yield sweeps crossings pex straps pairs antenna band iip3-lines datasheet test pytest signoff clean
+.PHONY: all netlist tools typ trim corners model yield leads sweeps crossings pex straps pairs antenna band iip3-lines datasheet test pytest signoff clean
 
 all: netlist
 
@@ -114,6 +114,13 @@ yield: tools netlist $(CORE_SCHEMATIC) $(CORE_GDS)
 	@echo "make yield: signoff sim $(YIELD_CONFIG) yield --corner tt,ss_twin,ff_twin --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS)"
 	@$(LOGGED) build/yield.log signoff sim $(YIELD_CONFIG) yield --corner tt,ss_twin,ff_twin --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS)
 	$(PYTHON) benches/trim_yield.py --collect build/signoff/chipnotchmixer-yield.sim.yield/spec/yield
+
+# production trim and notch with the integrator's M leads at each trim twin
+LEADS_JOBS ?= 3
+leads: tools netlist $(CORE_SCHEMATIC) $(CORE_GDS)
+	@echo "make leads: signoff sim $(CONFIG) leads --corner tt,ss_cold,ff_cold --at temp=27 --samples 0 -j $(LEADS_JOBS)"
+	@$(LOGGED) build/leads.log signoff sim $(CONFIG) leads --corner tt,ss_cold,ff_cold --at temp=27 --samples 0 -j $(LEADS_JOBS)
+	$(PYTHON) benches/leads.py --collect $(foreach twin,tt ss_cold ff_cold,build/signoff/chipnotchmixer.sim.leads/spec/leads/$(twin)_temp_27.0/command.log)
 
 # notch bench AC at all 16 codes and every corner, on the extracted core and on the schematic
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot

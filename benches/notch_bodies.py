@@ -10,10 +10,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from blocks import say, simulate  # noqa: E402
+from blocks import simulate  # noqa: E402
 from chipnotchmixer.bodies import join_bodies  # noqa: E402
 from model import bench_deck  # noqa: E402
 
+
+def say(text):
+    print(f"notch_bodies: {text}", file=sys.stderr, flush=True)
 
 def run():
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -22,7 +25,8 @@ def run():
     # Join each floating body to its resistor
     text, joins = join_bodies(Path(netlist).read_text())
     for join in joins:
-        say(f"body {join.body} of {join.resistor}, {join.farads * 1e15:.2f} fF, joined to {join.node}")
+        say(f"body {join.body} of {join.resistor}, {join.farads * 1e15:.2f} fF, {join.lost * 1e15:.2f} fF of it "
+            f"to other nets, joined to {join.node}")
     if not joins:
         say("no resistor body floats in this netlist")
     joined = folder / "bodies.spice"
@@ -36,7 +40,7 @@ def run():
     print(f"fnull_mhz = {float(found['fnull_mhz']):.2f}")
     print(f"offset_mhz = {float(found['offset_mhz']):.2f}")
     print(f"bodies = {len(joins)}")
-    print(f"body_largest_ff = {max((join.farads for join in joins), default=0.0) * 1e15:.3f}")
+    print(f"body_lost_ff = {max((join.lost for join in joins), default=0.0) * 1e15:.3f}")
 
 
 if __name__ == "__main__":

@@ -48,11 +48,12 @@ def say(text):
     print(f"trim: {text}", file=sys.stderr, flush=True)
 
 
-def simulate(folder, code):
+def simulate(folder, code, header=None, netlist=None):
     """Run one code and return the image's IF over its level at the pins, in dB."""
     deck = folder / f"trim_{code:02d}.sp"
-    deck.write_text(DECK.format(code=code, bits=code_text(code), header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                root=ROOT, level=LEVEL_DBM, image=IMAGE, stop=START + LENGTH))
+    deck.write_text(DECK.format(code=code, bits=code_text(code), header=header or os.environ["SIGNOFF_HEADER"],
+                                netlist=netlist or os.environ["SIGNOFF_NETLIST"], root=ROOT, level=LEVEL_DBM,
+                                image=IMAGE, stop=START + LENGTH))
     log = folder / f"trim_{code:02d}.log"
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)

@@ -16,10 +16,16 @@ class BodyError(ValueError):
 
 @dataclass
 class Join:
+    """One body joined to a node of its resistor. lost is what the floating body hides of its
+    capacitance to other nets: that capacitance, C_o, reaches the resistor only in series with
+    the body's own capacitance to the resistor's terminals, C_t, so C_o^2 / (C_o + C_t) of it
+    is missing until the body is joined."""
     body: str
     resistor: str
     node: str
     farads: float
+    other: float
+    lost: float
 
 
 def spice_value(text):
@@ -137,7 +143,9 @@ def join_bodies(text, cell="chipnotchmixer_core"):
         pool = on_port or nets
         node = max(pool, key=lambda terminal: couplings.get(terminal, 0.0))
         renamed[net] = node
-        joins.append(Join(net, name, node, sum(couplings.values())))
+        other = sum(value for net_name, value in couplings.items() if net_name not in nets)
+        lost = other * other / (other + sum(couplings.get(terminal, 0.0) for terminal in nets))
+        joins.append(Join(net, name, node, sum(couplings.values()), other, lost))
 
     # Rename each body to its node, dropping its float tie and any capacitor it shorts
     kept = []

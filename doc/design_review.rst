@@ -330,3 +330,25 @@ currents, the IF buffer's ideal tails, the settling post's own limit, the trim
 yield's own pick and limits, the datasheet's own judging, the crossings
 reading printed lines, three number parsers) are each mended and recorded in
 the failure notes.
+
+Review of the redrawn core
+--------------------------
+
+The redrawn core was read again as silicon, net by net in its extracted
+netlist. The finding continues the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 30
+     - The M straps' bodies floated in the extraction; joined to M, the fast
+       code put the null 28.5 MHz low.
+     - serious
+     - Shielded straps, shorter R1 and R2, twins trimmed again.
+     - notch_bodies and body_float rows (CI); ``make leads``.

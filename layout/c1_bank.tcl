@@ -11,10 +11,12 @@ namespace eval c1_bank_cell {
     array set size {
         unit_plate   7.7
         fixed_plate  22.62
-        r1_w         2
-        r1_l         50
-        r2_w         4
-        r2_l         8.5
+        r1_w         1
+        r1_l         24.7
+        r2_w         2
+        r2_l         4.25
+        a_reach      50
+        a_run_w      8
         unit_res_l   2.1
         hold_l       10
         finger_w     3
@@ -91,11 +93,13 @@ namespace eval c1_bank_cell {
     variable cb_outer [expr {$cb_inner + $pitch}]
     variable column_right [expr {$cb_inner - $mim_contact_reach - 0.4}]
 
-    # Spine: R1 from the a edge into CF1, y strap, R2 to the b edge. R1 ends
-    # 17 um left of CF1's strap, inside the plates' column, and reaches on to
-    # the left past the cell's plates, across the core's M channel.
+    # Spine: the a run from the a edge to R1, R1 into CF1, y strap, R2 to the
+    # b edge. R1 ends 17 um left of CF1's strap, inside the plates' column, and
+    # the a run reaches on to the left past the cell's plates, across the
+    # core's M channel.
     variable r1_body_right [expr {$resistor_end + 17.0}]
-    variable r1_left [expr {$r1_body_right - $size(r1_l) - $resistor_end}]
+    variable r1_body_left [expr {$r1_body_right - $size(r1_l)}]
+    variable r1_left [expr {$r1_body_right - $size(a_reach) - $resistor_end}]
     variable cf_left [expr {$r1_body_right + $resistor_end + $mim_plate_margin}]
     variable cf_right [expr {$cf_left + $fixed}]
     variable width [expr {max($cb_outer + $plate + $mim_contact_reach + 0.34,
@@ -400,9 +404,24 @@ namespace eval c1_bank_cell {
         [expr {$r2_body_left + $size(r2_l) / 2.0}] $spine_y w $size(r2_w) l $size(r2_l)
 
     # Strap R1 into the CF1 top plate
-    variable half_r1 [expr {$size(r1_w) / 2.0}]
-    rect metal4 $r1_body_right [expr {$spine_y - $half_r1}] \
-        [expr {$cf_left + 0.6}] [expr {$spine_y + $half_r1}]
+    variable half_x 1.0
+    rect metal4 $r1_body_right [expr {$spine_y - $half_x}] \
+        [expr {$cf_left + 0.6}] [expr {$spine_y + $half_x}]
+
+    # Run a to R1 on metal3 and metal4, and carry metal3 on under R1 as a
+    # shield on a. Magic puts a metal resistor's body on a net of its own, so
+    # the shield keeps R1's capacitance to the substrate on a, where the die
+    # has it.
+    variable half_run [expr {$size(a_run_w) / 2.0}]
+    variable run_right [expr {$r1_body_left - $resistor_end + 0.1}]
+    rect metal4 $r1_left [expr {$spine_y - $half_run}] $run_right [expr {$spine_y + $half_run}]
+    rect metal3 $r1_left [expr {$spine_y - $half_run}] $run_right [expr {$spine_y + $half_run}]
+    rect via3 [expr {$r1_left + 0.3}] [expr {$spine_y - $half_run + 0.3}] \
+        [expr {$run_right - 0.3}] [expr {$spine_y + $half_run - 0.3}]
+    variable run_cuts [cut_count via3 [expr {$run_right - $r1_left - 0.6}] [expr {$size(a_run_w) - 0.6}]]
+    variable shield_half [expr {$size(r1_w) / 2.0 + 2.0}]
+    rect metal3 [expr {$run_right - 0.2}] [expr {$spine_y - $shield_half}] \
+        [expr {$cf_left - $mim_plate_margin - 1.25}] [expr {$spine_y + $shield_half}]
 
     # Carry the CF1 bottom plate up to metal4 and into R2
     variable plate_low [expr {$cf_bottom - $mim_plate_margin}]
@@ -445,7 +464,7 @@ namespace eval c1_bank_cell {
     }
 
     # Label a and b on the resistor ends
-    pin a metal4 $r1_left [expr {$spine_y - $half_r1}] [expr {$r1_left + $resistor_end}] [expr {$spine_y + $half_r1}]
+    pin a metal4 $r1_left [expr {$spine_y - $half_run}] [expr {$r1_left + $resistor_end}] [expr {$spine_y + $half_run}]
     variable half_r2 [expr {$size(r2_w) / 2.0}]
     pin b metal4 [expr {$width - $resistor_end}] [expr {$spine_y - $half_r2}] \
         $width [expr {$spine_y + $half_r2}]
@@ -456,8 +475,10 @@ namespace eval c1_bank_cell {
     variable cf_cuts [cut_count mimcc [expr {$fixed - 0.4}] [expr {$fixed - 0.4}]]
     variable unit_cuts [cut_count mimcc [expr {$plate - 0.4}] [expr {$plate - 0.4}]]
     strap_header c1_bank
-    strap R1 "m4 (res)" $size(r1_w) $size(r1_l) "a: 0 cuts" "x strap: 0 cuts"
-    strap "x strap" m4 $size(r1_w) [expr {$cf_left + 0.2 - $r1_body_right}] \
+    strap "a run" "m3 + m4" $size(a_run_w) [expr {$run_right - $r1_left}] "a: on the run" \
+        "R1: 0 cuts, metal3 joined by $run_cuts cuts"
+    strap R1 "m4 (res)" $size(r1_w) $size(r1_l) "a run: 0 cuts" "x strap: 0 cuts"
+    strap "x strap" m4 [expr {2 * $half_x}] [expr {$cf_left + 0.2 - $r1_body_right}] \
         "R1: 0 cuts" "CF1 top: $cf_cuts mimcc"
     strap "y strap" "m3 + m4" [expr {$fixed + 2 * $mim_plate_margin}] \
         [expr {$r2_body_left - $cf_right}] "CF1 bottom: $y_cuts via3" "R2: 0 cuts"

@@ -20,6 +20,8 @@ namespace eval core {
     namespace upvar ::c1_bank_cell probes probes
     namespace upvar ::c1_bank_cell spine_y bank_spine
     namespace upvar ::c1_bank_cell r1_left r1_left
+    namespace upvar ::c1_bank_cell half_run half_run
+    namespace upvar ::notch_cell rm_high rm_high
     namespace upvar ::notch_cell top top
     namespace upvar ::notch_cell width notch_width
     namespace upvar ::notch_cell strip notch_strip
@@ -99,6 +101,9 @@ namespace eval core {
     variable spine_y [expr {$bank_y - $bank_spine}]
     if {$bank_y - 0.35 > $top - $ring - 1.5} {
         error "core: the bank reaches [format %.2f [expr {$bank_y - 0.35}]], into the ground ring"
+    }
+    if {$spine_y - $half_run < $rm_high - $resistor_end + 0.3} {
+        error "core: the a run at [format %.2f [expr {$spine_y - $half_run}]] meets the metal4 shield under RM"
     }
 
     # B leads pass the bias on each side, above its outline

@@ -11,7 +11,9 @@ namespace eval notch_cell {
     array set size {
         c2_plate    23.2
         rm_w        10
-        rm_l        91
+        rm_l        69
+        m_plain     22
+        shield_w    12
         rr_l        1
         land        5
         pin_depth   3
@@ -28,7 +30,9 @@ namespace eval notch_cell {
     variable rm_span [expr {2 * $resistor_end + $size(rm_l)}]
     variable c2_bottom [expr {$strip + $rr_span + $mim_plate_margin}]
     variable c2_top [expr {$c2_bottom + $c2}]
-    variable top [expr {$c2_top + $size(land) + $rm_span + $size(pin_depth)}]
+    variable land_high [expr {$c2_top + $size(land)}]
+    variable rm_high [expr {$land_high + $rm_span}]
+    variable top [expr {$rm_high + $size(m_plain) + $size(pin_depth)}]
 
     # Columns: the bottom plates' contact strips at the left, then C2 with
     # both straps centred on it
@@ -74,9 +78,21 @@ namespace eval notch_cell {
         rect via4 [expr {$rm_left + 0.35}] [expr {$sign * ($c2_top + 0.35)}] \
             [expr {$rm_right - 0.35}] [expr {$sign * ($land_high - 0.35)}]
 
-        # RM from the landing to the pin at the edge
+        # RM from the landing, over a metal4 shield tied to the landing. Magic
+        # puts a metal resistor's body on a net of its own, so the shield
+        # carries the strap's capacitance to the substrate onto the C2 side,
+        # where the die has it.
         device RM$suffix sky130_fd_pr__res_generic_m5 0 $centre \
             [expr {$sign * ($land_high + $rm_span / 2.0)}] w $size(rm_w) l $size(rm_l)
+        variable rm_high
+        variable resistor_end
+        set shield_left [expr {$centre - $size(shield_w) / 2.0}]
+        set shield_right [expr {$centre + $size(shield_w) / 2.0}]
+        rect metal4 $shield_left [expr {$sign * ($land_high - 0.5)}] $shield_right \
+            [expr {$sign * ($rm_high - $resistor_end)}]
+
+        # Plain metal5 from RM to the pin at the edge, where R1's lead crosses under
+        rect metal5 $rm_left [expr {$sign * ($rm_high - $resistor_end)}] $rm_right [expr {$sign * $top}]
         set name [expr {$sign > 0 ? "m_p" : "m_n"}]
         pin $name metal5 $rm_left [expr {$sign * ($top - $size(pin_depth))}] $rm_right [expr {$sign * $top}]
     }
@@ -93,7 +109,9 @@ namespace eval notch_cell {
     variable land_cuts [layout::cut_count via4 [expr {$size(rm_w) - 0.7}] [expr {$size(land) - 0.7}]]
     strap_header notch
     foreach suffix {P N} pin_name {m_p m_n} {
-        strap RM$suffix "m5 (res)" $size(rm_w) $size(rm_l) "$pin_name: 0 cuts" "M landing: 0 cuts"
+        strap "M strap $suffix" m5 $size(rm_w) [expr {$size(m_plain) + $size(pin_depth) / 2.0}] \
+            "$pin_name: on the strap" "RM$suffix: 0 cuts"
+        strap RM$suffix "m5 (res)" $size(rm_w) $size(rm_l) "M strap: 0 cuts" "M landing: 0 cuts"
         strap "M landing $suffix" m5 $size(rm_w) [expr {$size(land) / 2.0}] \
             "RM$suffix: 0 cuts" "landing: $land_cuts via4"
         strap "M plate $suffix" m4 $size(rm_w) [expr {$size(land) / 2.0 + 0.6}] \
@@ -102,16 +120,22 @@ namespace eval notch_cell {
     }
     strap "vss strip" m3 $rr_w [expr {2 * $strip}] "RRP: 0 cuts" "RRN: 0 cuts"
 
-    # Estimate the wiring capacitance at M: the strap and landing over the
-    # substrate, and about half of the top plate's edge term, which reaches the
-    # substrate past the 0.2 um bottom-plate margin
-    variable m5_area [expr {($size(land) + $size(rm_l) + 2 * $resistor_end + $size(pin_depth)) * $size(rm_w)}]
-    variable m5_edge [expr {2 * ($size(land) + $size(rm_l) + 2 * $resistor_end + $size(pin_depth)) + $size(rm_w)}]
+    # Estimate the wiring capacitance at M: the shield under RM, the plain
+    # strap over the substrate, and about half of the top plate's edge term,
+    # which reaches the substrate past the 0.2 um bottom-plate margin
+    variable shield_l [expr {$rm_span - $resistor_end + 0.5}]
+    variable shield_af [expr {$shield_l * $size(shield_w) * $m4_area_af \
+        + 2 * ($shield_l + $size(shield_w)) * $m4_perimeter_af}]
+    variable m5_l [expr {$size(m_plain) + $size(pin_depth) + $resistor_end}]
+    variable m5_area [expr {$m5_l * $size(rm_w)}]
+    variable m5_edge [expr {2 * $m5_l + $size(rm_w)}]
     variable strap_af [expr {$m5_area * $m5_area_af + $m5_edge * $m5_perimeter_af}]
     variable plate_edge [expr {4 * ($c2 - 2 * $mim_top_inset)}]
     variable plate_af [expr {0.5 * $plate_edge * $m4_perimeter_af}]
-    variable m_estimate [expr {($strap_af + $plate_af) / 1000.0}]
+    variable m_estimate [expr {($shield_af + $strap_af + $plate_af) / 1000.0}]
     puts [format "notch: wiring capacitance at m_p and at m_n, each about %.2f fF:" $m_estimate]
+    puts [format "notch:   RM shield %.2f fF (metal4 %.1f by %.1f um, on the C2 side of RM)" \
+        [expr {$shield_af / 1000.0}] $size(shield_w) $shield_l]
     puts [format "notch:   M strap %.2f fF (metal5 %.1f um2, edge %.1f um)" \
         [expr {$strap_af / 1000.0}] $m5_area $m5_edge]
     puts [format "notch:   C2 top-plate edge %.2f fF (%.1f um of edge)" \

@@ -14,6 +14,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from chipnotchmixer.bodies import join_bodies  # noqa: E402
+
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice"
 LOG = ROOT / "build" / "layout" / "core.log"
 EXTRACTED = ROOT / "build" / "extracted" / "chipnotchmixer_core.spice"
@@ -24,7 +28,7 @@ FIGURES_RECORD = ROOT / "runs" / "straps.csv"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 NETWORK_CORNERS = ("tt", "ss_hot")
 BENCHES = ("notch", "conversion")
-JOBS = 2
+JOBS = int(os.environ.get("STRAPS_JOBS", "2"))
 
 # Series resistance stepped at the tied pins, in ohms
 GROUND_STEPS = (1, 2, 4, 6, 8, 10, 15, 20)
@@ -41,9 +45,6 @@ ROWS = {
 # Kit parameter of each layer's sheet resistance and each cut's resistance
 SHEETS = {"li": "rl1", "m1": "rm1", "m2": "rm2", "m3": "rm3", "m4": "rm4", "m5": "rm5"}
 CUTS = {"mcon": "rcl1", "via1": "rcvia", "via2": "rcvia2", "via3": "rcvia3", "mimcc": "rcvia3", "via4": "rcvia4"}
-# Magic's capacitance of each metal to the substrate (sky130A tech), area aF/um2 and edge aF/um.
-# It extracts the body of a kit metal resistor onto a floating net, so this check puts it back.
-BODY_CAP = {"m3": (12.37, 40.99), "m4": (8.42, 36.68), "m5": (6.32, 38.85)}
 ROW = re.compile(r"^strap  (.{22}) (.{9}) +([0-9.]+) +([0-9.]+) +(\S+)  (.{24}) (.*)$")
 PATH = re.compile(r"^path (\S+) +(\S+) +(\S+) +(\S+) +([0-9.]+) +([0-9.]+) +(\S+) *(.*)$")
 TIE = re.compile(r"^tie (\S+) (\S+) (.+)$")
@@ -136,57 +137,9 @@ def group_ohms(cuts, kit):
     return total
 
 
-def body_rows(log):
-    """The kit metal resistors that the notch tables print, with the capacitance of each body to the substrate."""
-    rows = []
-    cell = None
-    for line in log.splitlines():
-        header = re.match(r"^(\w+): notch path resistors and straps", line)
-        if header:
-            cell = header.group(1)
-            continue
-        match = ROW.match(line) if line.startswith("strap  ") and not line.startswith("strap  name ") else None
-        if not match:
-            continue
-        name, layer, width, length = (part.strip() for part in match.groups()[:4])
-        found = re.fullmatch(r"(m[345]) \(res\)", layer)
-        if not found:
-            continue
-        width, length = float(width), float(length)
-        area, edge = BODY_CAP[found.group(1)]
-        farads = (width * length * area + 2 * length * edge) * 1e-18
-        rows.append({"cell": cell, "name": name, "layer": found.group(1), "width": width, "length": length, "farads": farads})
-    return rows
-
-
-def body_nodes(row):
-    """The two terminals of a printed kit resistor in the extracted core, for each side it stands on."""
-    name = row["name"]
-    if row["cell"] == "notch":
-        side = name[-1].lower()
-        if name.startswith("RM"):
-            return [(f"m_{side}", f"xnotch_t{side}")]
-        if name.startswith("RR"):
-            return [(f"xnotch_r{side}", "vss")]
-    if row["cell"] == "c1_bank":
-        if name == "R1":
-            return [("a_p", "xbankp_x"), ("a_n", "xbankn_x")]
-        if name == "R2":
-            return [("xbankp_y", "b_p"), ("xbankn_y", "b_n")]
-    raise ValueError(f"no terminals known for the kit resistor {name} of {row['cell']}")
-
-
-def with_bodies(netlist, bodies):
-    """The netlist with each resistor body's capacitance to vss put back, half at each terminal."""
-    lines = netlist.splitlines()
-    end = max(index for index, line in enumerate(lines) if line.startswith(".ends"))
-    added = ["* kit metal resistor bodies, half of each to vss at each terminal"]
-    for number, row in enumerate(bodies):
-        for pair, (first, second) in enumerate(body_nodes(row)):
-            for node in (first, second):
-                if node != "vss":
-                    added.append(f"Cbody_{number}_{pair}_{node} {node} vss {row['farads'] / 2:.6g}")
-    return "\n".join(lines[:end] + added + lines[end:]) + "\n"
+def with_bodies(netlist):
+    """The netlist with every floating resistor body joined to its resistor."""
+    return join_bodies(netlist)[0]
 
 
 def networks(log, kit):
@@ -328,14 +281,14 @@ def placements(side):
 def owner(cell, name, side):
     """The place of a strap, from the cell that printed it and its name; None for one left out."""
     if cell == "c1_bank":
-        if name == "x strap":
+        if name in ("a run", "x strap"):
             return "branch A"
         if name == "y strap":
             return "branch B"
         unit = re.search(r"(?:CA|CB|na|sa|sb)(\d)", name)
         return f"unit {unit.group(1)}" if unit else None
     if cell == "notch":
-        if name in (f"M landing {side.upper()}", f"M plate {side.upper()}"):
+        if name in (f"M strap {side.upper()}", f"M landing {side.upper()}", f"M plate {side.upper()}"):
             return "M"
         return None
     if cell == "chipnotchmixer_core":
@@ -552,12 +505,12 @@ def main():
     kit = kit_values()
     log = LOG.read_text()
     rows = strap_rows(log, kit)
-    bodies = body_rows(log)
     found = networks(log, kit)
     for net in ("vss",) if arguments.quick else ("vss", "vdd", "vdd_if"):
         if net not in found:
             raise ValueError(f"{LOG} prints no {net} network")
     extracted = EXTRACTED.read_text()
+    bodies = join_bodies(extracted)[1]
     notch = strapped(extracted, rows)
     runner = Runner()
     record = {"rows": rows, "bodies": bodies, "networks": found}
@@ -579,13 +532,13 @@ def main():
     record["supply"] = runner.run("supply", with_networks(notch, found, all_ground, 0.0), NETWORK_CORNERS)
     record["supply_steps"] = step_search(
         runner, "supply", lambda ohms: with_networks(notch, found, all_ground, ohms), SUPPLY_STEPS, NETWORK_CORNERS)
-    record["whole"] = runner.run("whole", with_bodies(with_networks(notch, found, ([worst], 0.0), 0.0), bodies),
+    record["whole"] = runner.run("whole", with_bodies(with_networks(notch, found, ([worst], 0.0), 0.0)),
                                  NETWORK_CORNERS)
 
     # Notch straps, then resistor bodies, at every corner
     record["plain"] = runner.run("extracted", extracted, CORNERS)
     record["notch"] = runner.run("notch", notch, CORNERS)
-    record["bodies_run"] = runner.run("bodies", with_bodies(notch, bodies), CORNERS)
+    record["bodies_run"] = runner.run("bodies", with_bodies(notch), CORNERS)
     record["supply_pins"] = sorted(set(pins(found["vdd"])) | set(pins(found["vdd_if"])))
     write_record(record)
     write_figures(record)
@@ -624,13 +577,16 @@ def write_record(record):
     sums = totals(rows, "p")
     lines += table(["Place", "Added in series"], [[place, ohms_text(ohms)] for place, ohms in sums.items()])
     lines += [
-        "Magic extracts the body of a kit metal resistor onto a floating net, so its capacitance to the",
-        "substrate is missing at its terminals. The table gives it, and the last section puts it back.",
+        "Magic extracts the body of a kit metal resistor onto a floating net of its own. The M straps run",
+        "over metal4 shields tied to C2 and R1 over a metal3 shield on A, so most of each body's",
+        "capacitance reaches its own resistor. The table gives each body of the extracted core, its",
+        "capacitance, the part of it to other nets, and what the floating body hides of that part. The",
+        "last section joins each body to its resistor.",
         "",
     ]
-    lines += table(["Resistor", "Layer", "Width", "Length", "Body to substrate"],
-                   [[f"{row['name']} ({row['cell']})", row["layer"], f"{row['width']:g} um", f"{row['length']:g} um",
-                     f"{row['farads'] * 1e15:.1f} fF"] for row in record["bodies"]])
+    lines += table(["Body net", "Resistor", "Joined to", "Capacitance", "To other nets", "Hidden"],
+                   [[body.body, body.resistor, body.node, f"{body.farads * 1e15:.2f} fF", f"{body.other * 1e15:.2f} fF",
+                     f"{body.lost * 1e15:.2f} fF"] for body in record["bodies"]])
     for net, title in (("vss", "Ground network"), ("vdd", "vdd network"), ("vdd_if", "vdd_if network")):
         lines += [title, "-" * len(title), ""]
         lines += table(["From", "To", "Segment", "Resistance"],

@@ -38,6 +38,25 @@ def test_each_body_joins_its_resistor():
     assert by_body["net_10_0_5_0_m4"] == pytest.approx(6.15e-15)
 
 
+def test_floating_share_of_each_body():
+    _, joins = joined()
+    lost = {join.body: join.lost for join in joins}
+
+    # RM's body reaches its own terminals through 0.3 fF and the rest through 15 fF
+    assert lost["net_20_0_5_0_m5"] == pytest.approx(15e-15 ** 2 / 15.3e-15)
+    assert lost["net_10_0_5_0_m4"] == pytest.approx(6e-15 ** 2 / 6.15e-15)
+
+
+def test_shielded_body_hides_little():
+    text = CASE.read_text().replace("Cw5 net_20_0_5_0_m5 xnotch_tp 3e-16", "Cw5 net_20_0_5_0_m5 xnotch_tp 5e-14")
+    text = text.replace("Cw4 net_20_0_5_0_m5 vss 1.3e-14", "Cw4 net_20_0_5_0_m5 vss 3e-15")
+    _, joins = joined(text)
+    lost = {join.body: join.lost for join in joins}
+
+    assert lost["net_20_0_5_0_m5"] == pytest.approx(5e-15 ** 2 / 55e-15)
+    assert lost["net_20_0_5_0_m5"] < 1e-15
+
+
 def test_joined_capacitance_lands_on_the_pins():
     text, _ = joined()
     found = capacitors(text)

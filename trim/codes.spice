@@ -1,6 +1,6 @@
 * Trim codes of the three trim twins
 * Written by make trim (benches/trim.py); run it again rather than editing this file.
 * Each code is four binary digits, trim3 first.
-.param code_tt = 0101
-.param code_ss = 1011
-.param code_ff = 0010
+.param code_tt = 0110
+.param code_ss = 1101
+.param code_ff = 0011

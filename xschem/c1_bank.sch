@@ -12,21 +12,22 @@ C {iopin.sym} -300 -210 0 0 {name=p4 lab=trim1}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=trim2}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=trim3}
 C {iopin.sym} -300 -120 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/res_generic_m4.sym} -100 0 0 0 {name=R1 W=2 L=50 model=res_generic_m4 mult=1}
+C {sky130_fd_pr/res_generic_m4.sym} -100 0 0 0 {name=R1 W=1 L=24.7 model=res_generic_m4 mult=1}
 C {lab_pin.sym} -100 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} -100 30 0 0 {name=l2 lab=x}
-T {A strap, 1.2 ohm of M4 across the core's M channel. With R2
+T {A strap, 1.2 ohm of M4 beside CF1 over a metal3 shield on a.
+Plain M3 and M4 carry a across the core's M channel. With R2
 it sets the branch resistance of code 0, where C1 is near C2,
 and it holds the balance against the M strap in series with C2} -60 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_generic_m4.sym} -100 200 0 0 {name=R2 W=4 L=8.5 model=res_generic_m4 mult=1}
+C {sky130_fd_pr/res_generic_m4.sym} -100 200 0 0 {name=R2 W=2 L=4.25 model=res_generic_m4 mult=1}
 C {lab_pin.sym} -100 170 0 0 {name=l3 lab=y}
 C {lab_pin.sym} -100 230 0 0 {name=l4 lab=b}
 T {B strap, 0.1 ohm of M4} -60 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=CF1 model=cap_mim_m3_1 W=22.62 L=22.62 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 70 0 0 {name=l5 lab=x}
 C {lab_pin.sym} 0 130 0 0 {name=l6 lab=y}
-T {fixed part, 22.62 um, puts the low-capacitance twin on code 2
-with the notch within 20 MHz with and without the MIM parasitics} 40 60 0 0 0.25 0.25 {}
+T {fixed part, 22.62 um, puts the low-capacitance twin on code 3
+of the extracted core, clear of the steep end of the bank} 40 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CA00 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l7 lab=x}
 C {lab_pin.sym} 300 30 0 0 {name=l8 lab=na0}

@@ -64,20 +64,20 @@ The core (chipnotchmixer_core) has the macro's ports but rf_p and rf_n, plus the
 
 | Block | Source | Contents |
 |---|---|---|
-| transconductor | xschem/transconductor.sch, layout/transconductor.tcl | two 168 um nfet_01v8 at L = 0.18 um, 3.5 mA a side, interdigitated ABBA; DC-blocking MIMs; res_high_po gate bias from vg; Cex of 0.18 pF for the match |
-| notch | xschem/notch.sch, layout/notch.tcl | C2 of 23.2 um a side, the two plates back to back on the centre line with their returns (res_generic_m3) joined across a vss strip between them, and each M strap (res_generic_m5, 91 um) from its top plate to the core's edge |
-| c1_bank | xschem/c1_bank.sch, layout/c1_bank.tcl | R1 and R2 (res_generic_m4, 1.3 ohm together, R1 crossing the M channel), a fixed 22.62 um MIM, and four units of 1, 2, 4 and 8 MIM plates of 7.7 um a side, each with a res_high_po and an nfet_01v8 switch between its plates, the switch held at vss |
+| transconductor | xschem/transconductor.sch, layout/transconductor.tcl | two 168 um nfet_01v8 at L = 0.18 um, 3.5 mA a side, interdigitated ABBA; DC-blocking MIMs; res_high_po gate bias from vg through 10 kohm; Cex of 0.46 pF for the match |
+| notch | xschem/notch.sch, layout/notch.tcl | C2 of 23.2 um a side, the two plates back to back on the centre line with their returns (res_generic_m3) joined across a vss strip between them, and each M strap from its top plate to the core's edge: RM (res_generic_m5, 10 by 69 um) over a metal4 shield tied to the top plate, then plain metal5 to the pin |
+| c1_bank | xschem/c1_bank.sch, layout/c1_bank.tcl | R1 (res_generic_m4, 1 by 24.7 um, over a metal3 shield on A) and R2 (res_generic_m4, 2 by 4.25 um), 1.3 ohm together, with a plain metal3 and metal4 run that carries A across the M channel to R1, a fixed 22.62 um MIM, and four units of 1, 2, 4 and 8 MIM plates of 7.7 um a side, each with a res_high_po and an nfet_01v8 switch between its plates, the switch held at vss |
 | quad | xschem/quad.sch, layout/quad.tcl | four 200 um nfet_01v8 switches as one common-centroid array with end dummies, 1.4 mA PMOS bleeders into B as a common-centroid quad with the bleeder replica, the LO replica, res_high_po loads near 192 ohm on vdd_if in halves (dummy, A, B, B, A, dummy), IF shunt MIMs |
 | bias | xschem/bias.sch, layout/bias.tcl | iref mirrors, replica legs for vg, vbleed and vlo, LO coupling MIMs and gate resistors. The layout draws the mirrors, the LO coupling and the vg replica as three cells, and the bleeder and LO replicas in the quad. |
 | decap | xschem/decap.sch, layout/decap.tcl | four 30 um MIMs from vdd to vss and four from vdd_if to vss, 7.2 pF each |
 | core | spice/core.spice, layout/core.tcl | the six cells, mirrored about the centre line |
-| macro | spice/chipnotchmixer.spice | the core and eight coils (spice/coil.spice, Q = 10 at 1.5 GHz): Lg 14 nH, Ls 0.39 nH, L1 = L2 = 14 nH a side |
+| macro | spice/chipnotchmixer.spice | the core and eight coils (spice/coil.spice, Q = 10 at 1.5 GHz): Lg 10.6 nH, Ls 1.08 nH, L1 = L2 = 14 nH a side |
 
 There is no logic in the macro. The trim bits are pins, so there is no logic testbench and no OpenROAD flow.
 
 ## Layout
 
-layout/core.tcl draws the core in Magic from the leaf scripts, each of which uses the kit's device generators. The core is mirrored about its horizontal centre line, p above and n below. From the left edge it holds the vg replica and the transconductor, the A sheets, the notch's M channel with C2P and C2N back to back on the centre line, the two C1 banks with the trim and vss rails crossing the gap between them, the B sheets, a channel for the trim lines and a ground spoke, the bias mirrors on the centre line, the quad, the vdd_if straps and the LO coupling at the right edge. R1 crosses the M channel under the M strap. The decoupling MIMs sit above and below the bias and the quad.
+layout/core.tcl draws the core in Magic from the leaf scripts, each of which uses the kit's device generators. The core is mirrored about its horizontal centre line, p above and n below. From the left edge it holds the vg replica and the transconductor, the A sheets, the notch's M channel with C2P and C2N back to back on the centre line, the two C1 banks with the trim and vss rails crossing the gap between them, the B sheets, a channel for the trim lines and a ground spoke, the bias mirrors on the centre line, the quad, the vdd_if straps and the LO coupling at the right edge. The A run to R1 crosses the M channel under the plain part of the M strap. The decoupling MIMs sit above and below the bias and the quad.
 
 The image current of the two notches closes between C2P and C2N through RRP, RRN and the vss strip between them, inside the core. A ground ring of metal1 and metal2 runs round the edge with vss pins on all four sides, a trunk on the centre line joins the transconductor, the C2 strip and the banks' vss rail to a spoke, and a second spoke beside the quad takes the quad and the decaps. The vg replica's source sits on the vss pin between the s pins, where the Ls coils return, so the transconductor's bias follows that ground. vdd reaches each bleeder row from its own pin at the top or bottom edge over a 10 um strap, and the bleeder replica (MPR) takes its source from the upper row's strap. A link joins the two rows and feeds the bias. vdd_if reaches the loads from a pin on each edge over a 10 um strap. Each supply has 7.2 pF of MIM decoupling, which holds the 3.5 GHz ripple of a tt conversion run (0.19 mA peak on vdd, 0.34 mA peak on vdd_if) to about 1 and 2 mV peak on the rail.
 
@@ -105,7 +105,7 @@ The coils are outside the core: L1 and L2 of the p side above the top edge betwe
 
 `make antenna` runs Magic's antennacheck with the kit's rules on the core's GDS and fails on any violation or on a log that it cannot read. The trim rails reach each bank switch over a metal4 jumper, and the vg line reaches MR over a metal4 hop, so that no long line meets a small gate before metal4 is drawn. signoff runs no antenna rules on a drawn block, which signoff/pending records under antenna.
 
-Magic's sky130 technology extracts the body of a kit metal resistor onto a floating net, so the extracted core lacks the capacitance of the M straps' bodies (12.8 fF a side) and of R1 (4.5 fF). `make straps` puts it back and records the difference.
+Magic's sky130 technology extracts the body of a kit metal resistor onto a net of its own that reaches neither terminal. Each M strap's resistor therefore runs over a metal4 shield tied to its C2 top plate, and R1 over a metal3 shield on A, so the body's capacitance lands on its own resistor and the shield carries the capacitance to the substrate on a net of the extracted core. The rest of each run is plain metal. The notch_bodies bench joins every floating body to its resistor and runs the notch bench again, and its body_float row holds what a floating body still hides from the extracted core under 1 fF.
 
 ## Model
 
