@@ -350,6 +350,7 @@ class Mixer:
     bias: dict
     code: int
     fit: dict = field(default_factory=dict)
+    bridge_am: np.ndarray = None
     quad_conductance: np.ndarray = None
     quad_capacitance: np.ndarray = None
     steering: dict = None
@@ -411,6 +412,8 @@ class Mixer:
         branch(m, b, 1 / coil_impedance(self.coils["l2"], frequency, quality))
         matrix[:, m, m] += shunt_branch(self.shunt, frequency)
         matrix[:, a, a] += node_admittance(self.node_a, frequency)
+        if self.bridge_am is not None:
+            branch(a, m, node_admittance(self.bridge_am, frequency))
         if not quad:
             matrix[:, b, b] += 1j * omega(frequency) * self.node_b_held[1]
         elif self.quad_conductance is None:
@@ -616,10 +619,14 @@ def characterize(folder, log, coils, code):
     bank, fit["bank"] = fit_bank(frequency, units)
     branch = bank_admittance(bank, frequency, code)
 
-    # Nodes A, M and B with the pair held on
-    shunt, fit["shunt"] = fit_shunt(frequency, held[:, 3, 3])
+    # Nodes A, M and B with the pair held on. A crosses under the M strap, so
+    # their coupling is a branch across L1 and not a load on either node.
+    bridge_am = None
+    if np.max(np.abs(held[:, 2, 3])) > 1e-3 * np.max(np.abs(held[:, 3, 3])):
+        bridge_am, fit["bridge_am"] = fit_node(frequency, -held[:, 2, 3])
+    shunt, fit["shunt"] = fit_shunt(frequency, held[:, 3, 3] + held[:, 2, 3])
     drain = transconductor_matrix(transconductor, frequency)[:, 2, 2]
-    node_a, fit["node_a"] = fit_node(frequency, held[:, 2, 2] - branch - drain)
+    node_a, fit["node_a"] = fit_node(frequency, held[:, 2, 2] + held[:, 2, 3] - branch - drain)
     output = held[:, 5, 5]
     node_b, fit["node_b"] = fit_node(frequency, held[:, 4, 4] - held[:, 4, 5] * held[:, 5, 4] / output - branch)
     node_b_held, _ = fit_node(frequency, held[:, 4, 4] - branch)
@@ -639,7 +646,7 @@ def characterize(folder, log, coils, code):
     bias = curvature(grid)
 
     return Mixer(coils=coils, transconductor=transconductor, bank=bank, shunt=shunt, node_a=node_a, node_b=node_b,
-                 node_b_held=node_b_held, residual=residual,
+                 node_b_held=node_b_held, residual=residual, bridge_am=bridge_am,
                  draw_levels=levels, draw_currents=np.array(drawn),
                  tail=float(bias["current"]), bias=bias, code=code, fit=fit)
 

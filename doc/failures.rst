@@ -405,11 +405,57 @@ top plate, and nor do R1's 4.5 fF. The capacitance-only extraction keeps the
 resistance, which the null depth needs, at the cost of this capacitance, which
 the notch position needs.
 
-Fix: none in the layout, because a plain-metal strap would lose the
-resistance instead. The straps record puts the bodies' capacitance back, half
-at each terminal, and gives the notch and image rejection with it beside the
-extracted figures; C2 is sized so that the twins keep their codes in both
-views.
+Fix at the time: none in the layout, because a plain-metal strap would lose
+the resistance instead. The straps record put the bodies' capacitance back, half
+at each terminal, beside the extracted figures. That did not hold at the fast
+corners, as the next entry records, and its fix replaced this one.
+
+Fast notch 28.5 MHz low with the resistor bodies on their nets
+--------------------------------------------------------------
+
+The notch_bodies bench (``signoff sim signoff/chipnotchmixer.toml
+notch_bodies``, extracted core) joins each floating resistor body to its
+resistor and runs the notch bench. With the fast code 0010 it put the null
+28.5 MHz below 1.475 GHz at ff_cold and ff_hot, against 25 MHz, where the
+notch row on the same extraction read 5 and 5.5 MHz. tt read 10 MHz and
+ss_cold and ss_hot 6.5 and 12 MHz.
+
+Cause: each 91 um M strap (res_generic_m5) left 13.0 fF to vss and 2.6 fF to
+R1's body on a net that only capacitors touched, so 15.9 fF a side of the die's
+capacitance at M was missing from the netlist that the codes were trimmed on.
+At the fast end of the bank, where C1 comes close to C2, the codes step 69 MHz
+from 0001 to 0010 and 45 MHz from 0010 to 0011, so 0010 and 0011 straddled
+1.475 GHz at -28.5 and +16 MHz, and the least-IF search kept the deeper null
+of 0010. The straps record already held the shifted figures, but no row
+judged them.
+
+Fix: the capacitance now lands on nets of the extraction.
+
+- RM is 10 by 69 um of res_generic_m5 over a 12 um metal4 shield tied to its
+  C2 top plate, so its body couples 54 fF to its own resistor and the shield
+  carries the capacitance to the substrate. Plain metal5 carries M on to the
+  pin, and the A run crosses under that plain part, so the A to M coupling
+  (7.8 fF) is between real nets.
+- R1 is 1 by 24.7 um (the same 1.165 ohm at tt) over a metal3 shield on A,
+  beside CF1, with a plain metal3 and metal4 run 8 um wide from the A sheet.
+  R2 is 2 by 4.25 um.
+- What a floating body still hides, C_o^2 / (C_o + C_t), is 0.41 fF at most
+  (the body_float row, under 1 fF), and the notch bench with and without the
+  bodies joined agrees within 1 MHz at every corner.
+
+A 30 um shield left 2.7 fF of the body to vss, against 4.9 fF with 12 um, but
+moved the tt notch 9.5 MHz further down with its own capacitance, and the
+body's coupling to its shield already carries the rest to the resistor, so the
+12 um shield was kept. C2 stays at 23.2 um. The
+larger capacitance at M moves the codes up by one at tt and the fast twin and
+by two at the slow one. ``make trim`` now keeps tt 0110, ss 1101 and ff 0011,
+which put the notch 2.5, 4.5, 1, 6.5 and 4.5 MHz from 1.475 GHz at tt,
+ss_cold, ss_hot, ff_cold and ff_hot (notch bench, extracted), and 2, 4, 1, 5.5
+and 3.5 MHz with the bodies joined. The fast twin now sits on code 3, where
+the steps below and above are 47.5 and 38.5 MHz (``make sweeps``). ``make
+leads`` trims each twin again with 0, 1.5 and 3 fF on each m pin, trimmed at
+1.62 and at 1.98 V, and reads the notch at -40, 27 and 105 C at both supplies:
+every case lies within 9 MHz of 1.475 GHz (runs/leads.csv).
 
 Unequal p and n capacitance of lo, gate and b
 ---------------------------------------------

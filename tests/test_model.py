@@ -169,3 +169,18 @@ def test_macro_coils_refuse_a_garbled_inductance(tmp_path):
     netlist.write_text("xlgp rf_p g_p coil l=14n\nxlsp s_p vss coil l=abc\nxl1p a_p m_p coil l=14n\nxl2p m_p b_p coil l=14n\n")
     with pytest.raises(model.BlockError, match="abc"):
         model.macro_coils(netlist)
+
+
+def test_bridge_across_l1_moves_the_zero_as_the_network_says():
+    inductance, bridge, shunt, across = 14e-9, 1.3e-12, 1.1e-12, 10e-15
+    mixer = lossless(inductance, bridge, shunt, 1 / 35)
+    mixer.bridge_am = np.array([0.0, across])
+    null, _ = mixer.notch()
+    print(f"lossless bridged-T with {across * 1e15:g} fF across L1: null at {null / 1e6:.2f} MHz")
+
+    # L1 with the capacitor across it, in the zero equation of the plain network
+    w = 2 * math.pi * null
+    first = inductance / (1 - w * w * inductance * across)
+    residual = w ** 4 * first * inductance * bridge * shunt - w * w * bridge * (first + inductance) + 1
+    assert abs(residual) < 2e-3
+    assert null < model.lossless_zero(inductance, bridge, shunt)
