@@ -164,16 +164,28 @@ def read_figures(path):
     return figures
 
 
+def has_post(bench):
+    """Whether the bench runs a post script after its deck, which then leaves post.log."""
+    benches = tomllib.loads((HERE / Path(CONFIG).name).read_text()).get("bench", [])
+    found = [entry for entry in benches if entry.get("name") == bench]
+    if len(found) != 1:
+        raise RunError(f"{CONFIG} holds {len(found)} benches named {bench}, not one")
+    return "post" in found[0]
+
+
 def results(name, bench, corner, rows, returncode):
     """Figures and row verdicts of one signoff sim run, from its values files and its run folder."""
     folder = run_folder(name, bench, corner)
     if bench == "trim":
         figures, verdicts = read_figures(folder / "command.log"), {}
     else:
-        figures = {**read_figures(folder / "run.log"), **read_figures(folder / "post.log")}
-        judged = [row for row in rows if row["figure"].split(".")[0] == bench]
+        figures = read_figures(folder / "run.log")
+        if has_post(bench):
+            figures.update(read_figures(folder / "post.log"))
+        on_bench = [row for row in rows if row["figure"].split(".")[0] == bench]
+        judged = [row for row in on_bench if held(row, corner)[0]]
         values = read_values(spec_folder(name, bench), corner)
-        verdicts = read_statuses(spec_folder(name, bench), judged)
+        verdicts = read_statuses(spec_folder(name, bench), on_bench)
         for row in judged:
             if row["name"] not in values or row["name"] not in verdicts:
                 raise RunError(f"{bench} at {corner}: signoff gives no value for row {row['name']}")

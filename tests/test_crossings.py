@@ -39,7 +39,6 @@ def root(tmp_path, monkeypatch):
     (spec / "values.csv").write_text(VALUES)
     (spec / "table.md").write_text(TABLE)
     (run / "run.log").write_text(RUN_LOG)
-    (run / "post.log").write_text("")
     return tmp_path
 
 
@@ -100,7 +99,23 @@ def test_refuses_a_broken_run(root, name, old, new, returncode, words):
         results(NAME, "notch", CORNER, ROWS, returncode)
 
 
-@pytest.mark.parametrize("name", ["values.csv", "table.md", "run.log", "post.log"])
+def test_missing_post_log_fails_where_the_bench_has_a_post(root, monkeypatch):
+    monkeypatch.setattr(crossings, "has_post", lambda bench: True)
+
+    with pytest.raises(RunError, match="post.log is missing"):
+        results(NAME, "notch", CORNER, ROWS, 1)
+
+    (crossings.run_folder(NAME, "notch", CORNER) / "post.log").write_text("")
+    figures, _ = results(NAME, "notch", CORNER, ROWS, 1)
+    assert figures["fnull_mhz"] == 1514
+
+
+def test_posts_follow_the_configuration():
+    assert crossings.has_post("conversion")
+    assert not crossings.has_post("notch")
+
+
+@pytest.mark.parametrize("name", ["values.csv", "table.md", "run.log"])
 def test_refuses_a_missing_file(root, name):
     folder = crossings.run_folder(NAME, "notch", CORNER) if name.endswith(".log") else crossings.spec_folder(NAME, "notch")
     (folder / name).unlink()
@@ -136,3 +151,13 @@ def test_rows_equal_the_macro_rows():
         check_rows(changed)
     with pytest.raises(RunError, match="row settling_b"):
         check_rows([row for row in rows if row["name"] != "settling_b"])
+
+
+def test_rows_not_run_at_a_crossing_need_no_value(root):
+    rows = ROWS + [{"name": "notch_samples", "figure": "notch.offset_mhz", "max": 25, "about": "samples", "samples": 8},
+                   {"name": "notch_typical", "figure": "notch.offset_mhz", "max": 25, "about": "typical", "corners": ["tt"]}]
+
+    figures, verdicts = results(NAME, "notch", CORNER, rows, 1)
+
+    assert figures["offset_mhz"] == 39
+    assert set(verdicts) == {"notch", "notch_headroom"}
