@@ -57,9 +57,12 @@ PINS = {"pin": "text", "layer": "text", "edge": EDGES, "position_um": "number", 
         "depth_um": "number", "x1_um": "number", "y1_um": "number", "x2_um": "number", "y2_um": "number"}
 STRAP_CASES = ("alone", "ground_step", "supply_step", "ground_largest", "supply_largest")
 STRAP_FIGURES = ("offset_mhz", "ir_db", "gain_db", "quad_ma")
+STRAP_BENCHES = ("notch", "conversion")
 STRAPS = {"case": STRAP_CASES, "net": ("vss", "vdd vdd_if"), "pins": "text", "series_ohm": "number or blank",
           "corner": "corner or blank", **{name: "number or blank" for name in STRAP_FIGURES},
           "kept": ("yes", "no"), "missed": "any"}
+LEADS = {"twin": TWINS, "lead_ff": "number", "trim_vdd": "number", "code": "code", "residual_db": "number",
+         "temp": "number", "vdd": "number", "fnull_mhz": "number", "offset_mhz": "number"}
 NOTCH = {"case": ("extracted", "schematic"), "corner": "corner", "code": "code", "fnull_mhz": "number or nan",
          "offset_mhz": "number or nan", "depth_db": "number", "image_db": "number", "b_1950_db": "number",
          "b_2025_db": "number", "b_2100_db": "number"}
@@ -76,6 +79,7 @@ RECORDS = {
     "yield": ("yield.csv", YIELD, "the yield target"),
     "pins": ("pins.csv", PINS, "make layout"),
     "straps": ("straps.csv", STRAPS, "make straps"),
+    "leads": ("leads.csv", LEADS, "make leads"),
 }
 
 
@@ -439,6 +443,75 @@ def check_yield(record, ir_limit, offset_limit):
                               f"with {row['ir_db']:g} dB and {row['offset_mhz']:g} MHz")
 
 
+def check_leads(record, offset_limit):
+    """Each twin, lead and trim supply once, with one code and the same set of notch conditions, and the
+    least and greatest offset of each twin and lead."""
+    cases = {}
+    for row in record.rows:
+        key = (row["twin"], row["lead_ff"], row["trim_vdd"])
+        case = cases.setdefault(key, {"codes": set(), "conditions": [], "offsets": []})
+        case["codes"].add(row["code"])
+        case["conditions"].append((row["temp"], row["vdd"]))
+        case["offsets"].append(row["offset_mhz"])
+        if abs(row["fnull_mhz"] - 1475.0 - row["offset_mhz"]) > 0.01:
+            raise RecordError(f"{record.name}: a null at {row['fnull_mhz']:g} MHz with an offset of {row['offset_mhz']:g} MHz")
+    conditions = None
+    for key, case in cases.items():
+        if len(case["codes"]) != 1:
+            raise RecordError(f"{record.name}: the {key[0]} twin with {key[1]:g} fF trimmed at {key[2]:g} V keeps "
+                              f"{len(case['codes'])} codes")
+        found = sorted(case["conditions"])
+        if len(set(found)) != len(found) or (conditions is not None and found != conditions):
+            raise RecordError(f"{record.name}: the {key[0]} twin with {key[1]:g} fF trimmed at {key[2]:g} V is read "
+                              "at other conditions than the rest")
+        conditions = found
+    twins = {key[0] for key in cases}
+    leads = sorted({key[1] for key in cases})
+    supplies = sorted({key[2] for key in cases})
+    if twins != set(TWINS) or len(cases) != len(TWINS) * len(leads) * len(supplies):
+        raise RecordError(f"{record.name} does not hold every twin at every lead and trim supply")
+    summary = []
+    for twin in TWINS:
+        for lead in leads:
+            chosen = [cases[(twin, lead, supply)] for supply in supplies]
+            offsets = [offset for case in chosen for offset in case["offsets"]]
+            codes = sorted({code for case in chosen for code in case["codes"]})
+            summary.append({"twin": twin, "lead_ff": lead, "codes": codes, "least": min(offsets),
+                            "greatest": max(offsets)})
+    worst = max(max(abs(entry["least"]), abs(entry["greatest"])) for entry in summary)
+    return {"summary": summary, "supplies": supplies, "temps": sorted({temp for temp, _ in conditions}),
+            "vdds": sorted({vdd for _, vdd in conditions}), "worst": worst, "meets": worst <= offset_limit}
+
+
+def leads_text(leads, checked, offset_limit):
+    """The M lead allowance, from the leads record."""
+    rows = [[entry["twin"], number(entry["lead_ff"]), ", ".join(code_text(code) for code in entry["codes"]),
+             number(entry["least"]), number(entry["greatest"])] for entry in checked["summary"]]
+    supplies = listing([f"{supply:g}" for supply in checked["supplies"]]) + " V"
+    temps = listing([f"{temp:g}" for temp in checked["temps"]]) + " C"
+    vdds = listing([f"{vdd:g}" for vdd in checked["vdds"]]) + " V"
+    largest = max(entry["lead_ff"] for entry in checked["summary"])
+    verdict = (f"Every case keeps the notch within {number(checked['worst'])} MHz of 1.475 GHz, inside the "
+               f"{offset_limit:g} MHz of the notch row, so each M lead may carry up to {largest:g} fF."
+               if checked["meets"] else
+               f"A case puts the notch {number(checked['worst'])} MHz from 1.475 GHz, past the {offset_limit:g} MHz "
+               "of the notch row, so keep the M leads below the lead of that case.")
+    return [
+        "M leads",
+        "~~~~~~~",
+        "",
+        "The lead from each m pin to the tap between L1 and L2 adds to C2, so it moves the notch down. You trim "
+        "each die with its leads in place, so the trim takes them back as far as the code steps allow. make leads "
+        "puts the same capacitance on both m pins of the extracted core, runs the production trim at each twin at "
+        f"27 C and at {supplies}, and reads the notch with the kept code at {temps}, each at {vdds}. Keep the two leads "
+        f"alike. The figures come from the extracted core, in {provenance(leads)}",
+        "",
+        *table(["Twin", "Lead a pin (fF)", "Code kept", "Least offset (MHz)", "Greatest offset (MHz)"], rows),
+        verdict,
+        "",
+    ]
+
+
 def check_notch(record, corners):
     seen = [(row["case"], row["corner"], row["code"]) for row in record.rows]
     for corner in corners:
@@ -653,11 +726,11 @@ def pin_text(row):
 
 
 def strap_limits(rows):
-    """The row that judges each figure of the straps record at every corner."""
+    """The row that judges each figure of the straps record at every corner, on the benches that the record runs."""
     limits = {}
     for name in STRAP_FIGURES:
         judged = [row for row in rows if row["figure"].split(".")[-1] == name
-                  and "samples" not in row and "corners" not in row]
+                  and row["figure"].split(".")[0] in STRAP_BENCHES and "samples" not in row and "corners" not in row]
         if len(judged) != 1:
             raise RecordError(f"{len(judged)} rows of {CONFIG} judge {name} at every corner, not 1")
         limits[name] = judged[0]
@@ -902,9 +975,9 @@ def integration_text(pins, straps, view, size, checked, fill, limits):
 def ground_port(pins, checked):
     """The vss entry of the port table, from the pin and straps records."""
     edges = [edge for edge in EDGES if any(row["pin"] == "vss" and row["edge"] == edge for row in pins.rows)]
-    text = f"Ground. The core has vss pins on its {listing(edges)} edges."
+    text = f"Ground. The core has vss pins on its {listing(edges)} edges, joined inside the core by a ground ring."
     if all(row["kept"] == "yes" for run in checked["alone"].values() for row in run.values()):
-        return text + " Every row holds with any one of them tied alone (see Integration)."
+        return text + " Every row holds with any one of them tied alone, so you may tie any one (see Integration)."
     return text + " Not every pin keeps the rows when it is tied alone (see Integration)."
 
 
@@ -1010,9 +1083,9 @@ CONDITIONS = [
 
 
 def write_datasheet(out, records, pictures):
-    signoff, report, core, core_report, band, lines_record, model, yields, notch, pins, straps = (
+    signoff, report, core, core_report, band, lines_record, model, yields, notch, pins, straps, leads = (
         records[key] for key in ("signoff", "report", "core", "core_report", "band", "lines", "model", "yield", "notch",
-                                 "pins", "straps"))
+                                 "pins", "straps", "leads"))
     rows, corners = load_rows(LIMITS, CONFIG)
     core_rows, core_corners = load_rows(CORE_LIMITS, CORE_CONFIG)
     by_name = {row["name"]: row for row in rows}
@@ -1035,6 +1108,10 @@ def write_datasheet(out, records, pictures):
     checked = check_straps(straps, pins.rows, limits, corners)
     fill = fill_layers()
     integration = integration_text(pins, straps, view, size, checked, fill, limits)
+    lead_check = check_leads(leads, offset_limit)
+    lead_lines = leads_text(leads, lead_check, offset_limit)
+    fill_at = integration.index("Fill")
+    integration = integration[:fill_at] + lead_lines + integration[fill_at:]
     ports = [entry if entry[0] != "vss" else ["vss", ground_port(pins, checked)] for entry in PORTS]
     for picture in pictures:
         if not picture.is_file():

@@ -87,7 +87,8 @@ def test_writes_the_datasheet(tmp_path):
             "at 260 um and vdd_if on the top edge at 260 um\n     - 30 ohm\n"
             "     - none run, every step keeps the rows\n") in text
     assert "   * - met5\n     - 72/20\n     - 117/4\n     - 2\n     - 16\n" in text
-    assert "Ground. The core has vss pins on its left, top, bottom and right edges. Every row holds" in text
+    assert ("Ground. The core has vss pins on its left, top, bottom and right edges, joined inside the core by a "
+            "ground ring. Every row holds") in text
 
     # Plots
     for name in ("band.png", "iip3_lines.png"):
@@ -321,3 +322,64 @@ def test_missing_source_fails(tmp_path, monkeypatch, name):
 
     with pytest.raises(RecordError, match="absent is missing"):
         generate(CASES, tmp_path / "out")
+
+
+def test_strap_limits_take_the_rows_of_the_straps_benches():
+    rows = [
+        {"name": "notch", "figure": "notch.offset_mhz", "max": 25},
+        {"name": "notch_bodies", "figure": "notch_bodies.offset_mhz", "max": 25},
+        {"name": "image_rejection", "figure": "conversion.ir_db", "min": 20},
+        {"name": "image_rejection_mismatch", "figure": "conversion.ir_db", "min": 20, "samples": 8},
+        {"name": "conversion_gain", "figure": "conversion.gain_db", "min": 8},
+        {"name": "quad_current", "figure": "conversion.quad_ma", "min": 1.7, "max": 2.3},
+    ]
+    limits = datasheet.strap_limits(rows)
+
+    assert {name: row["name"] for name, row in limits.items()} == {
+        "offset_mhz": "notch", "ir_db": "image_rejection", "gain_db": "conversion_gain", "quad_ma": "quad_current"}
+
+
+def test_strap_limits_refuse_two_rows_on_one_bench():
+    rows = [{"name": "notch", "figure": "notch.offset_mhz", "max": 25},
+            {"name": "notch_again", "figure": "notch.offset_mhz", "max": 20}]
+
+    with pytest.raises(RecordError, match="2 rows"):
+        datasheet.strap_limits(rows)
+
+
+def test_leads_give_the_worst_offset_of_each_lead(tmp_path):
+    generate(CASES, tmp_path)
+    text = (tmp_path / "datasheet.rst").read_text()
+
+    assert "   * - ff\n     - 3.00\n     - 0010, 0011\n     - -12.5\n     - 0.50\n" in text
+    assert "   * - tt\n     - 0\n     - 0101\n     - 2.00\n     - 2.00\n" in text
+    assert "Every case keeps the notch within 12.5 MHz of 1.475 GHz" in text
+    assert "each M lead may carry up to 3 fF" in text
+
+
+def test_lead_past_the_notch_row_is_named(runs, tmp_path):
+    edit(runs / "leads.csv", "ff,3,1.98,0010,-27.0,105,1.62,1462.5,-12.5", "ff,3,1.98,0010,-27.0,105,1.62,1445,-30")
+    generate(runs, tmp_path)
+
+    text = (tmp_path / "datasheet.rst").read_text()
+    assert "A case puts the notch 30.0 MHz from 1.475 GHz, past the 25 MHz of the notch row" in text
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("ff,3,1.98,0010,-27.0,105,1.62,1462.5,-12.5", "ff,3,1.98,0011,-27.0,105,1.62,1462.5,-12.5", "keeps 2 codes"),
+    ("ff,3,1.98,0010,-27.0,105,1.62,1462.5,-12.5", "ff,3,1.98,0010,-27.0,105,1.62,1462.5,-10", "offset"),
+    ("ff,3,1.98,0010,-27.0,105,1.62,1462.5,-12.5", "ff,3,1.98,0010,-27.0,27,1.62,1462.5,-12.5", "other conditions"),
+])
+def test_garbled_leads_fail(runs, tmp_path, old, new, words):
+    edit(runs / "leads.csv", old, new)
+
+    with pytest.raises(RecordError, match=words):
+        generate(runs, tmp_path)
+
+
+def test_leads_without_a_twin_fail(runs, tmp_path):
+    path = runs / "leads.csv"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("ss,")))
+
+    with pytest.raises(RecordError, match="every twin"):
+        generate(runs, tmp_path)

@@ -19,7 +19,7 @@ pins_core.lef is a small LEF abstract in the form that Magic writes, read by lay
 
 raw_probe_truncated.raw is a garbled copy that conftest.py cuts from the first 1000 bytes of raw_probe_binary.raw, so it ends inside the first data block. Other garbled files are made by the tests themselves.
 
-The folder datasheet/ holds records in the forms that doc/datasheet.py reads, with invented figures chosen so that each worst value, miss and share is known (tests/test_datasheet.py). The report records give for each row the worst value, place and status that signoff's report would give for those values. The datasheet tests damage copies of them to check that a missing or garbled record stops the generator. notch_codes.csv is an earlier sweep of the extracted core with its codes in the written form. pins.csv is the pin table of an invented 300 by 200 um core with every port of the core, so the edge, position and spacing of each coil's pins are known. straps.csv holds the figures of the known record in tests/test_straps_record.py, in the lines that layout/straps.py writes for it (a test checks that they agree): every vss pin tied alone at tt and ss_hot, the ground steps at pin_right_n, where 5 ohm takes the quad current to 2.31 mA at ss_hot, so 2 ohm is the largest kept, and the supply steps, which keep every row up to 30 ohm.
+The folder datasheet/ holds records in the forms that doc/datasheet.py reads, with invented figures chosen so that each worst value, miss and share is known (tests/test_datasheet.py). The report records give for each row the worst value, place and status that signoff's report would give for those values. The datasheet tests damage copies of them to check that a missing or garbled record stops the generator. leads.csv holds the three twins with 0 and 3 fF of M lead, trimmed at 1.62 and 1.98 V, where the fast twin with 3 fF trimmed at 1.98 V keeps 0010 and gives the largest offset, -12.5 MHz at 105 C and 1.62 V. notch_codes.csv is an earlier sweep of the extracted core with its codes in the written form. pins.csv is the pin table of an invented 300 by 200 um core with every port of the core, so the edge, position and spacing of each coil's pins are known. straps.csv holds the figures of the known record in tests/test_straps_record.py, in the lines that layout/straps.py writes for it (a test checks that they agree): every vss pin tied alone at tt and ss_hot, the ground steps at pin_right_n, where 5 ohm takes the quad current to 2.31 mA at ss_hot, so 2 ohm is the largest kept, and the supply steps, which keep every row up to 30 ohm.
 
 The folder codes/ holds trim code files for tests/test_codes.py: the committed form (committed.spice), the decimal form of an earlier version (decimal.spice), a code of 21, a code with the letter O typed for a zero, and an empty file. fixture_pins.sp runs the bench fixture around a stand-in macro of resistors and prints the code on the trim pins, so a test can see that a good file sets the pins and that a bad one stops ngspice.
 
