@@ -457,6 +457,24 @@ leads`` trims each twin again with 0, 1.5 and 3 fF on each m pin, trimmed at
 1.62 and at 1.98 V, and reads the notch at -40, 27 and 105 C at both supplies:
 every case lies within 9 MHz of 1.475 GHz (runs/leads.csv).
 
+Model 4.8 dB from the transistors at ff_hot with A under the M strap
+--------------------------------------------------------------------
+
+Once A ran under the plain M strap, ``make corners`` read the model's image
+rejection 4.76 dB above the transistors' at ff_hot (44.34 against 39.57 dB),
+against the 3 dB of the model_agreement row, and put the model's null 5 to
+10 MHz below the notch bench at every corner.
+
+Cause: the model took each pin's own admittance as a load to ground, so the
+7.8 fF between A and M (the held-pair pin matrix at ff_hot reads -8.8 fF
+between them at 1.475 GHz) loaded both nodes. Across L1 it raises L1's
+effective inductance instead.
+
+Fix: the model fits the A to M term of the pin matrix as a branch across L1
+and takes it out of the loads at A and M. ``make model CORNER=ff_hot`` then
+read 39.45 against 39.57 dB (0.12 dB) and a null 3.9 MHz off against the
+notch bench's 4.5 MHz.
+
 Unequal p and n capacitance of lo, gate and b
 ---------------------------------------------
 

@@ -512,6 +512,9 @@ def main():
     extracted = EXTRACTED.read_text()
     bodies = join_bodies(extracted)[1]
     notch = strapped(extracted, rows)
+
+    # Join the bodies before the straps and networks rename their resistors' nets
+    joined = strapped(with_bodies(extracted), rows)
     runner = Runner()
     record = {"rows": rows, "bodies": bodies, "networks": found}
 
@@ -532,13 +535,13 @@ def main():
     record["supply"] = runner.run("supply", with_networks(notch, found, all_ground, 0.0), NETWORK_CORNERS)
     record["supply_steps"] = step_search(
         runner, "supply", lambda ohms: with_networks(notch, found, all_ground, ohms), SUPPLY_STEPS, NETWORK_CORNERS)
-    record["whole"] = runner.run("whole", with_bodies(with_networks(notch, found, ([worst], 0.0), 0.0)),
+    record["whole"] = runner.run("whole", with_networks(joined, found, ([worst], 0.0), 0.0),
                                  NETWORK_CORNERS)
 
     # Notch straps, then resistor bodies, at every corner
     record["plain"] = runner.run("extracted", extracted, CORNERS)
     record["notch"] = runner.run("notch", notch, CORNERS)
-    record["bodies_run"] = runner.run("bodies", with_bodies(notch), CORNERS)
+    record["bodies_run"] = runner.run("bodies", joined, CORNERS)
     record["supply_pins"] = sorted(set(pins(found["vdd"])) | set(pins(found["vdd_if"])))
     write_record(record)
     write_figures(record)

@@ -11,10 +11,12 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "corners"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "doc"))
+sys.path.insert(0, str(ROOT))
 
 import corners  # noqa: E402
 import datasheet  # noqa: E402
 import typ  # noqa: E402
+from chipnotchmixer.codes import code_text, read_codes  # noqa: E402
 
 ROWS = [
     {"name": "gain", "figure": "conversion.gain_db", "min": 8, "unit": "dB"},
@@ -151,7 +153,8 @@ def test_typ_prints_gain_rejection_and_power_in_order(tmp_path, capsys):
     typ.show(typ_run(tmp_path), "signoff sim signoff/chipnotchmixer.toml conversion --corner tt --samples 0")
 
     lines = capsys.readouterr().out.splitlines()
-    assert "extracted core" in lines[0] and "trim code 0101" in lines[0]
+    committed = read_codes(ROOT / "trim" / "codes.spice", ("tt", "ss", "ff"))["tt"]
+    assert "extracted core" in lines[0] and f"trim code {code_text(committed)}" in lines[0]
     assert lines[1].startswith("Run: signoff sim signoff/chipnotchmixer.toml conversion --corner tt --samples 0, in ")
     assert lines[1].endswith("spec/conversion/tt")
     assert [line.split() for line in lines[2:]] == [
