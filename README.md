@@ -19,31 +19,36 @@ chipnotchmixer is a hard macro for the 2 GHz heterodyne receiver of a radio chip
 
 doc/datasheet.rst is the datasheet: every row with its limit, typical value, worst corner and margin, the plots, the model against the transistors and the trim yield, each figure with the run that made it. It is written by `make datasheet` from the records in runs/.
 
-The extracted figures come from the drawn core as Magic extracts it (capacitance only, with Magic's plate-to-plate capacitance beside every MIM) and the eight lumped coils, from `signoff run signoff/chipnotchmixer.toml` as `make corners` and `make test` run it, at every corner with the committed trim codes (tt 0101, ss 1011, ff 0010). `signoff sim signoff/chipnotchmixer.toml BENCH --samples 0` gives the same figures one bench at a time. The eight fixed-seed mismatch samples at tt read 38.2 to 38.9 dB of image rejection with the committed tt code, not trimmed again. The schematic figures come from the same benches on the five xschem leaves with the estimated wire loads that the core carried until it was drawn, with CF1 at 22.4 um, Cex at 0.25 pF and the codes trimmed there (tt 0100, ss 1001, ff 0010). The wire loads were dropped, and CF1 and Cex reset, once the extracted core could be simulated. The model's figures come from the model bench in the same run, fitted to block simulations of the extracted core at each corner. The worst corner is named.
+Every figure below comes from the drawn core as Magic extracts it (capacitance only, with Magic's plate-to-plate capacitance beside every MIM) and the eight lumped coils, at every corner with the committed trim codes (tt 0110, ss 1101, ff 0011). The rows are from the `make corners` run of `signoff run signoff/chipnotchmixer.toml`, recorded in runs/signoff_chipnotchmixer.csv and runs/report_chipnotchmixer.csv. `signoff sim signoff/chipnotchmixer.toml BENCH --samples 0` gives the same figures one bench at a time. The model's figures come from the model bench in the same run (runs/model.csv), fitted to block simulations of the extracted core at each corner. The worst corner is named.
 
-| Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst | Bench |
-|---|---|---|---|---|---|
-| Conversion gain | at least 8 dB | 17.9 dB | 13.3 dB (ff_hot) | 11.9 dB (ff_hot) | conversion |
-| Image rejection, 2.025 against 1.475 GHz | at least 20 dB | 38.7 dB | 38.1 dB (ss_cold) | 35.6 dB (ff_hot) | conversion |
-| Notch offset from 1.475 GHz, LO stopped | at most 25 MHz | 3.5 MHz | 19 MHz (ff_hot) | 15.5 MHz (ff_hot) | notch |
-| IIP3, tones at 2.000 and 2.050 GHz | at least -12 dBm | -7.2 dBm | -9.6 dBm (ss_hot) | -9.9 dBm (ss_hot) | iip3 |
-| Power at 1.8 V, 27 C, tt, both supplies | at most 22 mW | 12.9 mW | | 12.9 mW | conversion |
-| S11, 1.95 to 2.1 GHz (stretch) | at most -10 dB | -12.4 dB | -10.4 dB (ss_cold) | -11.0 dB (ss_cold) | sparam |
-| Largest S11, 0.1 to 10 GHz | below 0 dB | -0.056 dB | -0.053 dB (ss_hot) | -0.049 dB (ss_hot) | sparam |
-| Quad current a side, from vdd_if | 1.7 to 2.3 mA | 2.04 mA | 1.95 and 2.14 mA | 1.89 and 2.19 mA | conversion |
-| B with the LO stopped | at least 0.35 V | 0.47 V | 0.42 V (ff_cold) | 0.42 V (ff_cold) | notch |
-| Model image rejection against the extracted figure | at most 3 dB | 1.25 dB | 1.28 dB (ss_cold) | | model |
-| SSB noise figure, a .noise estimate with each switch pair held on (stretch) | at most 12 dB | 4.3 dB | 5.0 dB (ff_hot) | | model |
+| Row | Limit | tt | Worst | Bench |
+|---|---|---|---|---|
+| Conversion gain | at least 8 dB | 16.07 dB | 12.63 dB (ff_hot) | conversion |
+| Image rejection, 2.025 against 1.475 GHz | at least 20 dB | 40.54 dB | 34.98 dB (ff_cold) | conversion |
+| Image rejection, eight fixed-seed mismatch samples at tt | at least 20 dB | 40.14 to 41.13 dB | 40.14 dB | conversion |
+| Notch offset from 1.475 GHz, LO stopped | at most 25 MHz | 2.5 MHz | 6.5 MHz (ff_cold) | notch |
+| Notch offset with every resistor body joined to its resistor | at most 25 MHz | 2.0 MHz | 5.5 MHz (ff_cold) | notch_bodies |
+| Capacitance that a floating resistor body hides | at most 1 fF | 0.41 fF | 0.41 fF | notch_bodies |
+| IIP3, tones at 2.000 and 2.050 GHz | at least -12 dBm | -4.75 dBm | -6.58 dBm (ff_cold) | iip3 |
+| Power at 1.8 V, 27 C, tt, both supplies | at most 22 mW | 12.79 mW | | conversion |
+| S11, 1.95 to 2.1 GHz (stretch) | at most -10 dB | -16.91 dB | -11.87 dB (ss_hot) | sparam |
+| Largest S11, 0.1 to 10 GHz | below 0 dB | -0.042 dB | -0.027 dB (ff_cold) | sparam |
+| Quad current a side, from vdd_if | 1.7 to 2.3 mA | 2.018 mA | 1.923 (ff_cold) and 2.113 mA (ss_hot) | conversion |
+| B with the LO stopped | at least 0.35 V | 0.475 V | 0.418 V (ff_cold) | notch |
+| Model image rejection against the extracted figure | at most 3 dB | 1.51 dB | 1.51 dB (tt) | model |
+| SSB noise figure, a .noise estimate with each switch pair held on (stretch) | at most 12 dB | 3.64 dB | 4.40 dB (ff_hot) | model |
 
-The largest S11 lies at 10 GHz, where the input is nearly a pure reactance (the Lg coil), so it sits just below 0 dB at every corner. The input resistance stays positive.
+The largest S11 from 0.1 to 10 GHz stays just below 0 dB at every corner, so the input resistance stays positive, but the figure shows no margin in ohms.
 
-On the extracted core the tt twin's notch sits 4.5 MHz high at code 5, the slow twins' 4.5 MHz high and 1 MHz low at code 11, and the fast twins' 5 and 5.5 MHz low at code 2 (`make sweeps`, sweeps/notch_codes.csv and doc/plots/notch_codes.png). The steps are about 75 MHz at the fast end of the bank, where C1 is close to C2. The schematic lacks Magic's MIM capacitance and the wiring at M, so its notch sits 30 to 40 MHz higher, and at the fast corners it lies 34 to 45 MHz from 1.475 GHz at codes 1 and 2.
+At the committed codes the notch lies 2.5 MHz high at tt, 4.5 MHz high at ss_cold and 1 MHz low at ss_hot, and 6.5 and 4.5 MHz high at ff_cold and ff_hot (notch bench, extracted). The steps between codes grow towards the fast end of the bank, where C1 comes close to C2: the fast twin's code 0011 lies 47.5 MHz above 0010 and 38.5 MHz below 0100 at ff_cold (`make sweeps`, sweeps/notch_codes.csv and doc/plots/notch_codes.png). The schematic lacks Magic's MIM capacitance and the wiring at M, so its notch sits 42.5 to 76.5 MHz higher at the same codes.
 
-The drawn core is 448.6 by 250.1 um (112,188 um2) with 4.0 pF of wiring capacitance, the decoupling MIMs' bottom plates included. A tt conversion run on the extracted core takes 76 s of CPU for its two 52 ns transients, 38 s each.
+The drawn core is 448.6 by 250.1 um (112,188 um2) with 4.13 pF of wiring capacitance in its extraction, the decoupling MIMs' bottom plates included.
 
-The trim yield (`make yield`, runs/yield.md) trims 30 fixed-seed mismatch samples of the extracted core at each trim twin with the model. Every sample keeps its twin's committed code and meets 20 dB and 25 MHz: 36.8 to 38.0 dB at tt, 40.3 to 41.4 dB at the slow twin and 38.9 to 43.0 dB at the fast twin, all from the model.
+The trim yield (`make yield`, runs/yield.md) trims 30 fixed-seed mismatch samples of the extracted core at each trim twin with the model. Every sample keeps its twin's committed code and meets 20 dB and 25 MHz: 38.1 to 40.0 dB and 1.7 to 3.0 MHz at tt, 45.2 to 49.1 dB and 1.6 to 2.6 MHz at the slow twin, and 35.0 to 36.4 dB and 4.9 to 6.7 MHz at the fast twin, all from the model.
 
-The crossings of the specification's ranges (slow transistors with typical passives, cold and hot, fast transistors hot at 1.62 V, and each transistor corner with the opposite passives) are run once by `make crossings`, each with its own trim, and recorded in crossings/record.md. The plain-metal straps of the notch path and the whole ground and supply networks, left out by the capacitance-only extraction, are put back once by `make straps` and recorded in layout/straps.rst, with each vss pin tied alone and with series resistance stepped at the pins.
+`make straps` (layout/straps.rst and runs/straps.csv) puts the plain-metal straps of the notch path and the drawn ground and supply networks back into the extracted core, and joins the resistor bodies. With the straps and bodies in place the notch lies 0.5 to 5 MHz from 1.475 GHz and the image rejection is 35.6 to 43.5 dB at the five corners. Tied alone, every vss pin keeps every row at tt and ss_hot, so any one of them may be tied. The rows hold with up to 10 ohm in series with the vss pin that has the least image rejection (the left pin, beside the s pins), where the quad current sets the limit, and with up to 300 ohm at each supply pin.
+
+The crossings of the specification's ranges (slow transistors with typical passives, cold and hot, fast transistors hot at 1.62 V, and each transistor corner with the opposite passives) are run by `make crossings`, each with its own trim, and recorded in crossings/record.md. Every row holds at every crossing on the extracted core: the notch lies within 4 MHz of 1.475 GHz, the image rejection is 38.3 to 55.3 dB, the gain 11.9 to 16.4 dB and the quad current 1.85 to 2.23 mA.
 
 ## Ports
 
@@ -99,7 +104,7 @@ Pins are on metal4 and metal5 and reach at least 3 um into the core. Positions a
 | lo_p, lo_n | metal5 | right | 128.14, 121.94 | 2.84 |
 | gate_p, gate_n | metal5 | inside, test pins | (365.14, 150.44), (368.34, 99.65) | 1.6 |
 
-The coils are outside the core: L1 and L2 of the p side above the top edge between a_p, m_p and b_p, those of the n side mirrored below the bottom edge, Lg and Ls left of the left edge. The lead from each m pin to its coil's tap adds to C2, and each fF there moves the notch about 1 MHz down at tt (a trial on the extracted netlist: 15 fF moved code 5 by 16 MHz), so keep each M lead under 3 fF and the two alike, which is about 20 um of a 10 um metal5 lead. Resistance in the M lead spoils the null (0.36 ohm cost 3.8 dB of depth in the same trial), so keep it under 0.05 ohm. The a and b leads add to the coils' loss (13.2 ohm at 14 nH) and to the shunt capacitance at A and B, which does not move the zero, and each should stay under 0.2 ohm. Keep chip metal off the core, which the LEF covers with obstructions on every layer.
+The coils are outside the core: L1 and L2 of the p side above the top edge between a_p, m_p and b_p, those of the n side mirrored below the bottom edge, Lg and Ls left of the left edge. The lead from each m pin to its coil's tap adds to C2. Keep each M lead under 3 fF and the two alike, which is about 20 um of a 10 um metal5 lead. `make leads` (runs/leads.csv, extracted core) trims each twin again with 0, 1.5 and 3 fF on each m pin, at 1.62 and at 1.98 V, and reads the notch with the code it keeps at -40, 27 and 105 C at both supplies: every case lies within 9 MHz of 1.475 GHz, and 3 fF moves the null about 3 MHz down at tt and 5 MHz at the fast twin. Resistance in the M lead spoils the null (on an earlier extraction 0.36 ohm cost 3.8 dB of its depth), so keep it under 0.05 ohm. The a and b leads add to the coils' loss (13.2 ohm at 14 nH) and to the shunt capacitance at A and B, which does not move the zero, and each should stay under 0.2 ohm. Keep chip metal off the core, which the LEF covers with obstructions on every layer.
 
 `make layout` writes build/layout/chipnotchmixer_core.lef with Magic's `lef write -hide` from the GDS that it has just written, and signoff/chipnotchmixer_core.toml lists it, so signoff's lef check judges its size, pins and cover. The core carries the kit's metal1 to metal5 fill-block layers over every part of its outline that its own metal leaves free, so chip fill cannot land unextracted over the notch, the bank or the RF devices. layout/fillblock.py draws them from the GDS that Magic has written, 0.5 um clear of the metal of the same layer (0.6 um on metal3 and metal4, 2 um on metal5), and Magic writes the core again with the block as a cell of its own. The clearance is needed because Magic reads a fill block back as an obstruction type, and one that touches the metal round a via trips its via rules. The chip's fill must reach the density rules in the windows around the core, and the core's own metal is as drawn.
 
@@ -109,7 +114,7 @@ Magic's sky130 technology extracts the body of a kit metal resistor onto a net o
 
 ## Model
 
-chipnotchmixer/model.py is the macro written as its equations, one side of the differential circuit at a time. The input network is the 50 ohm source, Lg and Ls with their loss, and the transconductor as a small-signal circuit (coupling capacitor, bias resistor, Cgs plus Cex, Cgd, gm with its channel resistance, output conductance). The notch is the lossy bridged-T: L1 and L2 with their loss, C2 behind its strap and return at M, and the C1 branch as R1 plus R2 in series with the fixed MIM and the four units, each its own resistance and capacitance. A and B carry their own node admittances. The quad is taken across the LO cycle: its current against B gives the ripple at twice the LO by harmonic balance, that ripple moves the transconductor's bias and converts the image to the RF frequency, and the quad joins the sidebands at B to the IF in both directions. Gain and image rejection come from the RF and image tones with their sidebands solved together. The SSB noise figure is an estimate from .noise with each switch pair held on, with the noise at B in the RF and image bands folded to the IF through the quad's first LO harmonic.
+chipnotchmixer/model.py is the macro written as its equations, one side of the differential circuit at a time. The input network is the 50 ohm source, Lg and Ls with their loss, and the transconductor as a small-signal circuit (coupling capacitor, bias resistor, Cgs plus Cex, Cgd, gm with its channel resistance, output conductance). The notch is the lossy bridged-T: L1 and L2 with their loss, C2 behind its strap and return at M, and the C1 branch as R1 plus R2 in series with the fixed MIM and the four units, each its own resistance and capacitance. A and B carry their own node admittances, and the coupling between A and M, where the A run crosses under the M strap, is a branch across L1. The quad is taken across the LO cycle: its current against B gives the ripple at twice the LO by harmonic balance, that ripple moves the transconductor's bias and converts the image to the RF frequency, and the quad joins the sidebands at B to the IF in both directions. Gain and image rejection come from the RF and image tones with their sidebands solved together. The SSB noise figure is an estimate from .noise with each switch pair held on, with the noise at B in the RF and image bands folded to the IF through the quad's first LO harmonic.
 
 Every element comes from block simulations of the extracted core at the same corner, driven through the core's pins (benches/blocks.py): the pin admittances with one pair held on through gate_p and gate_n, the C1 branch at codes 0, 1, 2, 4 and 8, the transconductor's drain current on a grid of pin levels, the quad's current against B at 72 LO phases, and the quad's admittances at 24 LO phases with B at its running level. The model bench (benches/model.py) runs them, then the conversion transients and the notch bench on the same netlist, and prints ir_error_db for the model_agreement row and nf_db for the noise_figure row. A run takes about 2.5 minutes of CPU at one corner.
 
@@ -119,7 +124,7 @@ Print the model's figures beside the transistors' at one corner:
 make model CORNER=tt
 ```
 
-`make yield` trims 30 fixed-seed mismatch samples of the extracted core at each trim twin (tt, and the slow and fast twins at 27 C) and writes runs/yield.csv and runs/yield.md. A transistor trim steps 16 codes through an image transient each and would take about 10 minutes of CPU a sample, so the model does the search: it is fitted to each sample's block simulations, steps the codes with the image injected and keeps the code with the least image at the IF. The code, image rejection and notch offset of each sample are the model's. The target runs outside CI and takes about 2 hours of CPU.
+`make yield` trims 30 fixed-seed mismatch samples of the extracted core at each trim twin (tt, and the slow and fast twins at 27 C) and writes runs/yield.csv and runs/yield.md. A transistor trim steps 16 codes through an image transient each and would take about 10 minutes of CPU a sample, so the model does the search: it is fitted to each sample's block simulations, steps the codes with the image injected and keeps the code with the least image at the IF. The code, image rejection and notch offset of each sample are the model's. The target runs outside CI and took 3.5 hours of CPU, 46 minutes with five jobs (YIELD_JOBS).
 
 ## Planted faults
 
@@ -131,13 +136,13 @@ Each fault is a patch in tests/faults that `signoff run` applies to a copy of th
 | bank_fixed_mim_short | CF1 pasted at 20.62 um instead of 22.62 um, in the schematic and the layout | notch row (signoff/chipnotchmixer.toml) |
 | core_trim_pins_swapped | the trim2 and trim3 pins swapped in layout/core.tcl | LVS (signoff/chipnotchmixer_core.toml) |
 
-bank_fixed_mim_short moves the model with the circuit. One `signoff sim signoff/chipnotchmixer.toml model --corner tt --samples 0` run on a patched copy put the model's notch 89.6 MHz below 1.475 GHz with 24.2 dB of image rejection, and the extracted transistors read 90 MHz and 24.1 dB. The same run on the unpatched core gives 4.1 MHz and 37.4 dB in the model.
+bank_fixed_mim_short moves the model with the circuit. One `signoff sim signoff/chipnotchmixer.toml model --corner tt --samples 0` run on a patched copy put the model's notch 67.0 MHz below 1.475 GHz with 23.3 dB of image rejection, and the extracted transistors read 67.5 MHz and 23.3 dB. The same bench on the unpatched core gives 2.3 MHz and 39.0 dB in the model (runs/model.csv).
 
 ## Tools
 
 You need the machine's EDA tools: ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the project's sign-off command. Python 3 needs numpy, scipy, scikit-rf, matplotlib and pytest. `.ci/run` checks the tools and installs the Python packages.
 
-`signoff run` judges every row at every corner, and for the drawn core also DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. Today both configurations end in SIGNOFF PASS and signoff/pending holds no row.
+`signoff run` judges every row at every corner, and for the drawn core also DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. Both configurations end in SIGNOFF PASS in the `make corners` run recorded in runs/report_chipnotchmixer.csv and runs/report_chipnotchmixer_core.csv. signoff/pending holds two open items that no row judges: the antenna check, which signoff does not make (its reason starts with 'tool:', and `make antenna` stands in), and the project's own noise figure goal of 3.2 dB, which the estimate misses.
 
 ## Use
 
@@ -169,10 +174,11 @@ Run one trim twin at a time, because every `signoff sim` run empties its own bui
 | `make layout` | draws the core in Magic (build/layout/chipnotchmixer_core.gds), its LEF abstract (build/layout/chipnotchmixer_core.lef) and its picture (doc/plots/layout.png) |
 | `make pex` | writes the extracted core, build/extracted/chipnotchmixer_core.spice |
 | `make sweeps` | the notch bench at all 16 codes and five corners, on the extracted core and on the schematic (sweeps/notch_codes.csv) |
+| `make leads` | the production trim at each trim twin with 0, 1.5 and 3 fF of M lead, at 1.62 and 1.98 V, then the notch bench with the kept code at -40, 27 and 105 C at both supplies (runs/leads.csv). It takes about 4 hours of CPU, 36 minutes on eight cores, and runs outside CI. |
 | `make crossings` | trims each crossing and runs the notch and conversion benches there (crossings/record.md) |
-| `make straps` | the notch path's plain-metal straps, the ground and supply networks and the resistor bodies put back into the extracted core (layout/straps.rst); about an hour of CPU on two cores |
+| `make straps` | the notch path's plain-metal straps, the ground and supply networks and the resistor bodies put back into the extracted core (layout/straps.rst, runs/straps.csv); about 1.6 hours of CPU, 53 minutes with three jobs (STRAPS_JOBS, two unless you set it) |
 | `make antenna` | Magic's antennacheck with the kit's rules on the core's GDS, failing on any violation; `make test` runs it |
-| `make band` | conversion gain and image rejection at 1.95, 2.025 and 2.1 GHz, each tone at -30 dBm against its image at 3.5 GHz less the RF, on the extracted core at every corner (runs/band.csv). It takes about 18 minutes of CPU, 11 minutes on two cores, and runs outside CI. |
+| `make band` | conversion gain and image rejection at 1.95, 2.025 and 2.1 GHz, each tone at -30 dBm against its image at 3.5 GHz less the RF, on the extracted core at every corner (runs/band.csv). It takes about 21 minutes of CPU, 14 minutes with two jobs, and runs outside CI. |
 | `make iip3-lines` | the two-tone testbench at seven levels from -40 to -25 dBm a tone, at tt and at ss_hot, the corner with the least intercept (runs/iip3_lines.csv). It runs outside CI. |
 | `make datasheet` | writes doc/datasheet.rst and its plots in doc/plots from the records in runs/ and sweeps/notch_codes.csv. It simulates nothing, and it stops with an error on a record that is missing or cannot be read. |
 
