@@ -31,6 +31,7 @@ LIMIT_MHZ = 25.0
 def say(text):
     print(f"leads: {text}", file=sys.stderr, flush=True)
 
+
 def with_lead(netlist, farads):
     """The core with the same lead capacitance from each m pin to vss."""
     text = Path(netlist).read_text()

@@ -18,6 +18,7 @@ from model import bench_deck  # noqa: E402
 def say(text):
     print(f"notch_bodies: {text}", file=sys.stderr, flush=True)
 
+
 def run():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -25,8 +26,8 @@ def run():
     # Join each floating body to its resistor
     text, joins = join_bodies(Path(netlist).read_text())
     for join in joins:
-        say(f"body {join.body} of {join.resistor}, {join.farads * 1e15:.2f} fF, {join.lost * 1e15:.2f} fF of it "
-            f"to other nets, joined to {join.node}")
+        say(f"body {join.body} of {join.resistor}, {join.farads * 1e15:.2f} fF, {join.other * 1e15:.2f} fF of it "
+            f"to other nets, {join.lost * 1e15:.2f} fF hidden while it floats, joined to {join.node}")
     if not joins:
         say("no resistor body floats in this netlist")
     joined = folder / "bodies.spice"

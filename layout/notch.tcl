@@ -91,7 +91,7 @@ namespace eval notch_cell {
         rect metal4 $shield_left [expr {$sign * ($land_high - 0.5)}] $shield_right \
             [expr {$sign * ($rm_high - $resistor_end)}]
 
-        # Plain metal5 from RM to the pin at the edge, where R1's lead crosses under
+        # Plain metal5 from RM to the pin at the edge, where the A run crosses under
         rect metal5 $rm_left [expr {$sign * ($rm_high - $resistor_end)}] $rm_right [expr {$sign * $top}]
         set name [expr {$sign > 0 ? "m_p" : "m_n"}]
         pin $name metal5 $rm_left [expr {$sign * ($top - $size(pin_depth))}] $rm_right [expr {$sign * $top}]
